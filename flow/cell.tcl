@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------
+# cell.tcl
+# GDS, LEF, parasitic and LVS netlists of one cell
+# ----------------------------------------------------------------------
+
+set name  $::env(CELL)
+set build $::env(BUILD)
+
+foreach dir {gds lef pex lvs} {
+    file mkdir [file join $build $dir]
+}
+
+random seed 20261219
+addpath mag
+load $name -silent
+select top cell
+
+# GDS, Magic's view before the KLayout fix-up
+gds write [file join $build gds $name.magic.gds]
+
+# LEF abstract, every non-pin shape as an obstruction
+lef write [file join $build lef $name.lef] -toplayer
+
+# LVS netlist
+cd [file join $build lvs]
+extract no all
+extract do local
+extract all
+ext2spice lvs
+ext2spice -o $name.spice
+
+# parasitic netlist with R and C, gate resistance included
+cd [file join $build pex]
+extract do local
+extract do resistance
+extract do capacitance
+extract do coupling
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0.01
+ext2spice rthresh 1
+ext2spice extresist on
+ext2spice -o $name.spice
+
+quit -noprompt

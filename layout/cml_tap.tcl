@@ -1,0 +1,19 @@
+# ----------------------------------------------------------------------
+# cml_tap.tcl
+# Substrate and well tie, row end
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] cml_frame.tcl]
+
+set width 1.44
+
+# the tap ends rows, so its tie strip stops short of both edges
+cml_frame cml_tap $width 0.24
+
+# n-well band with its tie under the VDD rail
+rect nwell 0 $nwell_bottom $width $cell_height
+rect ntap  0.24 10.31 1.20 10.75
+rect ntapc 0.31 10.38 1.13 10.68
+
+cml_supply_ports $width 1
+cml_save cml_tap
