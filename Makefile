@@ -38,8 +38,9 @@ cell: deps
 	    </dev/null >$(BUILD)/log/$(C).magic.log 2>&1 \
 	    || { tail -20 $(BUILD)/log/$(C).magic.log; exit 1; }
 	$(PYTHON) flow/fix_gds.py $(BUILD)/gds/$(C).magic.gds $(BUILD)/gds/$(C).gds $(C)
-	netgen -batch lvs "$(BUILD)/lvs/$(C).spice $(C)" "cdl/$(C).cdl $(C)" \
-	    $(NETGEN_SETUP) $(BUILD)/lvs/$(C).out >$(BUILD)/log/$(C).netgen.log 2>&1 </dev/null \
+	LVS_LAYOUT=$(BUILD)/lvs/$(C).spice LVS_SCHEMATIC=cdl/$(C).cdl LVS_CELL=$(C) \
+	    LVS_SETUP=$(NETGEN_SETUP) LVS_REPORT=$(BUILD)/lvs/$(C).out \
+	    netgen -batch source flow/lvs.tcl >$(BUILD)/log/$(C).netgen.log 2>&1 </dev/null \
 	    || { tail -20 $(BUILD)/log/$(C).netgen.log; exit 1; }
 	tclsh flow/lvs_verdict.tcl $(BUILD)/lvs/$(C).out
 

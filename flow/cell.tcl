@@ -10,20 +10,14 @@ foreach dir {gds lef pex lvs} {
     file mkdir [file join $build $dir]
 }
 
+set root [pwd]
 random seed 20261219
 addpath mag
 load $name -silent
 select top cell
 
-# GDS, Magic's view before the KLayout fix-up
-gds write [file join $build gds $name.magic.gds]
-
-# LEF abstract, every non-pin shape as an obstruction
-lef write [file join $build lef $name.lef] -toplayer
-
 # LVS netlist
 cd [file join $build lvs]
-extract no all
 extract do local
 extract all
 ext2spice lvs
@@ -40,10 +34,15 @@ ext2sim labels on
 ext2sim
 extresist tolerance 10
 extresist all
-ext2spice lvs
 ext2spice cthresh 0.01
 ext2spice rthresh 1
 ext2spice extresist on
 ext2spice -o $name.spice
+
+# GDS and LEF last: after a GDS write, Magic 8.3.629 no longer extracts
+# rppd bodies drawn in the cell itself
+cd $root
+gds write [file join $build gds $name.magic.gds]
+lef write [file join $build lef $name.lef] -toplayer
 
 quit -noprompt

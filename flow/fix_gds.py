@@ -11,6 +11,7 @@ source, target, name = sys.argv[1], sys.argv[2], sys.argv[3]
 
 PSD_BAND_TOP_UM = 0.63
 RPPD_EXTBLOCK_UM = 0.18
+EXTBLOCK_SPACE_UM = 0.31
 
 layout = db.Layout()
 layout.read(source)
@@ -42,10 +43,13 @@ cell.shapes(psd).clear()
 cell.shapes(psd).insert(merged)
 
 # Magic writes rppd without EXTBlock, which the kit's decks need
+# over body and heads; blocks closer than EXTB.b are merged
 bodies = db.Region(cell.begin_shapes_rec(polyres))
 if not bodies.is_empty():
-    poly = db.Region(cell.begin_shapes_rec(gatpoly)).interacting(bodies)
+    heads = db.Region(cell.begin_shapes_rec(gatpoly)).interacting(bodies)
     grow = round(RPPD_EXTBLOCK_UM / layout.dbu)
-    cell.shapes(extblk).insert(poly.sized(grow).merged())
+    close = round(EXTBLOCK_SPACE_UM / 2 / layout.dbu)
+    block = (heads + bodies).merged().sized(grow).sized(close).sized(-close)
+    cell.shapes(extblk).insert(block.merged())
 
 layout.write(target)

@@ -12,6 +12,9 @@ set ptap_top      0.48
 set bias_bottom   5.46
 set bias_top      5.88
 set nwell_bottom  7.56
+# NWell stops 0.31 um short of the top edge: wells of flipped rows then
+# lie 0.62 um apart (NW.b) and never meet at a corner (NW.a)
+set nwell_top     11.03
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -70,4 +73,94 @@ proc cml_save {name} {
     box 0 0 0 0
     save $name
     writeall force
+}
+
+# ----------------------------------------------------------------------
+# Device rows
+# ----------------------------------------------------------------------
+
+# Gate pitch: 0.13 um gate, 0.11 um to each 0.16 um contact
+set gate_pitch  0.51
+set end_margin  0.15
+set strap_width 0.16
+
+proc snap5 {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# x of the contact centre of region j of a row starting at x0
+proc region_x {x0 j} {
+    global gate_pitch end_margin
+    return [snap5 [expr {$x0 + $end_margin + $gate_pitch * $j}]]
+}
+
+# x of the left edge of gate k
+proc gate_x {x0 k} {
+    global gate_pitch
+    return [snap5 [expr {$x0 + 0.34 + $gate_pitch * $k}]]
+}
+
+proc row_length {gates} {
+    global gate_pitch
+    return [snap5 [expr {0.30 + $gate_pitch * $gates}]]
+}
+
+# n-diffusion with a contact in every source and drain region
+proc diff_row {x0 y0 width gates} {
+    set x1 [expr {$x0 + [row_length $gates]}]
+    rect ndiff $x0 $y0 $x1 [expr {$y0 + $width}]
+    for {set j 0} {$j <= $gates} {incr j} {
+        set cx [region_x $x0 $j]
+        rect ndc [expr {$cx - 0.08}] [expr {$y0 + 0.07}] \
+            [expr {$cx + 0.08}] [expr {$y0 + $width - 0.07}]
+        rect m1 [expr {$cx - 0.13}] [expr {$y0 + 0.07}] \
+            [expr {$cx + 0.13}] [expr {$y0 + $width - 0.07}]
+    }
+}
+
+# Gate finger k from y1 to y2
+proc finger {x0 k y1 y2} {
+    set gx [gate_x $x0 $k]
+    rect poly $gx $y1 [expr {$gx + 0.13}] $y2
+}
+
+# Poly contact with Metal1 and via1 to Metal2 on top
+proc gate_contact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] \
+        [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] \
+        [expr {$x + 0.08}] [expr {$y + 0.08}]
+    via1 $x $y
+}
+
+# Via1 with the 0.05 um end enclosures on Metal1 and Metal2
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] \
+        [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.10}] [expr {$y - 0.15}] \
+        [expr {$x + 0.10}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] \
+        [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# Vertical Metal1 strip from a contact region to y2
+proc region_strap {x y1 y2} {
+    rect m1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] \
+        [expr {$x + 0.13}] [expr {max($y1, $y2)}]
+}
+
+# Straight rppd body along x with a contact head at each end
+proc rppd_x {x1 y width length} {
+    set x2 [expr {$x1 + $length}]
+    set y2 [expr {$y + $width}]
+    rect ppolyres $x1 $y $x2 $y2
+    foreach {head_x side} [list $x1 -1 $x2 1] {
+        set outer [expr {$head_x + $side * 0.43}]
+        rect poly [expr {min($head_x, $outer)}] $y [expr {max($head_x, $outer)}] $y2
+        set cx [expr {$head_x + $side * 0.28}]
+        rect pc [expr {$cx - 0.08}] [expr {$y + 0.07}] \
+            [expr {$cx + 0.08}] [expr {$y2 - 0.07}]
+        rect m1 [expr {$cx - 0.13}] [expr {$y + 0.07}] \
+            [expr {$cx + 0.13}] [expr {$y2 - 0.07}]
+    }
 }

@@ -1,22 +1,22 @@
 magic
 tech ihp-sg13g2
-timestamp 1797725393
+timestamp 1797725774
 << checkpaint >>
 rect -1000 -1000 1144 2134
 << nwell >>
-rect 0 756 144 1134
-<< ptapdiff >>
-rect 24 18 33 48
-rect 111 18 120 48
-<< ntapdiff >>
+rect 0 756 144 1103
+<< nsubdiff >>
 rect 24 1068 120 1075
 rect 24 1038 31 1068
 rect 113 1038 120 1068
 rect 24 1031 120 1038
+<< ptapdiff >>
+rect 24 18 33 48
+rect 111 18 120 48
+<< nsubdiffcont >>
+rect 31 1038 113 1068
 << ptapdiffcont >>
 rect 33 18 111 48
-<< ntapdiffcont >>
-rect 31 1038 113 1068
 << metal1 >>
 rect 0 1068 144 1134
 rect 0 1038 31 1068

@@ -1,0 +1,209 @@
+# ----------------------------------------------------------------------
+# cml_lat_x1.tcl
+# Tail-less CML D latch, merged pairs
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] cml_frame.tcl]
+
+# Sizes, fingers per device and finger width in um
+set clock_fingers 4
+set clock_width   1.00
+set data_fingers  4
+set data_width    2.00
+set quad_fingers  2
+set quad_width    1.00
+set load_width    0.50
+set load_length   2.00
+
+proc track {k} {
+    return [snap5 [expr {0.24 + 0.48 * $k}]]
+}
+
+proc first_track_after {x} {
+    return [expr {int(ceil(($x - 0.24) / 0.48 - 1e-6))}]
+}
+
+# ----------------------------------------------------------------------
+# Floorplan along x
+# ----------------------------------------------------------------------
+
+set data_gates  [expr {2 * $data_fingers}]
+set quad_gates  [expr {2 * $quad_fingers}]
+set clock_gates [expr {2 * $clock_fingers}]
+
+set data_x   0.24
+set data_end [region_x $data_x $data_gates]
+
+# gate and output pins between the two pairs: DP DN QN QP
+set gap_track [first_track_after [expr {$data_end + 0.44}]]
+set dp_x [track $gap_track]
+set dn_x [track [expr {$gap_track + 1}]]
+set qn_x [track [expr {$gap_track + 2}]]
+set qp_x [track [expr {$gap_track + 3}]]
+
+set quad_x   [snap5 [expr {$qp_x + 0.44 - 0.15}]]
+set quad_end [region_x $quad_x $quad_gates]
+
+# clock pair centred under the pins, its gate pins past its right end
+set centre  [expr {($dn_x + $qn_x) / 2.0}]
+set clock_x [snap5 [expr {$centre - 0.15 - 0.51 * $clock_fingers}]]
+set clock_end [region_x $clock_x $clock_gates]
+set clock_track [first_track_after [expr {$clock_end + 0.44}]]
+set ckn_x [track $clock_track]
+set ckp_x [track [expr {$clock_track + 1}]]
+
+set last_x [expr {max($quad_end + 0.39, $ckp_x + 0.24)}]
+set width  [snap5 [expr {0.48 * ceil(($last_x - 1e-6) / 0.48)}]]
+
+# ----------------------------------------------------------------------
+# Floorplan along y
+# ----------------------------------------------------------------------
+
+set clock_y     1.40
+set clock_top   [expr {$clock_y + $clock_width}]
+set bus_y       [expr {$clock_top + 1.10}]
+set bus_top     [expr {$bus_y + 0.30}]
+set pair_y      [expr {$bus_top + 1.10}]
+set data_top    [expr {$pair_y + $data_width}]
+set quad_top    [expr {$pair_y + $quad_width}]
+set qp_bus_y    [expr {$data_top + 0.22}]
+set qn_bus_y    [expr {$data_top + 0.75}]
+set rn_y        [expr {$qn_bus_y + 0.26 + 0.40}]
+set rp_y        [expr {$rn_y + $load_width + 0.60}]
+set pin_top     9.90
+
+cml_frame cml_lat_x1 $width
+
+# ----------------------------------------------------------------------
+# Clock pair, common source on VSS
+# ----------------------------------------------------------------------
+
+diff_row $clock_x $clock_y $clock_width $clock_gates
+
+# straps above the row: CKN near, CKP far
+set near_strap [expr {$clock_top + 0.18}]
+set far_strap  [expr {$clock_top + 0.63}]
+for {set k 0} {$k < $clock_gates} {incr k} {
+    if {$k < $clock_fingers} {
+        finger $clock_x $k [expr {$clock_y - 0.18}] [expr {$far_strap + 0.16}]
+    } else {
+        finger $clock_x $k [expr {$clock_y - 0.18}] [expr {$near_strap + 0.16}]
+    }
+}
+rect poly [gate_x $clock_x 0] $far_strap $ckp_x [expr {$far_strap + 0.16}]
+rect poly [gate_x $clock_x $clock_fingers] $near_strap $ckn_x [expr {$near_strap + 0.16}]
+gate_contact $ckp_x [expr {$far_strap + 0.08}]
+gate_contact $ckn_x [expr {$near_strap + 0.08}]
+
+for {set j 0} {$j <= $clock_gates} {incr j} {
+    set x [region_x $clock_x $j]
+    if {$j % 2 == 0} {
+        region_strap $x [expr {$clock_y + 0.07}] 0.90
+    } else {
+        region_strap $x [expr {$clock_top - 0.07}] $bus_y
+    }
+}
+
+# ----------------------------------------------------------------------
+# Tracking pair and quad on the common-source buses
+# ----------------------------------------------------------------------
+
+diff_row $data_x $pair_y $data_width $data_gates
+diff_row $quad_x $pair_y $quad_width $quad_gates
+
+# straps below the row
+set near_strap [expr {$pair_y - 0.34}]
+set far_strap  [expr {$pair_y - 0.79}]
+
+# DP far, DN near, both to the gap
+for {set k 0} {$k < $data_gates} {incr k} {
+    set strap [expr {$k < $data_fingers ? $far_strap : $near_strap}]
+    finger $data_x $k $strap [expr {$data_top + 0.18}]
+}
+rect poly [gate_x $data_x 0] $far_strap $dp_x [expr {$far_strap + 0.16}]
+rect poly [gate_x $data_x $data_fingers] $near_strap $dn_x [expr {$near_strap + 0.16}]
+gate_contact $dp_x [expr {$far_strap + 0.08}]
+gate_contact $dn_x [expr {$near_strap + 0.08}]
+
+# quad: left half drives QP from QN, right half QN from QP
+for {set k 0} {$k < $quad_gates} {incr k} {
+    set strap [expr {$k < $quad_fingers ? $near_strap : $far_strap}]
+    finger $quad_x $k $strap [expr {$quad_top + 0.18}]
+}
+rect poly $qn_x $near_strap [expr {[gate_x $quad_x [expr {$quad_fingers - 1}]] + 0.13}] \
+    [expr {$near_strap + 0.16}]
+rect poly $qp_x $far_strap [expr {[gate_x $quad_x [expr {$quad_gates - 1}]] + 0.13}] \
+    [expr {$far_strap + 0.16}]
+gate_contact $qn_x [expr {$near_strap + 0.08}]
+gate_contact $qp_x [expr {$far_strap + 0.08}]
+
+# sources down to the buses, drains up to the output buses
+proc pair_straps {x0 y0 width fingers first_drain second_drain} {
+    global bus_top qp_bus_y qn_bus_y
+    set top [expr {$y0 + $width - 0.07}]
+    for {set j 0} {$j <= 2 * $fingers} {incr j} {
+        set x [region_x $x0 $j]
+        if {$j % 2 == 0} {
+            region_strap $x [expr {$y0 + 0.07}] $bus_top
+            continue
+        }
+        set net [expr {$j < $fingers ? $first_drain : $second_drain}]
+        set bus [expr {$net eq "QP" ? $qp_bus_y : $qn_bus_y}]
+        region_strap $x $top [expr {$bus + 0.26}]
+    }
+}
+pair_straps $data_x $pair_y $data_width $data_fingers QN QP
+pair_straps $quad_x $pair_y $quad_width $quad_fingers QP QN
+
+# common-source buses SD and SQ
+set sd_right [expr {max([region_x $data_x $data_gates], [region_x $clock_x [expr {$clock_fingers - 1}]]) + 0.13}]
+set sq_left  [expr {min($quad_x + 0.15, [region_x $clock_x [expr {$clock_fingers + 1}]]) - 0.13}]
+set sd_left  [expr {min([region_x $data_x 0], [region_x $clock_x 1]) - 0.13}]
+set sq_right [expr {max([region_x $quad_x $quad_gates], [region_x $clock_x [expr {$clock_gates - 1}]]) + 0.13}]
+rect m1 $sd_left $bus_y $sd_right $bus_top
+rect m1 $sq_left $bus_y $sq_right $bus_top
+
+# output buses, QP below QN
+set qp_left  [expr {[region_x $data_x [expr {$data_fingers + 1}]] - 0.13}]
+set qp_right [expr {[region_x $quad_x [expr {$quad_fingers - 1}]] + 0.13}]
+rect m1 $qp_left $qp_bus_y $qp_right [expr {$qp_bus_y + 0.26}]
+set qn_left  [expr {[region_x $data_x 1] - 0.13}]
+set qn_right [expr {[region_x $quad_x [expr {$quad_gates - 1}]] + 0.13}]
+rect m1 $qn_left $qn_bus_y $qn_right [expr {$qn_bus_y + 0.26}]
+
+via1 $qp_x [expr {$qp_bus_y + 0.13}]
+via1 $qn_x [expr {$qn_bus_y + 0.13}]
+
+# ----------------------------------------------------------------------
+# Loads, QP above QN
+# ----------------------------------------------------------------------
+
+set load_left [expr {$qp_x + 0.28}]
+rppd_x $load_left $rn_y $load_width $load_length
+rppd_x $load_left $rp_y $load_width $load_length
+
+set vdd_x [expr {$load_left + $load_length + 0.28}]
+region_strap $vdd_x [expr {$rn_y + 0.07}] [expr {$cell_height - $rail_width}]
+region_strap $qp_x [expr {$rn_y + $load_width - 0.07}] $qn_bus_y
+via1 $qp_x [expr {$rp_y + $load_width / 2.0}]
+
+# ----------------------------------------------------------------------
+# Pins
+# ----------------------------------------------------------------------
+
+set index 1
+foreach {name x bottom class} [list \
+        DP  $dp_x  [expr {$pair_y - 0.86}]     input \
+        DN  $dn_x  [expr {$pair_y - 0.41}]     input \
+        CKP $ckp_x [expr {$clock_top + 0.56}]  input \
+        CKN $ckn_x [expr {$clock_top + 0.11}]  input \
+        QP  $qp_x  [expr {$pair_y - 0.86}]     output \
+        QN  $qn_x  [expr {$pair_y - 0.41}]     output] {
+    rect m2 [expr {$x - 0.10}] $bottom [expr {$x + 0.10}] $pin_top
+    pin_label $name m2 [expr {$x - 0.10}] $bottom [expr {$x + 0.10}] $pin_top \
+        $index $class signal
+    incr index
+}
+cml_supply_ports $width $index
+
+cml_save cml_lat_x1
