@@ -13,36 +13,44 @@ BUILD      := build
 
 CELLS      := cml_tap cml_lat_x1
 C          ?=
+MAGDIR     ?= mag
 
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all cells cell mag test deps clean
+.PHONY: all cells cell gds mag test deps clean
 
 all: cells
 
 deps:
 	@bash flow/deps.sh
 
+# every cell from its committed layout, and each drawing script run
+# again into build/mag for comparison with the committed one
 cells:
-	@for cell in $(CELLS); do $(MAKE) --no-print-directory cell C=$$cell || exit 1; done
+	@for cell in $(CELLS); do \
+	    $(MAKE) --no-print-directory mag C=$$cell MAGDIR=$(BUILD)/mag && \
+	    $(MAKE) --no-print-directory cell C=$$cell || exit 1; \
+	done
 
 # ----------------------------------------------------------------------
-# One cell: GDS, LEF, parasitics, LVS
+# One cell: GDS, LEF and parasitics, then LVS
 # ----------------------------------------------------------------------
 
-cell: deps
-	@test -n "$(C)" || { echo "make cell: give C=NAME"; exit 2; }
-	@test -f mag/$(C).mag || { echo "make cell: no mag/$(C).mag"; exit 2; }
-	@mkdir -p $(BUILD)/gds $(BUILD)/lef $(BUILD)/pex $(BUILD)/lvs $(BUILD)/log
-	CELL=$(C) BUILD=$(abspath $(BUILD)) $(MAGIC) flow/cell.tcl \
-	    </dev/null >$(BUILD)/log/$(C).magic.log 2>&1 \
-	    || { tail -20 $(BUILD)/log/$(C).magic.log; exit 1; }
-	$(PYTHON) flow/fix_gds.py $(BUILD)/gds/$(C).magic.gds $(BUILD)/gds/$(C).gds $(C)
+cell: gds
 	LVS_LAYOUT=$(BUILD)/lvs/$(C).spice LVS_SCHEMATIC=cdl/$(C).cdl LVS_CELL=$(C) \
 	    LVS_SETUP=$(NETGEN_SETUP) LVS_REPORT=$(BUILD)/lvs/$(C).out \
 	    netgen -batch source flow/lvs.tcl >$(BUILD)/log/$(C).netgen.log 2>&1 </dev/null \
 	    || { tail -20 $(BUILD)/log/$(C).netgen.log; exit 1; }
 	tclsh flow/lvs_verdict.tcl $(BUILD)/lvs/$(C).out
+
+gds: deps
+	@test -n "$(C)" || { echo "make gds: give C=NAME"; exit 2; }
+	@test -f mag/$(C).mag || { echo "make gds: no mag/$(C).mag"; exit 2; }
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef $(BUILD)/pex $(BUILD)/lvs $(BUILD)/log
+	CELL=$(C) BUILD=$(abspath $(BUILD)) $(MAGIC) flow/cell.tcl \
+	    </dev/null >$(BUILD)/log/$(C).magic.log 2>&1 \
+	    || { tail -20 $(BUILD)/log/$(C).magic.log; exit 1; }
+	$(PYTHON) flow/fix_gds.py $(BUILD)/gds/$(C).magic.gds $(BUILD)/gds/$(C).gds $(C)
 
 # ----------------------------------------------------------------------
 # Layout from its drawing script
@@ -50,9 +58,10 @@ cell: deps
 
 mag: deps
 	@test -n "$(C)" || { echo "make mag: give C=NAME"; exit 2; }
-	@mkdir -p $(BUILD)/log
-	cd mag && CELL=$(C) $(MAGIC) ../flow/draw.tcl </dev/null >../$(BUILD)/log/$(C).mag.log 2>&1 \
-	    || { tail -20 ../$(BUILD)/log/$(C).mag.log; exit 1; }
+	@mkdir -p $(BUILD)/log $(MAGDIR)
+	cd $(MAGDIR) && CELL=$(C) $(MAGIC) $(abspath flow/draw.tcl) </dev/null \
+	    >$(abspath $(BUILD))/log/$(C).mag.log 2>&1 \
+	    || { tail -20 $(BUILD)/log/$(C).mag.log; exit 1; }
 
 # ----------------------------------------------------------------------
 # Tests, then sign-off

@@ -25,3 +25,10 @@ if [ ${#missing[@]} -gt 0 ]; then
     apt-get update -qq
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
+
+# the GDS fix-up imports klayout.db, which Debian does not serve
+python=${PYTHON_EXE:-python3}
+if ! "$python" -c 'import klayout.db' >/dev/null 2>&1; then
+    echo "deps: installing the klayout Python module"
+    "$python" -m pip install --quiet klayout
+fi

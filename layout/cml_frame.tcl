@@ -65,7 +65,7 @@ proc cml_supply_ports {width first} {
         $first inout power
     pin_label VSS m1 0 0 $width $rail_width [expr {$first + 1}] inout ground
     pin_label VBIAS m3 0 $bias_bottom $width $bias_top [expr {$first + 2}] \
-        input signal
+        inout signal
 }
 
 proc cml_save {name} {

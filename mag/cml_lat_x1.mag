@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797725774
+timestamp 1797726097
 << checkpaint >>
 rect -1000 -1000 1960 2134
 << nmos >>
@@ -441,7 +441,7 @@ port 7 nsew power bidirectional
 flabel metal1 0 0 960 126 0 FreeSans 80 0 0 0 VSS
 port 8 nsew ground bidirectional
 flabel metal3 0 546 960 588 0 FreeSans 80 0 0 0 VBIAS
-port 9 nsew signal input
+port 9 nsew signal bidirectional
 << properties >>
 string FIXED_BBOX 0 0 960 1134
 string LEFclass CORE

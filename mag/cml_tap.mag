@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797725774
+timestamp 1797726096
 << checkpaint >>
 rect -1000 -1000 1144 2134
 << nwell >>
@@ -34,7 +34,7 @@ port 1 nsew power bidirectional
 flabel metal1 0 0 144 126 0 FreeSans 80 0 0 0 VSS
 port 2 nsew ground bidirectional
 flabel metal3 0 546 144 588 0 FreeSans 80 0 0 0 VBIAS
-port 3 nsew signal input
+port 3 nsew signal bidirectional
 << properties >>
 string FIXED_BBOX 0 0 144 1134
 string LEFclass CORE

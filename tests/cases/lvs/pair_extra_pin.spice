@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------
+* pair_extra_pin.spice
+* Differential pair with an unconnected VBIAS pin
+* ----------------------------------------------------------------------
+
+.subckt pair DP DN OP ON TAIL VSS VBIAS
+M0 OP DP TAIL VSS sg13_lv_nmos w=2u l=0.13u ng=1
+M1 ON DN TAIL VSS sg13_lv_nmos w=2u l=0.13u ng=1
+.ends

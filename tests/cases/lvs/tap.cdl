@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------
+* tap.cdl
+* Tie cell schematic
+* ----------------------------------------------------------------------
+
+.SUBCKT tap VDD VSS VBIAS
+.ENDS

@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------
+* tap_no_bias.cdl
+* Tie cell schematic without VBIAS
+* ----------------------------------------------------------------------
+
+.SUBCKT tap VDD VSS
+.ENDS
