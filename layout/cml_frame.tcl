@@ -79,8 +79,7 @@ proc cml_save {name} {
 # Device rows
 # ----------------------------------------------------------------------
 
-# Gate pitch: 0.13 um gate, 0.11 um to each 0.16 um contact
-set gate_pitch  0.51
+# Gate pitch is the gate length plus 0.11 um to each 0.16 um contact
 set end_margin  0.15
 set strap_width 0.16
 
@@ -88,29 +87,31 @@ proc snap5 {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
+proc gate_pitch {length} {
+    return [expr {$length + 0.38}]
+}
+
 # x of the contact centre of region j of a row starting at x0
-proc region_x {x0 j} {
-    global gate_pitch end_margin
-    return [snap5 [expr {$x0 + $end_margin + $gate_pitch * $j}]]
+proc region_x {x0 j {length 0.13}} {
+    global end_margin
+    return [snap5 [expr {$x0 + $end_margin + [gate_pitch $length] * $j}]]
 }
 
 # x of the left edge of gate k
-proc gate_x {x0 k} {
-    global gate_pitch
-    return [snap5 [expr {$x0 + 0.34 + $gate_pitch * $k}]]
+proc gate_x {x0 k {length 0.13}} {
+    return [snap5 [expr {$x0 + 0.34 + [gate_pitch $length] * $k}]]
 }
 
-proc row_length {gates} {
-    global gate_pitch
-    return [snap5 [expr {0.30 + $gate_pitch * $gates}]]
+proc row_length {gates {length 0.13}} {
+    return [snap5 [expr {0.30 + [gate_pitch $length] * $gates}]]
 }
 
 # n-diffusion with a contact in every source and drain region
-proc diff_row {x0 y0 width gates} {
-    set x1 [expr {$x0 + [row_length $gates]}]
+proc diff_row {x0 y0 width gates {length 0.13}} {
+    set x1 [expr {$x0 + [row_length $gates $length]}]
     rect ndiff $x0 $y0 $x1 [expr {$y0 + $width}]
     for {set j 0} {$j <= $gates} {incr j} {
-        set cx [region_x $x0 $j]
+        set cx [region_x $x0 $j $length]
         rect ndc [expr {$cx - 0.08}] [expr {$y0 + 0.07}] \
             [expr {$cx + 0.08}] [expr {$y0 + $width - 0.07}]
         rect m1 [expr {$cx - 0.13}] [expr {$y0 + 0.07}] \
@@ -119,9 +120,9 @@ proc diff_row {x0 y0 width gates} {
 }
 
 # Gate finger k from y1 to y2
-proc finger {x0 k y1 y2} {
-    set gx [gate_x $x0 $k]
-    rect poly $gx $y1 [expr {$gx + 0.13}] $y2
+proc finger {x0 k y1 y2 {length 0.13}} {
+    set gx [gate_x $x0 $k $length]
+    rect poly $gx $y1 [expr {$gx + $length}] $y2
 }
 
 # Poly contact with Metal1 and via1 to Metal2 on top

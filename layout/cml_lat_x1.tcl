@@ -5,15 +5,17 @@
 
 source [file join [file dirname [info script]] cml_frame.tcl]
 
-# Sizes, fingers per device and finger width in um
-set clock_fingers 4
-set clock_width   1.00
-set data_fingers  4
+# Sizes, as in cdl/cml_lat_x1.cdl: fingers per device, finger width and
+# length in um
+set clock_fingers 2
+set clock_width   1.50
+set clock_length  0.13
+set data_fingers  10
 set data_width    2.00
-set quad_fingers  2
-set quad_width    1.00
+set quad_fingers  12
+set quad_width    2.00
 set load_width    0.50
-set load_length   2.00
+set load_length   0.80
 
 proc track {k} {
     return [snap5 [expr {0.24 + 0.48 * $k}]]
@@ -30,11 +32,11 @@ proc first_track_after {x} {
 set data_gates  [expr {2 * $data_fingers}]
 set quad_gates  [expr {2 * $quad_fingers}]
 set clock_gates [expr {2 * $clock_fingers}]
-
-set data_x   0.24
-set data_end [region_x $data_x $data_gates]
+set clock_pitch [gate_pitch $clock_length]
 
 # gate and output pins between the two pairs: DP DN QN QP
+set data_x   0.24
+set data_end [region_x $data_x $data_gates]
 set gap_track [first_track_after [expr {$data_end + 0.44}]]
 set dp_x [track $gap_track]
 set dn_x [track [expr {$gap_track + 1}]]
@@ -45,9 +47,9 @@ set quad_x   [snap5 [expr {$qp_x + 0.44 - 0.15}]]
 set quad_end [region_x $quad_x $quad_gates]
 
 # clock pair centred under the pins, its gate pins past its right end
-set centre  [expr {($dn_x + $qn_x) / 2.0}]
-set clock_x [snap5 [expr {$centre - 0.15 - 0.51 * $clock_fingers}]]
-set clock_end [region_x $clock_x $clock_gates]
+set centre    [expr {($dn_x + $qn_x) / 2.0}]
+set clock_x   [snap5 [expr {$centre - 0.15 - $clock_pitch * $clock_fingers}]]
+set clock_end [region_x $clock_x $clock_gates $clock_length]
 set clock_track [first_track_after [expr {$clock_end + 0.44}]]
 set ckn_x [track $clock_track]
 set ckp_x [track [expr {$clock_track + 1}]]
@@ -59,18 +61,18 @@ set width  [snap5 [expr {0.48 * ceil(($last_x - 1e-6) / 0.48)}]]
 # Floorplan along y
 # ----------------------------------------------------------------------
 
-set clock_y     1.40
-set clock_top   [expr {$clock_y + $clock_width}]
-set bus_y       [expr {$clock_top + 1.10}]
-set bus_top     [expr {$bus_y + 0.30}]
-set pair_y      [expr {$bus_top + 1.10}]
-set data_top    [expr {$pair_y + $data_width}]
-set quad_top    [expr {$pair_y + $quad_width}]
-set qp_bus_y    [expr {$data_top + 0.22}]
-set qn_bus_y    [expr {$data_top + 0.75}]
-set rn_y        [expr {$qn_bus_y + 0.26 + 0.40}]
-set rp_y        [expr {$rn_y + $load_width + 0.60}]
-set pin_top     9.90
+set clock_y   1.00
+set clock_top [expr {$clock_y + $clock_width}]
+set bus_y     [expr {$clock_top + 1.10}]
+set bus_top   [expr {$bus_y + 0.30}]
+set pair_y    [expr {$bus_top + 1.10}]
+set data_top  [expr {$pair_y + $data_width}]
+set quad_top  [expr {$pair_y + $quad_width}]
+set pair_top  [expr {max($data_top, $quad_top)}]
+set qp_bus_y  [expr {$pair_top + 0.22}]
+set qn_bus_y  [expr {$pair_top + 0.75}]
+set load_y    [expr {$qn_bus_y + 0.26 + 0.40}]
+set pin_top   9.90
 
 cml_frame cml_lat_x1 $width
 
@@ -78,30 +80,34 @@ cml_frame cml_lat_x1 $width
 # Clock pair, common source on VSS
 # ----------------------------------------------------------------------
 
-diff_row $clock_x $clock_y $clock_width $clock_gates
+diff_row $clock_x $clock_y $clock_width $clock_gates $clock_length
 
 # straps above the row: CKN near, CKP far
 set near_strap [expr {$clock_top + 0.18}]
 set far_strap  [expr {$clock_top + 0.63}]
 for {set k 0} {$k < $clock_gates} {incr k} {
-    if {$k < $clock_fingers} {
-        finger $clock_x $k [expr {$clock_y - 0.18}] [expr {$far_strap + 0.16}]
-    } else {
-        finger $clock_x $k [expr {$clock_y - 0.18}] [expr {$near_strap + 0.16}]
-    }
+    set strap [expr {$k < $clock_fingers ? $far_strap : $near_strap}]
+    finger $clock_x $k [expr {$clock_y - 0.18}] [expr {$strap + 0.16}] $clock_length
 }
-rect poly [gate_x $clock_x 0] $far_strap $ckp_x [expr {$far_strap + 0.16}]
-rect poly [gate_x $clock_x $clock_fingers] $near_strap $ckn_x [expr {$near_strap + 0.16}]
+rect poly [gate_x $clock_x 0 $clock_length] $far_strap $ckp_x [expr {$far_strap + 0.16}]
+rect poly [gate_x $clock_x $clock_fingers $clock_length] $near_strap \
+    $ckn_x [expr {$near_strap + 0.16}]
 gate_contact $ckp_x [expr {$far_strap + 0.08}]
 gate_contact $ckn_x [expr {$near_strap + 0.08}]
 
+# sources into VSS, drains up to SD and SQ.  The row starts below the
+# rail's edge, so drain contacts begin 0.18 um above it.
+set drain_bottom [expr {$rail_width + 0.18}]
 for {set j 0} {$j <= $clock_gates} {incr j} {
-    set x [region_x $clock_x $j]
+    set x [region_x $clock_x $j $clock_length]
     if {$j % 2 == 0} {
-        region_strap $x [expr {$clock_y + 0.07}] 0.90
-    } else {
-        region_strap $x [expr {$clock_top - 0.07}] $bus_y
+        continue
     }
+    box [expr {$x - 0.13}]um [expr {$clock_y + 0.07}]um [expr {$x + 0.13}]um ${drain_bottom}um
+    erase ndc
+    erase m1
+    rect ndiff [expr {$x - 0.08}] [expr {$clock_y + 0.07}] [expr {$x + 0.08}] $drain_bottom
+    region_strap $x [expr {$clock_top - 0.07}] $bus_y
 }
 
 # ----------------------------------------------------------------------
@@ -156,10 +162,12 @@ pair_straps $data_x $pair_y $data_width $data_fingers QN QP
 pair_straps $quad_x $pair_y $quad_width $quad_fingers QP QN
 
 # common-source buses SD and SQ
-set sd_right [expr {max([region_x $data_x $data_gates], [region_x $clock_x [expr {$clock_fingers - 1}]]) + 0.13}]
-set sq_left  [expr {min($quad_x + 0.15, [region_x $clock_x [expr {$clock_fingers + 1}]]) - 0.13}]
-set sd_left  [expr {min([region_x $data_x 0], [region_x $clock_x 1]) - 0.13}]
-set sq_right [expr {max([region_x $quad_x $quad_gates], [region_x $clock_x [expr {$clock_gates - 1}]]) + 0.13}]
+set clock_sd_end [region_x $clock_x [expr {$clock_fingers - 1}] $clock_length]
+set clock_sq_end [region_x $clock_x [expr {$clock_fingers + 1}] $clock_length]
+set sd_left  [expr {min([region_x $data_x 0], [region_x $clock_x 1 $clock_length]) - 0.13}]
+set sd_right [expr {max($data_end, $clock_sd_end) + 0.13}]
+set sq_left  [expr {min($quad_x + 0.15, $clock_sq_end) - 0.13}]
+set sq_right [expr {max($quad_end, [region_x $clock_x [expr {$clock_gates - 1}] $clock_length]) + 0.13}]
 rect m1 $sd_left $bus_y $sd_right $bus_top
 rect m1 $sq_left $bus_y $sq_right $bus_top
 
@@ -175,17 +183,21 @@ via1 $qp_x [expr {$qp_bus_y + 0.13}]
 via1 $qn_x [expr {$qn_bus_y + 0.13}]
 
 # ----------------------------------------------------------------------
-# Loads, QP above QN
+# Loads above the QN bus: QN's left of the pins, QP's on the QP pin
 # ----------------------------------------------------------------------
 
-set load_left [expr {$qp_x + 0.28}]
-rppd_x $load_left $rn_y $load_width $load_length
-rppd_x $load_left $rp_y $load_width $load_length
+set head 0.28
+set rp_left [expr {$qp_x + $head}]
+set rp_vdd  [expr {$rp_left + $load_length + $head}]
+rppd_x $rp_left $load_y $load_width $load_length
+via1 $qp_x [expr {$load_y + $load_width / 2.0}]
+region_strap $rp_vdd [expr {$load_y + 0.07}] [expr {$cell_height - $rail_width}]
 
-set vdd_x [expr {$load_left + $load_length + 0.28}]
-region_strap $vdd_x [expr {$rn_y + 0.07}] [expr {$cell_height - $rail_width}]
-region_strap $qp_x [expr {$rn_y + $load_width - 0.07}] $qn_bus_y
-via1 $qp_x [expr {$rp_y + $load_width / 2.0}]
+set rn_qn   [snap5 [expr {$qp_x - 1.30}]]
+set rn_vdd  [snap5 [expr {$rn_qn - 2 * $head - $load_length}]]
+rppd_x [expr {$rn_vdd + $head}] $load_y $load_width $load_length
+region_strap $rn_qn [expr {$load_y + $load_width - 0.07}] $qn_bus_y
+region_strap $rn_vdd [expr {$load_y + 0.07}] [expr {$cell_height - $rail_width}]
 
 # ----------------------------------------------------------------------
 # Pins
@@ -193,12 +205,12 @@ via1 $qp_x [expr {$rp_y + $load_width / 2.0}]
 
 set index 1
 foreach {name x bottom class} [list \
-        DP  $dp_x  [expr {$pair_y - 0.86}]     input \
-        DN  $dn_x  [expr {$pair_y - 0.41}]     input \
-        CKP $ckp_x [expr {$clock_top + 0.56}]  input \
-        CKN $ckn_x [expr {$clock_top + 0.11}]  input \
-        QP  $qp_x  [expr {$pair_y - 0.86}]     output \
-        QN  $qn_x  [expr {$pair_y - 0.41}]     output] {
+        DP  $dp_x  [expr {$pair_y - 0.89}]     input \
+        DN  $dn_x  [expr {$pair_y - 0.44}]     input \
+        CKP $ckp_x [expr {$clock_top + 0.53}]  input \
+        CKN $ckn_x [expr {$clock_top + 0.08}]  input \
+        QP  $qp_x  [expr {$pair_y - 0.89}]     output \
+        QN  $qn_x  [expr {$pair_y - 0.44}]     output] {
     rect m2 [expr {$x - 0.10}] $bottom [expr {$x + 0.10}] $pin_top
     pin_label $name m2 [expr {$x - 0.10}] $bottom [expr {$x + 0.10}] $pin_top \
         $index $class signal
