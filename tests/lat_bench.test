@@ -1,0 +1,250 @@
+# ----------------------------------------------------------------------
+# lat_bench.test
+# Latch benches run on a behavioural stub
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root bench figures.tcl]
+
+set spec_deck     [file join $root bench decks cml_lat_x1.sp]
+set headroom_deck [file join $root bench decks cml_lat_x1_headroom.sp]
+set stub          [file join $cases lat_x1_stub.sp]
+
+set latch {swing_mv voh_drop_mv hold_voh_drop_mv idd_ma ck_off_share_pct ck_density_ma_um}
+set headroom {}
+foreach suffix {_tr _hold _tr_worst _hold_worst} {
+    foreach name {vds_ckp vds_ckn vds_dp vds_dn vds_qp vds_qn vgs_track vgs_clock} {
+        lappend headroom ${name}_mv$suffix
+    }
+}
+lappend headroom hold_high_mv ck_off_share_pct hold_high_mv_worst ck_off_share_pct_worst
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc scratch {} {
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    for {set attempt 0} {$attempt < 100} {incr attempt} {
+        set folder [file join $base lat_bench-[pid]-[clock microseconds]-$attempt]
+        if {![file exists $folder]} {
+            file mkdir $folder
+            return $folder
+        }
+    }
+    error "lat_bench: no scratch folder under $base"
+}
+
+# Wrapper deck run in batch
+# The bench keeps {vdd}, so the wrapper gives it as a parameter.  The
+# deck's own title line is dropped, because only the wrapper's first line
+# is the title.
+proc run_bench {deck stub order side hold ripple} {
+    set folder [scratch]
+    set text [read_text $deck]
+    set body [string range $text [expr {[string first \n $text] + 1}] end]
+
+    set wrapper [file join $folder wrapper.sp]
+    set handle [open $wrapper w]
+    puts $handle "* lat_bench wrapper"
+    puts $handle ".param vdd = 1.2"
+    puts $handle ".param stub_order = $order stub_side = $side stub_hold = $hold stub_ripple = $ripple"
+    if {$stub ne ""} {
+        puts $handle ".include $stub"
+    }
+    puts -nonewline $handle $body
+    close $handle
+
+    catch {exec ngspice -b $wrapper 2>@1} output
+    file delete -force $folder
+    return $output
+}
+
+# One run of each variant, kept for the tests that read it
+proc bench_output {key deck stub order side hold ripple} {
+    global outputs
+    if {![info exists outputs($key)]} {
+        set outputs($key) [run_bench $deck $stub $order $side $hold $ripple]
+    }
+    return $outputs($key)
+}
+
+proc close_to {value expected {relative 2e-5}} {
+    expr {abs($value - $expected) <= $relative * abs($expected) + 1e-9}
+}
+
+# Figures against expected values, a list of mismatches
+proc compare {figures expected} {
+    set misses {}
+    dict for {name values} $expected {
+        set printed [dict get $figures $name]
+        if {[llength $printed] != [llength $values]} {
+            lappend misses "$name printed $printed"
+            continue
+        }
+        foreach value $printed want $values {
+            if {![close_to $value $want]} {
+                lappend misses "$name $value not $want"
+            }
+        }
+    }
+    return $misses
+}
+
+# ----------------------------------------------------------------------
+# Expected stub figures
+# ----------------------------------------------------------------------
+
+# Clock device width from the deck, which another edit may change
+regexp -line {^\.param\s+ck_width_um\s*=\s*([0-9.eE+-]+)} [read_text $spec_deck] -> ck_width_um
+
+# On clock device current in mA, hold against data, weight q
+proc on_current {q extra} {
+    set high  [expr {30 + 2 * $q + 0.5 * $extra}]
+    set low   [expr {290 + 3 * $q}]
+    set idd   [expr {0.805 + 0.01 * $q + 0.002 * $extra}]
+    expr {$idd * (1 - $high / ($high + $low))}
+}
+
+# Worst values over conditions are at weight 15 in either order, and
+# condition 16 has weight 31/3 early and 14/3 late.  Swing 259.5 + q is
+# least at weight 0, and 300 + 4q greatest at weight 15.
+proc spec_expected {q16} {
+    global ck_width_um
+    set density [expr {max([on_current $q16 1], [on_current $q16 0]) / $ck_width_um}]
+    dict create \
+        swing_mv         {259.5 360.0} \
+        voh_drop_mv      25.5 \
+        hold_voh_drop_mv 60.5 \
+        idd_ma           0.957 \
+        ck_off_share_pct [expr {100 * 60.5 / (60.5 + 335)}] \
+        ck_density_ma_um $density
+}
+
+# Headroom figures of the early stub at VDD 1.2 V, SD = 0.2 CKP, SQ = 0.2 CKN
+proc headroom_case {q ckhigh cklow suffix} {
+    set vdd 1200.0
+    set qp_tr   [expr {$vdd - 10 - $q - 0.5}]
+    set qn_tr   [expr {$vdd - 310 - 5 * $q}]
+    set qp_hold [expr {$vdd - 30 - 2 * $q - 0.5}]
+    set qn_hold [expr {$vdd - 290 - 3 * $q}]
+    set sd_tr   [expr {0.2 * $ckhigh}]
+    set sq_tr   [expr {0.2 * $cklow}]
+    set sd_hold $sq_tr
+    set sq_hold $sd_tr
+
+    set result [dict create]
+    foreach state {tr hold} {
+        set qp [set qp_$state]
+        set qn [set qn_$state]
+        set sd [set sd_$state]
+        set sq [set sq_$state]
+        dict set result vds_ckp_mv_$state$suffix   $sd
+        dict set result vds_ckn_mv_$state$suffix   $sq
+        dict set result vds_dp_mv_$state$suffix    [expr {$qn - $sd}]
+        dict set result vds_dn_mv_$state$suffix    [expr {$qp - $sd}]
+        dict set result vds_qp_mv_$state$suffix    [expr {$qp - $sq}]
+        dict set result vds_qn_mv_$state$suffix    [expr {$qn - $sq}]
+        dict set result vgs_track_mv_$state$suffix [expr {$vdd - $sd}]
+        dict set result vgs_clock_mv_$state$suffix $ckhigh
+    }
+    set drop [expr {$vdd - $qp_hold}]
+    dict set result hold_high_mv$suffix     $drop
+    dict set result ck_off_share_pct$suffix [expr {100 * $drop / ($drop + $vdd - $qn_hold)}]
+    return $result
+}
+
+# ----------------------------------------------------------------------
+# Spec bench
+# ----------------------------------------------------------------------
+
+test spec-early {every worst value at condition 0 and on QP} -body {
+    set output [bench_output early $spec_deck $stub 1 1 1 0]
+    compare [figures::parse $output $latch] [spec_expected [expr {31.0 / 3}]]
+} -result {}
+
+test spec-late {every worst value at condition 15 and on QN} -body {
+    set output [bench_output late $spec_deck $stub -1 0 1 0]
+    compare [figures::parse $output $latch] [spec_expected [expr {14.0 / 3}]]
+} -result {}
+
+test spec-flip {a latch that flips in hold prints no figures} -body {
+    set output [bench_output flip $spec_deck $stub 1 1 0 0]
+    list [regexp -line {^Error: cml_lat_x1 bench, state 2 of 0 did not settle} $output] \
+        [catch {figures::parse $output $latch} message] $message
+} -result {1 1 {figures: missing figure swing_mv}}
+
+test spec-ripple-past {2.2 mV of ripple in a window prints no figures} -body {
+    set output [bench_output ripple_past $spec_deck $stub 1 1 1 1.1e-3]
+    list [regexp -line {^Error: cml_lat_x1 bench, state 0 of 0 did not settle} $output] \
+        [catch {figures::parse $output $latch} message] $message
+} -result {1 1 {figures: missing figure swing_mv}}
+
+test spec-ripple-within {1.8 mV of ripple in a window settles} -body {
+    set output [bench_output ripple_within $spec_deck $stub 1 1 1 0.9e-3]
+    set figures [figures::parse $output $latch]
+    set expected [spec_expected [expr {31.0 / 3}]]
+    dict set expected swing_mv    {257.7 361.8}
+    dict set expected voh_drop_mv 26.4
+    dict set expected hold_voh_drop_mv 61.4
+    set misses {}
+    foreach name {swing_mv voh_drop_mv hold_voh_drop_mv} {
+        foreach value [dict get $figures $name] want [dict get $expected $name] {
+            if {abs($value - $want) > 0.01} {
+                lappend misses "$name $value not $want"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test spec-no-cell {a deck without the cell prints no figures} -body {
+    set output [run_bench $spec_deck "" 1 1 1 0]
+    figures::parse $output $latch
+} -returnCodes error -result {figures: missing figure swing_mv}
+
+# ----------------------------------------------------------------------
+# Headroom bench
+# ----------------------------------------------------------------------
+
+test headroom-figures {every device voltage of both cases} -body {
+    set output [bench_output headroom $headroom_deck $stub 1 1 1 0]
+    set expected [headroom_case [expr {15 - 8.0 / 3}] 1200.0 700.0 ""]
+    set expected [dict merge $expected [headroom_case 11.0 1140.0 690.0 _worst]]
+    compare [figures::parse $output $headroom] $expected
+} -result {}
+
+test headroom-flip {a latch that flips in hold prints no figures} -body {
+    set output [run_bench $headroom_deck $stub 1 1 0 0]
+    list [regexp -line {^Error: cml_lat_x1 headroom, state 1 of 0 did not settle} $output] \
+        [catch {figures::parse $output $headroom} message] $message
+} -result {1 1 {figures: missing figure vds_ckp_mv_tr}}
+
+test headroom-ripple {2.2 mV of ripple in a window prints no figures} -body {
+    set output [run_bench $headroom_deck $stub 1 1 1 1.1e-3]
+    list [regexp -line {^Error: cml_lat_x1 headroom, state 0 of 0 did not settle} $output] \
+        [catch {figures::parse $output $headroom} message] $message
+} -result {1 1 {figures: missing figure vds_ckp_mv_tr}}
+
+test headroom-no-inner-nets {a cell without SD and SQ prints no figures} -setup {
+    set folder [scratch]
+    set bare [file join $folder stub.sp]
+    set handle [open $bare w]
+    puts -nonewline $handle [regsub -all -line {^BS[DQ] .*$} [read_text $stub] ""]
+    close $handle
+} -body {
+    set output [run_bench $headroom_deck $bare 1 1 1 0]
+    list [regexp -line {^Error: cml_lat_x1 headroom, case 0 has no nets} $output] \
+        [catch {figures::parse $output $headroom} message] $message
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 {figures: missing figure vds_ckp_mv_tr}}
+
+cleanupTests
