@@ -10,12 +10,12 @@ source [file join [file dirname [info script]] cml_frame.tcl]
 set clock_fingers 2
 set clock_width   1.50
 set clock_length  0.13
-set data_fingers  10
-set data_width    2.00
-set quad_fingers  12
-set quad_width    2.00
+set data_fingers  8
+set data_width    3.00
+set quad_fingers  11
+set quad_width    3.00
 set load_width    0.50
-set load_length   0.80
+set load_length   0.78
 
 proc track {k} {
     return [snap5 [expr {0.24 + 0.48 * $k}]]
@@ -34,8 +34,20 @@ set quad_gates  [expr {2 * $quad_fingers}]
 set clock_gates [expr {2 * $clock_fingers}]
 set clock_pitch [gate_pitch $clock_length]
 
+# n-diffusion stays 0.32 um off the side edges, clear of a tap's NWell
+# (NW.d) where the pairs rise above the band's lower edge
+set side_margin 0.32
+
+# first and last source and drain regions of a merged pair
+proc first_drain {fingers} {
+    return [expr {$fingers % 2 == 0 ? 1 : 0}]
+}
+proc first_source {fingers} {
+    return [expr {$fingers % 2 == 0 ? 0 : 1}]
+}
+
 # gate and output pins between the two pairs: DP DN QN QP
-set data_x   0.24
+set data_x   $side_margin
 set data_end [region_x $data_x $data_gates]
 set gap_track [first_track_after [expr {$data_end + 0.44}]]
 set dp_x [track $gap_track]
@@ -54,7 +66,7 @@ set clock_track [first_track_after [expr {$clock_end + 0.44}]]
 set ckn_x [track $clock_track]
 set ckp_x [track [expr {$clock_track + 1}]]
 
-set last_x [expr {max($quad_end + 0.39, $ckp_x + 0.24)}]
+set last_x [expr {max($quad_end + 0.15 + $side_margin, $ckp_x + 0.24)}]
 set width  [snap5 [expr {0.48 * ceil(($last_x - 1e-6) / 0.48)}]]
 
 # ----------------------------------------------------------------------
@@ -149,7 +161,7 @@ proc pair_straps {x0 y0 width fingers first_drain second_drain} {
     set top [expr {$y0 + $width - 0.07}]
     for {set j 0} {$j <= 2 * $fingers} {incr j} {
         set x [region_x $x0 $j]
-        if {$j % 2 == 0} {
+        if {($j - $fingers) % 2 == 0} {
             region_strap $x [expr {$y0 + 0.07}] $bus_top
             continue
         }
@@ -164,10 +176,14 @@ pair_straps $quad_x $pair_y $quad_width $quad_fingers QP QN
 # common-source buses SD and SQ
 set clock_sd_end [region_x $clock_x [expr {$clock_fingers - 1}] $clock_length]
 set clock_sq_end [region_x $clock_x [expr {$clock_fingers + 1}] $clock_length]
-set sd_left  [expr {min([region_x $data_x 0], [region_x $clock_x 1 $clock_length]) - 0.13}]
-set sd_right [expr {max($data_end, $clock_sd_end) + 0.13}]
-set sq_left  [expr {min($quad_x + 0.15, $clock_sq_end) - 0.13}]
-set sq_right [expr {max($quad_end, [region_x $clock_x [expr {$clock_gates - 1}] $clock_length]) + 0.13}]
+set data_first [region_x $data_x [first_source $data_fingers]]
+set data_last  [region_x $data_x [expr {$data_gates - [first_source $data_fingers]}]]
+set quad_first [region_x $quad_x [first_source $quad_fingers]]
+set quad_last  [region_x $quad_x [expr {$quad_gates - [first_source $quad_fingers]}]]
+set sd_left  [expr {min($data_first, [region_x $clock_x 1 $clock_length]) - 0.13}]
+set sd_right [expr {max($data_last, $clock_sd_end) + 0.13}]
+set sq_left  [expr {min($quad_first, $clock_sq_end) - 0.13}]
+set sq_right [expr {max($quad_last, [region_x $clock_x [expr {$clock_gates - 1}] $clock_length]) + 0.13}]
 rect m1 $sd_left $bus_y $sd_right $bus_top
 rect m1 $sq_left $bus_y $sq_right $bus_top
 
@@ -175,8 +191,8 @@ rect m1 $sq_left $bus_y $sq_right $bus_top
 set qp_left  [expr {[region_x $data_x [expr {$data_fingers + 1}]] - 0.13}]
 set qp_right [expr {[region_x $quad_x [expr {$quad_fingers - 1}]] + 0.13}]
 rect m1 $qp_left $qp_bus_y $qp_right [expr {$qp_bus_y + 0.26}]
-set qn_left  [expr {[region_x $data_x 1] - 0.13}]
-set qn_right [expr {[region_x $quad_x [expr {$quad_gates - 1}]] + 0.13}]
+set qn_left  [expr {[region_x $data_x [first_drain $data_fingers]] - 0.13}]
+set qn_right [expr {[region_x $quad_x [expr {$quad_gates - [first_drain $quad_fingers]}]] + 0.13}]
 rect m1 $qn_left $qn_bus_y $qn_right [expr {$qn_bus_y + 0.26}]
 
 via1 $qp_x [expr {$qp_bus_y + 0.13}]

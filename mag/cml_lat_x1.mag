@@ -1,760 +1,694 @@
 magic
 tech ihp-sg13g2
-timestamp 1797726384
+timestamp 1797727630
 << checkpaint >>
 rect -1000 -1000 3592 2134
 << nmos >>
-rect 58 500 71 700
-rect 109 500 122 700
-rect 160 500 173 700
-rect 211 500 224 700
-rect 262 500 275 700
-rect 313 500 326 700
-rect 364 500 377 700
-rect 415 500 428 700
-rect 466 500 479 700
-rect 517 500 530 700
-rect 568 500 581 700
-rect 619 500 632 700
-rect 670 500 683 700
-rect 721 500 734 700
-rect 772 500 785 700
-rect 823 500 836 700
-rect 874 500 887 700
-rect 925 500 938 700
-rect 976 500 989 700
-rect 1027 500 1040 700
-rect 1335 500 1348 700
-rect 1386 500 1399 700
-rect 1437 500 1450 700
-rect 1488 500 1501 700
-rect 1539 500 1552 700
-rect 1590 500 1603 700
-rect 1641 500 1654 700
-rect 1692 500 1705 700
-rect 1743 500 1756 700
-rect 1794 500 1807 700
-rect 1845 500 1858 700
-rect 1896 500 1909 700
-rect 1947 500 1960 700
-rect 1998 500 2011 700
-rect 2049 500 2062 700
-rect 2100 500 2113 700
-rect 2151 500 2164 700
-rect 2202 500 2215 700
-rect 2253 500 2266 700
-rect 2304 500 2317 700
-rect 2355 500 2368 700
-rect 2406 500 2419 700
-rect 2457 500 2470 700
-rect 2508 500 2521 700
-rect 1117 100 1130 250
-rect 1168 100 1181 250
-rect 1219 100 1232 250
-rect 1270 100 1283 250
+rect 66 500 79 800
+rect 117 500 130 800
+rect 168 500 181 800
+rect 219 500 232 800
+rect 270 500 283 800
+rect 321 500 334 800
+rect 372 500 385 800
+rect 423 500 436 800
+rect 474 500 487 800
+rect 525 500 538 800
+rect 576 500 589 800
+rect 627 500 640 800
+rect 678 500 691 800
+rect 729 500 742 800
+rect 780 500 793 800
+rect 831 500 844 800
+rect 1143 500 1156 800
+rect 1194 500 1207 800
+rect 1245 500 1258 800
+rect 1296 500 1309 800
+rect 1347 500 1360 800
+rect 1398 500 1411 800
+rect 1449 500 1462 800
+rect 1500 500 1513 800
+rect 1551 500 1564 800
+rect 1602 500 1615 800
+rect 1653 500 1666 800
+rect 1704 500 1717 800
+rect 1755 500 1768 800
+rect 1806 500 1819 800
+rect 1857 500 1870 800
+rect 1908 500 1921 800
+rect 1959 500 1972 800
+rect 2010 500 2023 800
+rect 2061 500 2074 800
+rect 2112 500 2125 800
+rect 2163 500 2176 800
+rect 2214 500 2227 800
+rect 925 100 938 250
+rect 976 100 989 250
+rect 1027 100 1040 250
+rect 1078 100 1091 250
 << ndiff >>
-rect 24 693 58 700
-rect 24 507 31 693
-rect 47 507 58 693
-rect 24 500 58 507
-rect 71 693 109 700
-rect 71 507 82 693
-rect 98 507 109 693
-rect 71 500 109 507
-rect 122 693 160 700
-rect 122 507 133 693
-rect 149 507 160 693
-rect 122 500 160 507
-rect 173 693 211 700
-rect 173 507 184 693
-rect 200 507 211 693
-rect 173 500 211 507
-rect 224 693 262 700
-rect 224 507 235 693
-rect 251 507 262 693
-rect 224 500 262 507
-rect 275 693 313 700
-rect 275 507 286 693
-rect 302 507 313 693
-rect 275 500 313 507
-rect 326 693 364 700
-rect 326 507 337 693
-rect 353 507 364 693
-rect 326 500 364 507
-rect 377 693 415 700
-rect 377 507 388 693
-rect 404 507 415 693
-rect 377 500 415 507
-rect 428 693 466 700
-rect 428 507 439 693
-rect 455 507 466 693
-rect 428 500 466 507
-rect 479 693 517 700
-rect 479 507 490 693
-rect 506 507 517 693
-rect 479 500 517 507
-rect 530 693 568 700
-rect 530 507 541 693
-rect 557 507 568 693
-rect 530 500 568 507
-rect 581 693 619 700
-rect 581 507 592 693
-rect 608 507 619 693
-rect 581 500 619 507
-rect 632 693 670 700
-rect 632 507 643 693
-rect 659 507 670 693
-rect 632 500 670 507
-rect 683 693 721 700
-rect 683 507 694 693
-rect 710 507 721 693
-rect 683 500 721 507
-rect 734 693 772 700
-rect 734 507 745 693
-rect 761 507 772 693
-rect 734 500 772 507
-rect 785 693 823 700
-rect 785 507 796 693
-rect 812 507 823 693
-rect 785 500 823 507
-rect 836 693 874 700
-rect 836 507 847 693
-rect 863 507 874 693
-rect 836 500 874 507
-rect 887 693 925 700
-rect 887 507 898 693
-rect 914 507 925 693
-rect 887 500 925 507
-rect 938 693 976 700
-rect 938 507 949 693
-rect 965 507 976 693
-rect 938 500 976 507
-rect 989 693 1027 700
-rect 989 507 1000 693
-rect 1016 507 1027 693
-rect 989 500 1027 507
-rect 1040 693 1074 700
-rect 1040 507 1051 693
-rect 1067 507 1074 693
-rect 1040 500 1074 507
-rect 1301 693 1335 700
-rect 1301 507 1308 693
-rect 1324 507 1335 693
-rect 1301 500 1335 507
-rect 1348 693 1386 700
-rect 1348 507 1359 693
-rect 1375 507 1386 693
-rect 1348 500 1386 507
-rect 1399 693 1437 700
-rect 1399 507 1410 693
-rect 1426 507 1437 693
-rect 1399 500 1437 507
-rect 1450 693 1488 700
-rect 1450 507 1461 693
-rect 1477 507 1488 693
-rect 1450 500 1488 507
-rect 1501 693 1539 700
-rect 1501 507 1512 693
-rect 1528 507 1539 693
-rect 1501 500 1539 507
-rect 1552 693 1590 700
-rect 1552 507 1563 693
-rect 1579 507 1590 693
-rect 1552 500 1590 507
-rect 1603 693 1641 700
-rect 1603 507 1614 693
-rect 1630 507 1641 693
-rect 1603 500 1641 507
-rect 1654 693 1692 700
-rect 1654 507 1665 693
-rect 1681 507 1692 693
-rect 1654 500 1692 507
-rect 1705 693 1743 700
-rect 1705 507 1716 693
-rect 1732 507 1743 693
-rect 1705 500 1743 507
-rect 1756 693 1794 700
-rect 1756 507 1767 693
-rect 1783 507 1794 693
-rect 1756 500 1794 507
-rect 1807 693 1845 700
-rect 1807 507 1818 693
-rect 1834 507 1845 693
-rect 1807 500 1845 507
-rect 1858 693 1896 700
-rect 1858 507 1869 693
-rect 1885 507 1896 693
-rect 1858 500 1896 507
-rect 1909 693 1947 700
-rect 1909 507 1920 693
-rect 1936 507 1947 693
-rect 1909 500 1947 507
-rect 1960 693 1998 700
-rect 1960 507 1971 693
-rect 1987 507 1998 693
-rect 1960 500 1998 507
-rect 2011 693 2049 700
-rect 2011 507 2022 693
-rect 2038 507 2049 693
-rect 2011 500 2049 507
-rect 2062 693 2100 700
-rect 2062 507 2073 693
-rect 2089 507 2100 693
-rect 2062 500 2100 507
-rect 2113 693 2151 700
-rect 2113 507 2124 693
-rect 2140 507 2151 693
-rect 2113 500 2151 507
-rect 2164 693 2202 700
-rect 2164 507 2175 693
-rect 2191 507 2202 693
-rect 2164 500 2202 507
-rect 2215 693 2253 700
-rect 2215 507 2226 693
-rect 2242 507 2253 693
-rect 2215 500 2253 507
-rect 2266 693 2304 700
-rect 2266 507 2277 693
-rect 2293 507 2304 693
-rect 2266 500 2304 507
-rect 2317 693 2355 700
-rect 2317 507 2328 693
-rect 2344 507 2355 693
-rect 2317 500 2355 507
-rect 2368 693 2406 700
-rect 2368 507 2379 693
-rect 2395 507 2406 693
-rect 2368 500 2406 507
-rect 2419 693 2457 700
-rect 2419 507 2430 693
-rect 2446 507 2457 693
-rect 2419 500 2457 507
-rect 2470 693 2508 700
-rect 2470 507 2481 693
-rect 2497 507 2508 693
-rect 2470 500 2508 507
-rect 2521 693 2555 700
-rect 2521 507 2532 693
-rect 2548 507 2555 693
-rect 2521 500 2555 507
-rect 1083 243 1117 250
-rect 1083 107 1090 243
-rect 1106 107 1117 243
-rect 1083 100 1117 107
-rect 1130 243 1168 250
-rect 1130 144 1141 243
-rect 1157 144 1168 243
-rect 1130 100 1168 144
-rect 1181 243 1219 250
-rect 1181 107 1192 243
-rect 1208 107 1219 243
-rect 1181 100 1219 107
-rect 1232 243 1270 250
-rect 1232 144 1243 243
-rect 1259 144 1270 243
-rect 1232 100 1270 144
-rect 1283 243 1317 250
-rect 1283 107 1294 243
-rect 1310 107 1317 243
-rect 1283 100 1317 107
+rect 32 793 66 800
+rect 32 507 39 793
+rect 55 507 66 793
+rect 32 500 66 507
+rect 79 793 117 800
+rect 79 507 90 793
+rect 106 507 117 793
+rect 79 500 117 507
+rect 130 793 168 800
+rect 130 507 141 793
+rect 157 507 168 793
+rect 130 500 168 507
+rect 181 793 219 800
+rect 181 507 192 793
+rect 208 507 219 793
+rect 181 500 219 507
+rect 232 793 270 800
+rect 232 507 243 793
+rect 259 507 270 793
+rect 232 500 270 507
+rect 283 793 321 800
+rect 283 507 294 793
+rect 310 507 321 793
+rect 283 500 321 507
+rect 334 793 372 800
+rect 334 507 345 793
+rect 361 507 372 793
+rect 334 500 372 507
+rect 385 793 423 800
+rect 385 507 396 793
+rect 412 507 423 793
+rect 385 500 423 507
+rect 436 793 474 800
+rect 436 507 447 793
+rect 463 507 474 793
+rect 436 500 474 507
+rect 487 793 525 800
+rect 487 507 498 793
+rect 514 507 525 793
+rect 487 500 525 507
+rect 538 793 576 800
+rect 538 507 549 793
+rect 565 507 576 793
+rect 538 500 576 507
+rect 589 793 627 800
+rect 589 507 600 793
+rect 616 507 627 793
+rect 589 500 627 507
+rect 640 793 678 800
+rect 640 507 651 793
+rect 667 507 678 793
+rect 640 500 678 507
+rect 691 793 729 800
+rect 691 507 702 793
+rect 718 507 729 793
+rect 691 500 729 507
+rect 742 793 780 800
+rect 742 507 753 793
+rect 769 507 780 793
+rect 742 500 780 507
+rect 793 793 831 800
+rect 793 507 804 793
+rect 820 507 831 793
+rect 793 500 831 507
+rect 844 793 878 800
+rect 844 507 855 793
+rect 871 507 878 793
+rect 844 500 878 507
+rect 1109 793 1143 800
+rect 1109 507 1116 793
+rect 1132 507 1143 793
+rect 1109 500 1143 507
+rect 1156 793 1194 800
+rect 1156 507 1167 793
+rect 1183 507 1194 793
+rect 1156 500 1194 507
+rect 1207 793 1245 800
+rect 1207 507 1218 793
+rect 1234 507 1245 793
+rect 1207 500 1245 507
+rect 1258 793 1296 800
+rect 1258 507 1269 793
+rect 1285 507 1296 793
+rect 1258 500 1296 507
+rect 1309 793 1347 800
+rect 1309 507 1320 793
+rect 1336 507 1347 793
+rect 1309 500 1347 507
+rect 1360 793 1398 800
+rect 1360 507 1371 793
+rect 1387 507 1398 793
+rect 1360 500 1398 507
+rect 1411 793 1449 800
+rect 1411 507 1422 793
+rect 1438 507 1449 793
+rect 1411 500 1449 507
+rect 1462 793 1500 800
+rect 1462 507 1473 793
+rect 1489 507 1500 793
+rect 1462 500 1500 507
+rect 1513 793 1551 800
+rect 1513 507 1524 793
+rect 1540 507 1551 793
+rect 1513 500 1551 507
+rect 1564 793 1602 800
+rect 1564 507 1575 793
+rect 1591 507 1602 793
+rect 1564 500 1602 507
+rect 1615 793 1653 800
+rect 1615 507 1626 793
+rect 1642 507 1653 793
+rect 1615 500 1653 507
+rect 1666 793 1704 800
+rect 1666 507 1677 793
+rect 1693 507 1704 793
+rect 1666 500 1704 507
+rect 1717 793 1755 800
+rect 1717 507 1728 793
+rect 1744 507 1755 793
+rect 1717 500 1755 507
+rect 1768 793 1806 800
+rect 1768 507 1779 793
+rect 1795 507 1806 793
+rect 1768 500 1806 507
+rect 1819 793 1857 800
+rect 1819 507 1830 793
+rect 1846 507 1857 793
+rect 1819 500 1857 507
+rect 1870 793 1908 800
+rect 1870 507 1881 793
+rect 1897 507 1908 793
+rect 1870 500 1908 507
+rect 1921 793 1959 800
+rect 1921 507 1932 793
+rect 1948 507 1959 793
+rect 1921 500 1959 507
+rect 1972 793 2010 800
+rect 1972 507 1983 793
+rect 1999 507 2010 793
+rect 1972 500 2010 507
+rect 2023 793 2061 800
+rect 2023 507 2034 793
+rect 2050 507 2061 793
+rect 2023 500 2061 507
+rect 2074 793 2112 800
+rect 2074 507 2085 793
+rect 2101 507 2112 793
+rect 2074 500 2112 507
+rect 2125 793 2163 800
+rect 2125 507 2136 793
+rect 2152 507 2163 793
+rect 2125 500 2163 507
+rect 2176 793 2214 800
+rect 2176 507 2187 793
+rect 2203 507 2214 793
+rect 2176 500 2214 507
+rect 2227 793 2261 800
+rect 2227 507 2238 793
+rect 2254 507 2261 793
+rect 2227 500 2261 507
+rect 891 243 925 250
+rect 891 107 898 243
+rect 914 107 925 243
+rect 891 100 925 107
+rect 938 243 976 250
+rect 938 144 949 243
+rect 965 144 976 243
+rect 938 100 976 144
+rect 989 243 1027 250
+rect 989 107 1000 243
+rect 1016 107 1027 243
+rect 989 100 1027 107
+rect 1040 243 1078 250
+rect 1040 144 1051 243
+rect 1067 144 1078 243
+rect 1040 100 1078 144
+rect 1091 243 1125 250
+rect 1091 107 1102 243
+rect 1118 107 1125 243
+rect 1091 100 1125 107
 << ndiffc >>
-rect 31 507 47 693
-rect 82 507 98 693
-rect 133 507 149 693
-rect 184 507 200 693
-rect 235 507 251 693
-rect 286 507 302 693
-rect 337 507 353 693
-rect 388 507 404 693
-rect 439 507 455 693
-rect 490 507 506 693
-rect 541 507 557 693
-rect 592 507 608 693
-rect 643 507 659 693
-rect 694 507 710 693
-rect 745 507 761 693
-rect 796 507 812 693
-rect 847 507 863 693
-rect 898 507 914 693
-rect 949 507 965 693
-rect 1000 507 1016 693
-rect 1051 507 1067 693
-rect 1308 507 1324 693
-rect 1359 507 1375 693
-rect 1410 507 1426 693
-rect 1461 507 1477 693
-rect 1512 507 1528 693
-rect 1563 507 1579 693
-rect 1614 507 1630 693
-rect 1665 507 1681 693
-rect 1716 507 1732 693
-rect 1767 507 1783 693
-rect 1818 507 1834 693
-rect 1869 507 1885 693
-rect 1920 507 1936 693
-rect 1971 507 1987 693
-rect 2022 507 2038 693
-rect 2073 507 2089 693
-rect 2124 507 2140 693
-rect 2175 507 2191 693
-rect 2226 507 2242 693
-rect 2277 507 2293 693
-rect 2328 507 2344 693
-rect 2379 507 2395 693
-rect 2430 507 2446 693
-rect 2481 507 2497 693
-rect 2532 507 2548 693
-rect 1090 107 1106 243
-rect 1141 144 1157 243
-rect 1192 107 1208 243
-rect 1243 144 1259 243
-rect 1294 107 1310 243
+rect 39 507 55 793
+rect 90 507 106 793
+rect 141 507 157 793
+rect 192 507 208 793
+rect 243 507 259 793
+rect 294 507 310 793
+rect 345 507 361 793
+rect 396 507 412 793
+rect 447 507 463 793
+rect 498 507 514 793
+rect 549 507 565 793
+rect 600 507 616 793
+rect 651 507 667 793
+rect 702 507 718 793
+rect 753 507 769 793
+rect 804 507 820 793
+rect 855 507 871 793
+rect 1116 507 1132 793
+rect 1167 507 1183 793
+rect 1218 507 1234 793
+rect 1269 507 1285 793
+rect 1320 507 1336 793
+rect 1371 507 1387 793
+rect 1422 507 1438 793
+rect 1473 507 1489 793
+rect 1524 507 1540 793
+rect 1575 507 1591 793
+rect 1626 507 1642 793
+rect 1677 507 1693 793
+rect 1728 507 1744 793
+rect 1779 507 1795 793
+rect 1830 507 1846 793
+rect 1881 507 1897 793
+rect 1932 507 1948 793
+rect 1983 507 1999 793
+rect 2034 507 2050 793
+rect 2085 507 2101 793
+rect 2136 507 2152 793
+rect 2187 507 2203 793
+rect 2238 507 2254 793
+rect 898 107 914 243
+rect 949 144 965 243
+rect 1000 107 1016 243
+rect 1051 144 1067 243
+rect 1102 107 1118 243
 << ptapdiff >>
 rect 0 18 9 48
-rect 2583 18 2592 48
+rect 2295 18 2304 48
 << ptapdiffcont >>
-rect 9 18 2583 48
+rect 9 18 2295 48
 << poly >>
-rect 991 884 1034 891
-rect 991 848 998 884
-rect 1014 848 1034 884
-rect 991 841 1034 848
-rect 1114 884 1157 891
-rect 1114 848 1134 884
-rect 1150 848 1157 884
-rect 1114 841 1157 848
-rect 1257 884 1300 891
-rect 1257 848 1264 884
-rect 1280 848 1300 884
-rect 1257 841 1300 848
-rect 1380 884 1423 891
-rect 1380 848 1400 884
-rect 1416 848 1423 884
-rect 1380 841 1423 848
-rect 58 700 71 718
-rect 109 700 122 718
-rect 160 700 173 718
-rect 211 700 224 718
-rect 262 700 275 718
-rect 313 700 326 718
-rect 364 700 377 718
-rect 415 700 428 718
-rect 466 700 479 718
-rect 517 700 530 718
-rect 568 700 581 718
-rect 619 700 632 718
-rect 670 700 683 718
-rect 721 700 734 718
-rect 772 700 785 718
-rect 823 700 836 718
-rect 874 700 887 718
-rect 925 700 938 718
-rect 976 700 989 718
-rect 1027 700 1040 718
-rect 1335 700 1348 718
-rect 1386 700 1399 718
-rect 1437 700 1450 718
-rect 1488 700 1501 718
-rect 1539 700 1552 718
-rect 1590 700 1603 718
-rect 1641 700 1654 718
-rect 1692 700 1705 718
-rect 1743 700 1756 718
-rect 1794 700 1807 718
-rect 1845 700 1858 718
-rect 1896 700 1909 718
-rect 1947 700 1960 718
-rect 1998 700 2011 718
-rect 2049 700 2062 718
-rect 2100 700 2113 718
-rect 2151 700 2164 718
-rect 2202 700 2215 718
-rect 2253 700 2266 718
-rect 2304 700 2317 718
-rect 2355 700 2368 718
-rect 2406 700 2419 718
-rect 2457 700 2470 718
-rect 2508 700 2521 718
-rect 58 437 71 500
-rect 109 437 122 500
-rect 160 437 173 500
-rect 211 437 224 500
-rect 262 437 275 500
-rect 313 437 326 500
-rect 364 437 377 500
-rect 415 437 428 500
-rect 466 437 479 500
-rect 517 437 530 500
-rect 568 482 581 500
-rect 619 482 632 500
-rect 670 482 683 500
-rect 721 482 734 500
-rect 772 482 785 500
-rect 823 482 836 500
-rect 874 482 887 500
-rect 925 482 938 500
-rect 976 482 989 500
-rect 1027 482 1040 500
-rect 1161 482 1191 489
-rect 568 466 1168 482
-rect 1184 466 1191 482
-rect 1161 459 1191 466
-rect 1209 482 1239 489
-rect 1335 482 1348 500
-rect 1386 482 1399 500
-rect 1437 482 1450 500
-rect 1488 482 1501 500
-rect 1539 482 1552 500
-rect 1590 482 1603 500
-rect 1641 482 1654 500
-rect 1692 482 1705 500
-rect 1743 482 1756 500
-rect 1794 482 1807 500
-rect 1845 482 1858 500
-rect 1896 482 1909 500
-rect 1209 466 1216 482
-rect 1232 466 1909 482
-rect 1209 459 1239 466
-rect 1113 437 1143 444
-rect 58 421 1120 437
-rect 1136 421 1143 437
-rect 1113 414 1143 421
-rect 1257 437 1287 444
-rect 1947 437 1960 500
-rect 1998 437 2011 500
-rect 2049 437 2062 500
-rect 2100 437 2113 500
-rect 2151 437 2164 500
-rect 2202 437 2215 500
-rect 2253 437 2266 500
-rect 2304 437 2317 500
-rect 2355 437 2368 500
-rect 2406 437 2419 500
-rect 2457 437 2470 500
-rect 2508 437 2521 500
-rect 1257 421 1264 437
-rect 1280 421 2521 437
-rect 1257 414 1287 421
-rect 1401 329 1431 336
-rect 1117 313 1408 329
-rect 1424 313 1431 329
-rect 1117 250 1130 313
-rect 1168 250 1181 313
-rect 1401 306 1431 313
-rect 1353 284 1383 291
-rect 1219 268 1360 284
-rect 1376 268 1383 284
-rect 1219 250 1232 268
-rect 1270 250 1283 268
-rect 1353 261 1383 268
-rect 1117 82 1130 100
-rect 1168 82 1181 100
-rect 1219 82 1232 100
-rect 1270 82 1283 100
+rect 801 984 844 991
+rect 801 948 808 984
+rect 824 948 844 984
+rect 801 941 844 948
+rect 922 984 965 991
+rect 922 948 942 984
+rect 958 948 965 984
+rect 922 941 965 948
+rect 1065 984 1108 991
+rect 1065 948 1072 984
+rect 1088 948 1108 984
+rect 1065 941 1108 948
+rect 1186 984 1229 991
+rect 1186 948 1206 984
+rect 1222 948 1229 984
+rect 1186 941 1229 948
+rect 66 800 79 818
+rect 117 800 130 818
+rect 168 800 181 818
+rect 219 800 232 818
+rect 270 800 283 818
+rect 321 800 334 818
+rect 372 800 385 818
+rect 423 800 436 818
+rect 474 800 487 818
+rect 525 800 538 818
+rect 576 800 589 818
+rect 627 800 640 818
+rect 678 800 691 818
+rect 729 800 742 818
+rect 780 800 793 818
+rect 831 800 844 818
+rect 1143 800 1156 818
+rect 1194 800 1207 818
+rect 1245 800 1258 818
+rect 1296 800 1309 818
+rect 1347 800 1360 818
+rect 1398 800 1411 818
+rect 1449 800 1462 818
+rect 1500 800 1513 818
+rect 1551 800 1564 818
+rect 1602 800 1615 818
+rect 1653 800 1666 818
+rect 1704 800 1717 818
+rect 1755 800 1768 818
+rect 1806 800 1819 818
+rect 1857 800 1870 818
+rect 1908 800 1921 818
+rect 1959 800 1972 818
+rect 2010 800 2023 818
+rect 2061 800 2074 818
+rect 2112 800 2125 818
+rect 2163 800 2176 818
+rect 2214 800 2227 818
+rect 66 437 79 500
+rect 117 437 130 500
+rect 168 437 181 500
+rect 219 437 232 500
+rect 270 437 283 500
+rect 321 437 334 500
+rect 372 437 385 500
+rect 423 437 436 500
+rect 474 482 487 500
+rect 525 482 538 500
+rect 576 482 589 500
+rect 627 482 640 500
+rect 678 482 691 500
+rect 729 482 742 500
+rect 780 482 793 500
+rect 831 482 844 500
+rect 969 482 999 489
+rect 474 466 976 482
+rect 992 466 999 482
+rect 969 459 999 466
+rect 1017 482 1047 489
+rect 1143 482 1156 500
+rect 1194 482 1207 500
+rect 1245 482 1258 500
+rect 1296 482 1309 500
+rect 1347 482 1360 500
+rect 1398 482 1411 500
+rect 1449 482 1462 500
+rect 1500 482 1513 500
+rect 1551 482 1564 500
+rect 1602 482 1615 500
+rect 1653 482 1666 500
+rect 1017 466 1024 482
+rect 1040 466 1666 482
+rect 1017 459 1047 466
+rect 921 437 951 444
+rect 66 421 928 437
+rect 944 421 951 437
+rect 921 414 951 421
+rect 1065 437 1095 444
+rect 1704 437 1717 500
+rect 1755 437 1768 500
+rect 1806 437 1819 500
+rect 1857 437 1870 500
+rect 1908 437 1921 500
+rect 1959 437 1972 500
+rect 2010 437 2023 500
+rect 2061 437 2074 500
+rect 2112 437 2125 500
+rect 2163 437 2176 500
+rect 2214 437 2227 500
+rect 1065 421 1072 437
+rect 1088 421 2227 437
+rect 1065 414 1095 421
+rect 1209 329 1239 336
+rect 925 313 1216 329
+rect 1232 313 1239 329
+rect 925 250 938 313
+rect 976 250 989 313
+rect 1209 306 1239 313
+rect 1161 284 1191 291
+rect 1027 268 1168 284
+rect 1184 268 1191 284
+rect 1027 250 1040 268
+rect 1078 250 1091 268
+rect 1161 261 1191 268
+rect 925 82 938 100
+rect 976 82 989 100
+rect 1027 82 1040 100
+rect 1078 82 1091 100
 << polycont >>
-rect 998 848 1014 884
-rect 1134 848 1150 884
-rect 1264 848 1280 884
-rect 1400 848 1416 884
-rect 1168 466 1184 482
-rect 1216 466 1232 482
-rect 1120 421 1136 437
-rect 1264 421 1280 437
-rect 1408 313 1424 329
-rect 1360 268 1376 284
+rect 808 948 824 984
+rect 942 948 958 984
+rect 1072 948 1088 984
+rect 1206 948 1222 984
+rect 976 466 992 482
+rect 1024 466 1040 482
+rect 928 421 944 437
+rect 1072 421 1088 437
+rect 1216 313 1232 329
+rect 1168 268 1184 284
 << ppolyres >>
-rect 1034 841 1114 891
-rect 1300 841 1380 891
+rect 844 941 922 991
+rect 1108 941 1186 991
 << metal1 >>
-rect 0 1008 2592 1134
-rect 993 884 1019 1008
-rect 1395 884 1421 1008
-rect 993 848 998 884
-rect 1014 848 1019 884
-rect 1129 848 1134 884
-rect 1150 848 1155 884
-rect 1259 876 1264 884
-rect 1280 876 1285 884
-rect 1259 856 1262 876
-rect 1282 856 1285 876
-rect 1259 848 1264 856
-rect 1280 848 1285 856
-rect 1395 848 1400 884
-rect 1416 848 1421 884
-rect 1129 801 1155 848
-rect 1211 801 1237 806
-rect 77 798 2502 801
-rect 77 778 1214 798
-rect 1234 778 2502 798
-rect 77 775 2502 778
-rect 77 693 103 775
-rect 179 693 205 775
-rect 281 693 307 775
-rect 383 693 409 775
-rect 485 693 511 775
-rect 1211 770 1237 775
-rect 1259 748 1285 753
-rect 587 745 1890 748
-rect 587 725 1262 745
-rect 1282 725 1890 745
-rect 587 722 1890 725
-rect 587 693 613 722
-rect 689 693 715 722
-rect 791 693 817 722
-rect 893 693 919 722
-rect 995 693 1021 722
-rect 1259 717 1285 722
-rect 1354 693 1380 722
-rect 1456 693 1482 722
-rect 1558 693 1584 722
-rect 1660 693 1686 722
-rect 1762 693 1788 722
-rect 1864 693 1890 722
-rect 1966 693 1992 775
-rect 2068 693 2094 775
-rect 2170 693 2196 775
-rect 2272 693 2298 775
-rect 2374 693 2400 775
-rect 2476 693 2502 775
-rect 26 507 31 693
-rect 47 507 52 693
-rect 77 507 82 693
-rect 98 507 103 693
-rect 128 507 133 693
-rect 149 507 154 693
-rect 179 507 184 693
-rect 200 507 205 693
-rect 230 507 235 693
-rect 251 507 256 693
-rect 281 507 286 693
-rect 302 507 307 693
-rect 332 507 337 693
-rect 353 507 358 693
-rect 383 507 388 693
-rect 404 507 409 693
-rect 434 507 439 693
-rect 455 507 460 693
-rect 485 507 490 693
-rect 506 507 511 693
-rect 536 507 541 693
-rect 557 507 562 693
-rect 587 507 592 693
-rect 608 507 613 693
-rect 638 507 643 693
-rect 659 507 664 693
-rect 689 507 694 693
-rect 710 507 715 693
-rect 740 507 745 693
-rect 761 507 766 693
-rect 791 507 796 693
-rect 812 507 817 693
-rect 842 507 847 693
-rect 863 507 868 693
-rect 893 507 898 693
-rect 914 507 919 693
-rect 944 507 949 693
-rect 965 507 970 693
-rect 995 507 1000 693
-rect 1016 507 1021 693
-rect 1046 507 1051 693
-rect 1067 507 1072 693
-rect 26 390 52 507
-rect 128 390 154 507
-rect 230 390 256 507
-rect 332 390 358 507
-rect 434 390 460 507
-rect 536 390 562 507
-rect 638 390 664 507
-rect 740 390 766 507
-rect 842 390 868 507
-rect 944 390 970 507
-rect 1046 390 1072 507
-rect 1303 507 1308 693
-rect 1324 507 1329 693
-rect 1354 507 1359 693
-rect 1375 507 1380 693
-rect 1405 507 1410 693
-rect 1426 507 1431 693
-rect 1456 507 1461 693
-rect 1477 507 1482 693
-rect 1507 507 1512 693
-rect 1528 507 1533 693
-rect 1558 507 1563 693
-rect 1579 507 1584 693
-rect 1609 507 1614 693
-rect 1630 507 1635 693
-rect 1660 507 1665 693
-rect 1681 507 1686 693
-rect 1711 507 1716 693
-rect 1732 507 1737 693
-rect 1762 507 1767 693
-rect 1783 507 1788 693
-rect 1813 507 1818 693
-rect 1834 507 1839 693
-rect 1864 507 1869 693
-rect 1885 507 1890 693
-rect 1915 507 1920 693
-rect 1936 507 1941 693
-rect 1966 507 1971 693
-rect 1987 507 1992 693
-rect 2017 507 2022 693
-rect 2038 507 2043 693
-rect 2068 507 2073 693
-rect 2089 507 2094 693
-rect 2119 507 2124 693
-rect 2140 507 2145 693
-rect 2170 507 2175 693
-rect 2191 507 2196 693
-rect 2221 507 2226 693
-rect 2242 507 2247 693
-rect 2272 507 2277 693
-rect 2293 507 2298 693
-rect 2323 507 2328 693
-rect 2344 507 2349 693
-rect 2374 507 2379 693
-rect 2395 507 2400 693
-rect 2425 507 2430 693
-rect 2446 507 2451 693
-rect 2476 507 2481 693
-rect 2497 507 2502 693
-rect 2527 507 2532 693
-rect 2548 507 2553 693
-rect 1163 484 1189 492
-rect 1163 464 1166 484
-rect 1186 464 1189 484
-rect 1163 456 1189 464
-rect 1211 484 1237 492
-rect 1211 464 1214 484
-rect 1234 464 1237 484
-rect 1211 456 1237 464
-rect 1115 439 1141 447
-rect 1115 419 1118 439
-rect 1138 419 1141 439
-rect 1115 411 1141 419
-rect 1259 439 1285 447
-rect 1259 419 1262 439
-rect 1282 419 1285 439
-rect 1259 411 1285 419
-rect 1303 390 1329 507
-rect 1405 390 1431 507
-rect 1507 390 1533 507
-rect 1609 390 1635 507
-rect 1711 390 1737 507
-rect 1813 390 1839 507
-rect 1915 390 1941 507
-rect 2017 390 2043 507
-rect 2119 390 2145 507
-rect 2221 390 2247 507
-rect 2323 390 2349 507
-rect 2425 390 2451 507
-rect 2527 390 2553 507
-rect 26 360 1162 390
-rect 1136 243 1162 360
-rect 1238 360 2553 390
-rect 1238 243 1264 360
-rect 1403 331 1429 339
-rect 1403 311 1406 331
-rect 1426 311 1429 331
-rect 1403 303 1429 311
-rect 1355 286 1381 294
-rect 1355 266 1358 286
-rect 1378 266 1381 286
-rect 1355 258 1381 266
-rect 1085 126 1090 243
-rect 0 107 1090 126
-rect 1106 126 1111 243
-rect 1136 144 1141 243
-rect 1157 144 1162 243
-rect 1187 126 1192 243
-rect 1106 107 1136 126
-rect 1162 107 1192 126
-rect 1208 126 1213 243
-rect 1238 144 1243 243
-rect 1259 144 1264 243
-rect 1289 126 1294 243
-rect 1208 107 1238 126
-rect 1264 107 1294 126
-rect 1310 126 1315 243
-rect 1310 107 2592 126
-rect 0 48 2592 107
+rect 0 1008 2304 1134
+rect 803 984 829 1008
+rect 1201 984 1227 1008
+rect 803 948 808 984
+rect 824 948 829 984
+rect 937 948 942 984
+rect 958 948 963 984
+rect 1067 976 1072 984
+rect 1088 976 1093 984
+rect 1067 956 1070 976
+rect 1090 956 1093 976
+rect 1067 948 1072 956
+rect 1088 948 1093 956
+rect 1201 948 1206 984
+rect 1222 948 1227 984
+rect 937 901 963 948
+rect 1019 901 1045 906
+rect 85 898 2259 901
+rect 85 878 1022 898
+rect 1042 878 2259 898
+rect 85 875 2259 878
+rect 85 793 111 875
+rect 187 793 213 875
+rect 289 793 315 875
+rect 391 793 417 875
+rect 1019 870 1045 875
+rect 1067 848 1093 853
+rect 493 845 1647 848
+rect 493 825 1070 845
+rect 1090 825 1647 845
+rect 493 822 1647 825
+rect 493 793 519 822
+rect 595 793 621 822
+rect 697 793 723 822
+rect 799 793 825 822
+rect 1067 817 1093 822
+rect 1111 793 1137 822
+rect 1213 793 1239 822
+rect 1315 793 1341 822
+rect 1417 793 1443 822
+rect 1519 793 1545 822
+rect 1621 793 1647 822
+rect 1723 793 1749 875
+rect 1825 793 1851 875
+rect 1927 793 1953 875
+rect 2029 793 2055 875
+rect 2131 793 2157 875
+rect 2233 793 2259 875
+rect 34 507 39 793
+rect 55 507 60 793
+rect 85 507 90 793
+rect 106 507 111 793
+rect 136 507 141 793
+rect 157 507 162 793
+rect 187 507 192 793
+rect 208 507 213 793
+rect 238 507 243 793
+rect 259 507 264 793
+rect 289 507 294 793
+rect 310 507 315 793
+rect 340 507 345 793
+rect 361 507 366 793
+rect 391 507 396 793
+rect 412 507 417 793
+rect 442 507 447 793
+rect 463 507 468 793
+rect 493 507 498 793
+rect 514 507 519 793
+rect 544 507 549 793
+rect 565 507 570 793
+rect 595 507 600 793
+rect 616 507 621 793
+rect 646 507 651 793
+rect 667 507 672 793
+rect 697 507 702 793
+rect 718 507 723 793
+rect 748 507 753 793
+rect 769 507 774 793
+rect 799 507 804 793
+rect 820 507 825 793
+rect 850 507 855 793
+rect 871 507 876 793
+rect 1111 507 1116 793
+rect 1132 507 1137 793
+rect 1162 507 1167 793
+rect 1183 507 1188 793
+rect 1213 507 1218 793
+rect 1234 507 1239 793
+rect 1264 507 1269 793
+rect 1285 507 1290 793
+rect 1315 507 1320 793
+rect 1336 507 1341 793
+rect 1366 507 1371 793
+rect 1387 507 1392 793
+rect 1417 507 1422 793
+rect 1438 507 1443 793
+rect 1468 507 1473 793
+rect 1489 507 1494 793
+rect 1519 507 1524 793
+rect 1540 507 1545 793
+rect 1570 507 1575 793
+rect 1591 507 1596 793
+rect 1621 507 1626 793
+rect 1642 507 1647 793
+rect 1672 507 1677 793
+rect 1693 507 1698 793
+rect 1723 507 1728 793
+rect 1744 507 1749 793
+rect 1774 507 1779 793
+rect 1795 507 1800 793
+rect 1825 507 1830 793
+rect 1846 507 1851 793
+rect 1876 507 1881 793
+rect 1897 507 1902 793
+rect 1927 507 1932 793
+rect 1948 507 1953 793
+rect 1978 507 1983 793
+rect 1999 507 2004 793
+rect 2029 507 2034 793
+rect 2050 507 2055 793
+rect 2080 507 2085 793
+rect 2101 507 2106 793
+rect 2131 507 2136 793
+rect 2152 507 2157 793
+rect 2182 507 2187 793
+rect 2203 507 2208 793
+rect 2233 507 2238 793
+rect 2254 507 2259 793
+rect 34 390 60 507
+rect 136 390 162 507
+rect 238 390 264 507
+rect 340 390 366 507
+rect 442 390 468 507
+rect 544 390 570 507
+rect 646 390 672 507
+rect 748 390 774 507
+rect 850 390 876 507
+rect 971 484 997 492
+rect 971 464 974 484
+rect 994 464 997 484
+rect 971 456 997 464
+rect 1019 484 1045 492
+rect 1019 464 1022 484
+rect 1042 464 1045 484
+rect 1019 456 1045 464
+rect 923 439 949 447
+rect 923 419 926 439
+rect 946 419 949 439
+rect 923 411 949 419
+rect 1067 439 1093 447
+rect 1067 419 1070 439
+rect 1090 419 1093 439
+rect 1067 411 1093 419
+rect 1162 390 1188 507
+rect 1264 390 1290 507
+rect 1366 390 1392 507
+rect 1468 390 1494 507
+rect 1570 390 1596 507
+rect 1672 390 1698 507
+rect 1774 390 1800 507
+rect 1876 390 1902 507
+rect 1978 390 2004 507
+rect 2080 390 2106 507
+rect 2182 390 2208 507
+rect 34 360 970 390
+rect 944 243 970 360
+rect 1046 360 2208 390
+rect 1046 243 1072 360
+rect 1211 331 1237 339
+rect 1211 311 1214 331
+rect 1234 311 1237 331
+rect 1211 303 1237 311
+rect 1163 286 1189 294
+rect 1163 266 1166 286
+rect 1186 266 1189 286
+rect 1163 258 1189 266
+rect 893 126 898 243
+rect 0 107 898 126
+rect 914 126 919 243
+rect 944 144 949 243
+rect 965 144 970 243
+rect 995 126 1000 243
+rect 914 107 944 126
+rect 970 107 1000 126
+rect 1016 126 1021 243
+rect 1046 144 1051 243
+rect 1067 144 1072 243
+rect 1097 126 1102 243
+rect 1016 107 1046 126
+rect 1072 107 1102 126
+rect 1118 126 1123 243
+rect 1118 107 2304 126
+rect 0 48 2304 107
 rect 0 18 9 48
-rect 2583 18 2592 48
-rect 0 0 2592 18
+rect 2295 18 2304 48
+rect 0 0 2304 18
 << via1 >>
-rect 1262 856 1264 876
-rect 1264 856 1280 876
-rect 1280 856 1282 876
-rect 1214 778 1234 798
-rect 1262 725 1282 745
-rect 1166 482 1186 484
-rect 1166 466 1168 482
-rect 1168 466 1184 482
-rect 1184 466 1186 482
-rect 1166 464 1186 466
-rect 1214 482 1234 484
-rect 1214 466 1216 482
-rect 1216 466 1232 482
-rect 1232 466 1234 482
-rect 1214 464 1234 466
-rect 1118 437 1138 439
-rect 1118 421 1120 437
-rect 1120 421 1136 437
-rect 1136 421 1138 437
-rect 1118 419 1138 421
-rect 1262 437 1282 439
-rect 1262 421 1264 437
-rect 1264 421 1280 437
-rect 1280 421 1282 437
-rect 1262 419 1282 421
-rect 1406 329 1426 331
-rect 1406 313 1408 329
-rect 1408 313 1424 329
-rect 1424 313 1426 329
-rect 1406 311 1426 313
-rect 1358 284 1378 286
-rect 1358 268 1360 284
-rect 1360 268 1376 284
-rect 1376 268 1378 284
-rect 1358 266 1378 268
+rect 1070 956 1072 976
+rect 1072 956 1088 976
+rect 1088 956 1090 976
+rect 1022 878 1042 898
+rect 1070 825 1090 845
+rect 974 482 994 484
+rect 974 466 976 482
+rect 976 466 992 482
+rect 992 466 994 482
+rect 974 464 994 466
+rect 1022 482 1042 484
+rect 1022 466 1024 482
+rect 1024 466 1040 482
+rect 1040 466 1042 482
+rect 1022 464 1042 466
+rect 926 437 946 439
+rect 926 421 928 437
+rect 928 421 944 437
+rect 944 421 946 437
+rect 926 419 946 421
+rect 1070 437 1090 439
+rect 1070 421 1072 437
+rect 1072 421 1088 437
+rect 1088 421 1090 437
+rect 1070 419 1090 421
+rect 1214 329 1234 331
+rect 1214 313 1216 329
+rect 1216 313 1232 329
+rect 1232 313 1234 329
+rect 1214 311 1234 313
+rect 1166 284 1186 286
+rect 1166 268 1168 284
+rect 1168 268 1184 284
+rect 1184 268 1186 284
+rect 1166 266 1186 268
 << metal2 >>
-rect 1118 439 1138 990
-rect 1166 484 1186 990
-rect 1166 456 1186 464
-rect 1214 798 1234 990
-rect 1214 484 1234 778
-rect 1214 456 1234 464
-rect 1262 876 1282 990
-rect 1262 745 1282 856
-rect 1118 411 1138 419
-rect 1262 439 1282 725
-rect 1262 411 1282 419
-rect 1358 286 1378 990
-rect 1406 331 1426 990
-rect 1406 303 1426 311
-rect 1358 258 1378 266
+rect 926 439 946 990
+rect 974 484 994 990
+rect 974 456 994 464
+rect 1022 898 1042 990
+rect 1022 484 1042 878
+rect 1022 456 1042 464
+rect 1070 976 1090 990
+rect 1070 845 1090 956
+rect 926 411 946 419
+rect 1070 439 1090 825
+rect 1070 411 1090 419
+rect 1166 286 1186 990
+rect 1214 331 1234 990
+rect 1214 303 1234 311
+rect 1166 258 1186 266
 << metal3 >>
-rect 0 546 2592 588
+rect 0 546 2304 588
 << labels >>
-flabel metal2 1118 411 1138 990 0 FreeSans 80 0 0 0 DP
+flabel metal2 926 411 946 990 0 FreeSans 80 0 0 0 DP
 port 1 nsew signal input
-flabel metal2 1166 456 1186 990 0 FreeSans 80 0 0 0 DN
+flabel metal2 974 456 994 990 0 FreeSans 80 0 0 0 DN
 port 2 nsew signal input
-flabel metal2 1406 303 1426 990 0 FreeSans 80 0 0 0 CKP
+flabel metal2 1214 303 1234 990 0 FreeSans 80 0 0 0 CKP
 port 3 nsew signal input
-flabel metal2 1358 258 1378 990 0 FreeSans 80 0 0 0 CKN
+flabel metal2 1166 258 1186 990 0 FreeSans 80 0 0 0 CKN
 port 4 nsew signal input
-flabel metal2 1262 411 1282 990 0 FreeSans 80 0 0 0 QP
+flabel metal2 1070 411 1090 990 0 FreeSans 80 0 0 0 QP
 port 5 nsew signal output
-flabel metal2 1214 456 1234 990 0 FreeSans 80 0 0 0 QN
+flabel metal2 1022 456 1042 990 0 FreeSans 80 0 0 0 QN
 port 6 nsew signal output
-flabel metal1 0 1008 2592 1134 0 FreeSans 80 0 0 0 VDD
+flabel metal1 0 1008 2304 1134 0 FreeSans 80 0 0 0 VDD
 port 7 nsew power bidirectional
 flabel metal1 0 0 9 126 0 FreeSans 80 0 0 0 VSS
 port 8 nsew ground bidirectional
-flabel metal3 0 546 2592 588 0 FreeSans 80 0 0 0 VBIAS
+flabel metal3 0 546 2304 588 0 FreeSans 80 0 0 0 VBIAS
 port 9 nsew signal bidirectional
 << properties >>
-string FIXED_BBOX 0 0 2592 1134
+string FIXED_BBOX 0 0 2304 1134
 string LEFclass CORE
 string LEFsite CmlSite
 string LEFsymmetry X Y
