@@ -2,7 +2,7 @@
 Design review
 =============
 
-The table below lists the failing cases found in the design review of the architecture (rows 1 to 8) and in a second review of the plan (rows 9 to 11). Each row gives the case, its severity, the fix taken and the test or run that covers it. A run that is not built yet is named as such, and the item stays on the pending list (signoff/pending) under the key given until it is built and passes. Spec rows are run by ``signoff run signoff/vulpine.toml`` at the typical and slow corners and at -40, 27 and 125 C.
+The table below lists the failing cases found in the design review of the architecture (rows 1 to 8), in a second review of the plan (rows 9 to 11) and in the sizing of cml_lat_x1 (row 12). Each row gives the case, its severity, the fix taken and the test or run that covers it. A run that is not built yet is named as such, and the item stays on the pending list (signoff/pending) under the key given until it is built and passes. Spec rows are run by ``signoff run signoff/vulpine.toml`` at the typical and slow corners and at -40, 27 and 125 C.
 
 1 Findings
 ==========
@@ -73,3 +73,8 @@ The findings and their cover are given below.
      - medium
      - Both corner files set the upper slew threshold at VDD - 80 mV, the lower at VDD - 200 mV and the delay threshold at VDD - 125 mV, from the first Liberty run on.
      - The arcs check on both Liberty files. Not built yet (pending: plan:view:liberty_typical, plan:view:liberty_slow).
+   * - 12
+     - The tail-less latch cannot hold the data-class levels over both corners and -40 to 125 C. Its current is set by the clock device at a gate voltage of VDD and falls 1.9 times from typical -40 C to slow 125 C. The off clock device, with its gate at VDD - 450 mV, keeps 14 to 23 percent of the current at typical and 4 to 13 percent at slow. The smallest swing (hold against opposing data) and the largest swing (transparent) therefore differ by about 2.8 times against the band's 2.0, and at typical the held high output droops 93 to 140 mV. Clock lengths of 0.18 to 0.35 um made the off share larger, and quads under 24 um lost their state at slow 125 C.
+     - high
+     - None within the plan. The sizing keeps the latch holding its state at every corner and temperature and leaves the swing, voh and lat_hold rows missed at typical and the smallest swing missed at slow 125 C. A tail under the clock pair, or a clock level that tracks the corner, would remove the spread, and both change the plan.
+     - Rows swing_cml_lat_x1, voh_cml_lat_x1 and lat_hold on bench/decks/cml_lat_x1.sp, and the logic check's hold states. The misses stay on the pending list with their measured values (vulpine:spec:swing_cml_lat_x1, vulpine:spec:voh_cml_lat_x1, vulpine:spec:lat_hold).
