@@ -64,7 +64,7 @@ Device                     Finger width  Fingers  Total W    Note
 Clock pair MCKP, MCKN      1.5 um        2        3 um       sources on VSS
 Tracking pair MDP, MDN     3.0 um        8        24 um      sources on SD
 Quad MQP, MQN              3.0 um        11       33 um      sources on SQ
-Loads RP, RN (rppd)        w 0.5 um      l 0.78            straight, b = 0
+Loads RP, RN (rppd)        0.5 um        1        l 0.78 um  straight body, b = 0
 =========================  ============  =======  =========  ========================
 
 The cell is 23.04 x 11.34 um (261.27 um2, figure cml_lat_x1.area_um2 of ``signoff run signoff/vulpine.toml``). The clock pins lie past the right end of the clock pair, and the data and output pins in the gap between the tracking pair and the quad.
@@ -74,16 +74,16 @@ The cell is 23.04 x 11.34 um (261.27 um2, figure cml_lat_x1.area_um2 of ``signof
 
 The figures below come from ``signoff sim signoff/vulpine.toml cml_lat_x1 --corner typical`` and ``--corner slow``, which run bench/decks/cml_lat_x1.sp. The bench drives the clock at 450 and 600 mV swing and the data at 250 and 500 mV swing, each with its high level at VDD and at VDD - 60 mV, and reports the worst of the 16 combinations. Swing is the lowest settled high minus the highest settled low of each combination, over transparent states and hold against agreeing and opposing data. Both the smallest and the largest swing are given. Values outside the specification are marked with an asterisk.
 
-==========  =====  ===========  ===========  ========  =============  =======  ==========  =========
-Corner      Temp   Swing min    Swing max    VOH drop  Hold VOH drop  IDD      Off share   Density
-==========  =====  ===========  ===========  ========  =============  =======  ==========  =========
-typical     -40 C  435.9 mV     665.1 mV *   46.2 mV   92.2 mV *      1.19 mA  14.4 %      0.338
-typical     27 C   404.8 mV     659.8 mV *   59.0 mV   111.9 mV *     1.19 mA  17.6 %      0.326
-typical     125 C  325.6 mV     627.1 mV *   73.7 mV * 140.4 mV *     1.15 mA  23.2 %      0.295
-slow        -40 C  271.2 mV     372.6 mV     4.0 mV    16.4 mV        0.62 mA  4.5 %       0.197
-slow        27 C   271.8 mV     378.2 mV     7.9 mV    25.7 mV        0.63 mA  7.0 %       0.196
-slow        125 C  240.1 mV *   374.7 mV     16.1 mV   47.7 mV        0.63 mA  13.1 %      0.184
-==========  =====  ===========  ===========  ========  =============  =======  ==========  =========
+=======  =====  ==========  ==========  =========  =============  =======  =========  =======
+Corner   Temp   Swing min   Swing max   VOH drop   Hold VOH drop  IDD      Off share  Density
+=======  =====  ==========  ==========  =========  =============  =======  =========  =======
+typical  -40 C  435.9 mV    665.1 mV *  46.2 mV    92.2 mV *      1.19 mA  14.4 %     0.338
+typical  27 C   404.8 mV    659.8 mV *  59.0 mV    111.9 mV *     1.19 mA  17.6 %     0.326
+typical  125 C  325.6 mV    627.1 mV *  73.7 mV *  140.4 mV *     1.15 mA  23.2 %     0.295
+slow     -40 C  271.2 mV    372.6 mV    4.0 mV     16.4 mV        0.62 mA  4.5 %      0.197
+slow     27 C   271.8 mV    378.2 mV    7.9 mV     25.7 mV        0.63 mA  7.0 %      0.196
+slow     125 C  240.1 mV *  374.7 mV    16.1 mV    47.7 mV        0.63 mA  13.1 %     0.184
+=======  =====  ==========  ==========  =========  =============  =======  =========  =======
 
 The specification limits are 250 to 500 mV of swing, at most 60 mV of VOH drop and of hold VOH drop, and at most 1.5 mA of supply current. Off share is the off clock device's share of the latch current in hold against opposing data, taken from the two output levels. Density is the on clock device's current per um of width in mA/um at the nominal clock (500 mV, high at VDD).
 
