@@ -53,15 +53,18 @@ gds: deps
 	$(PYTHON) flow/fix_gds.py $(BUILD)/gds/$(C).magic.gds $(BUILD)/gds/$(C).gds $(C)
 
 # ----------------------------------------------------------------------
-# Layout from its drawing script
+# Layout from its drawing script, drawn in an empty folder so that no
+# earlier .mag is loaded
 # ----------------------------------------------------------------------
 
 mag: deps
 	@test -n "$(C)" || { echo "make mag: give C=NAME"; exit 2; }
-	@mkdir -p $(BUILD)/log $(MAGDIR)
-	cd $(MAGDIR) && CELL=$(C) $(MAGIC) $(abspath flow/draw.tcl) </dev/null \
+	@rm -rf $(BUILD)/draw/$(C)
+	@mkdir -p $(BUILD)/log $(BUILD)/draw/$(C) $(MAGDIR)
+	cd $(BUILD)/draw/$(C) && CELL=$(C) $(MAGIC) $(abspath flow/draw.tcl) </dev/null \
 	    >$(abspath $(BUILD))/log/$(C).mag.log 2>&1 \
 	    || { tail -20 $(BUILD)/log/$(C).mag.log; exit 1; }
+	cp $(BUILD)/draw/$(C)/*.mag $(MAGDIR)/
 
 # ----------------------------------------------------------------------
 # Tests, then sign-off

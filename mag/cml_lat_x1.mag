@@ -1,8 +1,8 @@
 magic
 tech ihp-sg13g2
-timestamp 1797727630
+timestamp 1797728493
 << checkpaint >>
-rect -1000 -1000 3592 2134
+rect -1000 -1000 3304 2134
 << nmos >>
 rect 66 500 79 800
 rect 117 500 130 800

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797726096
+timestamp 1797728492
 << checkpaint >>
 rect -1000 -1000 1144 2134
 << nwell >>
