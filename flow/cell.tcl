@@ -23,7 +23,8 @@ extract all
 ext2spice lvs
 ext2spice -o $name.spice
 
-# parasitic netlist with R and C, gate resistance included
+# parasitic netlist with R and C.  extresist leaves the poly of a gate
+# net lumped at its transistors, so the straps' resistance is missing.
 cd [file join $build pex]
 extract do local
 extract do resistance

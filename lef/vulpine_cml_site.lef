@@ -1,3 +1,8 @@
+# ----------------------------------------------------------------------
+# vulpine_cml_site.lef
+# CmlSite row site of the vulpine-cml cells
+# ----------------------------------------------------------------------
+
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,0 +1,290 @@
+# ----------------------------------------------------------------------
+# lat_figures.test
+# Latch share and density against clock currents
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root bench figures.tcl]
+
+set cdl           [file join $root cdl cml_lat_x1.cdl]
+set spec_deck     [file join $root bench decks cml_lat_x1.sp]
+set headroom_deck [file join $root bench decks cml_lat_x1_headroom.sp]
+set currents_deck [file join $cases lat_x1_currents.sp]
+
+set direct {share_direct_pct density_direct_ma_um sd_direct_mv_tr}
+
+# Nominal clock and data of the current deck, as the spec bench echoes them
+set nominal {clock 0.5 clock_drop 0 data 0.5 data_drop 0}
+
+# Typical corner
+set corner {mos mos_tt res res_typ vdd 1.2 temp 27}
+
+# Limits, relative and in mV
+set share_limit   0.20
+set density_limit 0.10
+set sd_limit      2.0
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc scratch {} {
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    for {set attempt 0} {$attempt < 100} {incr attempt} {
+        set folder [file join $base lat_figures-[pid]-[clock microseconds]-$attempt]
+        if {![file exists $folder]} {
+            file mkdir $folder
+            return $folder
+        }
+    }
+    error "lat_figures: no scratch folder under $base"
+}
+
+# ----------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------
+
+# A 0 V source in series with each clock drain, SD to SDM for XMCKP
+proc instrument {text} {
+    foreach device {XMCKP XMCKN} {
+        set source V[string range $device 1 end]
+        set pattern "^$device\\s+(\\S+)(\\s.*)$"
+        set count [regsub -line $pattern $text "$device \\1M\\2\n$source \\1 \\1M 0" text]
+        if {$count != 1} {
+            error "lat_figures: $count lines of $device in the cell"
+        }
+    }
+    return $text
+}
+
+# Clock device width in um, w times m of XMCKP
+proc clock_width {text} {
+    if {![regexp -line {^XMCKP\s.*$} $text line]} {
+        error "lat_figures: no XMCKP in the cell"
+    }
+    if {![regexp {\sw=([0-9.]+)u(\s|$)} $line -> width]} {
+        error "lat_figures: no width in '$line'"
+    }
+    set multiplier 1
+    if {[regexp {\sm=} $line] && ![regexp {\sm=([0-9]+)(\s|$)} $line -> multiplier]} {
+        error "lat_figures: garbled multiplier in '$line'"
+    }
+    expr {$width * $multiplier}
+}
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+# Wrapper deck run in batch with the kit's models
+# The deck's own title line is dropped, because only the wrapper's first
+# line is the title.  The kit's .spiceinit loads the OSDI models, so
+# ngspice starts in the run folder.
+proc run_deck {deck cell corner {params {}}} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set folder [scratch]
+    file copy [file join $models .spiceinit] $folder
+
+    set handle [open [file join $folder cell.sp] w]
+    puts -nonewline $handle $cell
+    close $handle
+
+    set text [read_text $deck]
+    set body [string range $text [expr {[string first \n $text] + 1}] end]
+    set handle [open [file join $folder wrapper.sp] w]
+    puts $handle "* lat_figures wrapper"
+    puts $handle ".param vdd = [dict get $corner vdd]"
+    dict for {name value} $params {
+        puts $handle ".param $name = $value"
+    }
+    puts $handle ".temp [dict get $corner temp]"
+    puts $handle ".lib [file join $models models cornerMOSlv.lib] [dict get $corner mos]"
+    puts $handle ".lib [file join $models models cornerRES.lib] [dict get $corner res]"
+    puts $handle ".include cell.sp"
+    puts -nonewline $handle $body
+    close $handle
+
+    set ::env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b wrapper.sp 2>@1} output
+    cd $here
+    file delete -force $folder
+    return $output
+}
+
+# One run of each variant, kept for the tests that read it
+proc deck_output {key} {
+    global outputs cdl spec_deck headroom_deck currents_deck corner
+    if {[info exists outputs($key)]} {
+        return $outputs($key)
+    }
+    set plain [read_text $cdl]
+    set width [clock_width $plain]
+    switch -- $key {
+        spec {
+            set output [run_deck $spec_deck [instrument $plain] $corner]
+        }
+        headroom {
+            set output [run_deck $headroom_deck [instrument $plain] $corner]
+        }
+        direct {
+            set output [run_deck $currents_deck [instrument $plain] $corner \
+                [list data_swing 0.5 ck_width_um $width]]
+        }
+        direct_headroom {
+            set output [run_deck $currents_deck [instrument $plain] $corner \
+                [list data_swing 0.25 ck_width_um $width]]
+        }
+        plain {
+            set output [run_deck $currents_deck $plain $corner \
+                [list data_swing 0.5 ck_width_um $width]]
+        }
+    }
+    set outputs($key) $output
+    return $output
+}
+
+# ----------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------
+
+# Levels and off share that the spec bench echoes for one condition
+proc bench_condition {output condition} {
+    set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    set pattern "^condition $condition clock (\\S+) V drop (\\S+) V, data (\\S+) V drop (\\S+) V\n"
+    append pattern {  swing .*, off share (\S+) %$}
+    if {![regexp -line $pattern $output -> clock clock_drop data data_drop share]} {
+        error "lat_figures: no condition $condition in the bench output"
+    }
+    foreach value [list $clock $clock_drop $data $data_drop $share] {
+        if {![regexp "^$number\$" $value]} {
+            error "lat_figures: garbled condition $condition, '$value'"
+        }
+    }
+    dict create clock $clock clock_drop $clock_drop data $data data_drop $data_drop share $share
+}
+
+proc relative_miss {name value reference limit} {
+    if {abs($value - $reference) > $limit * abs($reference)} {
+        return "$name $value against $reference, more than [expr {100 * $limit}] %"
+    }
+    return ""
+}
+
+proc absolute_miss {name value reference limit} {
+    if {abs($value - $reference) > $limit} {
+        return "$name $value against $reference, more than $limit"
+    }
+    return ""
+}
+
+# Bench off share at the nominal clock against the clock currents
+proc share_check {bench direct} {
+    global share_limit
+    set share  [dict get [bench_condition $bench 16] share]
+    set direct [dict get [figures::parse $direct $::direct] share_direct_pct]
+    relative_miss ck_off_share_pct $share $direct $share_limit
+}
+
+# Bench density against the on clock current, transparent
+proc density_check {bench direct} {
+    global density_limit
+    set density [dict get [figures::parse $bench ck_density_ma_um] ck_density_ma_um]
+    set direct  [dict get [figures::parse $direct $::direct] density_direct_ma_um]
+    relative_miss ck_density_ma_um $density $direct $density_limit
+}
+
+# Headroom deck clock drain voltage against V(SD), transparent
+proc sd_check {headroom direct} {
+    global sd_limit
+    set vds    [dict get [figures::parse $headroom vds_ckp_mv_tr] vds_ckp_mv_tr]
+    set direct [dict get [figures::parse $direct $::direct] sd_direct_mv_tr]
+    absolute_miss vds_ckp_mv_tr $vds $direct $sd_limit
+}
+
+# ----------------------------------------------------------------------
+# Against the clock currents
+# ----------------------------------------------------------------------
+
+test condition-16 {the bench's condition 16 is the current deck's input} -body {
+    set levels [bench_condition [deck_output spec] 16]
+    dict remove $levels share
+} -result $nominal
+
+test share {bench off share within 20 % of the direct share} -body {
+    share_check [deck_output spec] [deck_output direct]
+} -result {}
+
+test density {bench density within 10 % of the direct density} -body {
+    density_check [deck_output spec] [deck_output direct]
+} -result {}
+
+test headroom-sd {vds_ckp_mv_tr within 2 mV of V(SD) at 250 mV data} -body {
+    sd_check [deck_output headroom] [deck_output direct_headroom]
+} -result {}
+
+test no-sources {a cell without VMCKP fails the comparison} -body {
+    set output [deck_output plain]
+    list [regexp -line {^Error: lat_x1_currents, no sources} $output] \
+        [catch {share_check [deck_output spec] $output} message] $message
+} -result {1 1 {figures: missing figure share_direct_pct}}
+
+# ----------------------------------------------------------------------
+# Limits and inputs
+# ----------------------------------------------------------------------
+
+test share-limit {just past 20 % either way misses, just within passes} -body {
+    list [relative_miss share 11.99 10.0 0.2] [relative_miss share 12.01 10.0 0.2] \
+        [relative_miss share 8.01 10.0 0.2] [relative_miss share 7.99 10.0 0.2]
+} -result {{} {share 12.01 against 10.0, more than 20.0 %} {} {share 7.99 against 10.0, more than 20.0 %}}
+
+test density-limit {just past 10 % either way misses, just within passes} -body {
+    list [relative_miss density 0.3299 0.3 0.1] [relative_miss density 0.3301 0.3 0.1] \
+        [relative_miss density 0.2701 0.3 0.1] [relative_miss density 0.2699 0.3 0.1]
+} -result {{} {density 0.3301 against 0.3, more than 10.0 %} {} {density 0.2699 against 0.3, more than 10.0 %}}
+
+test sd-limit {just past 2 mV either way misses, just within passes} -body {
+    list [absolute_miss sd 451.99 450.0 2.0] [absolute_miss sd 452.01 450.0 2.0] \
+        [absolute_miss sd 448.01 450.0 2.0] [absolute_miss sd 447.99 450.0 2.0]
+} -result {{} {sd 452.01 against 450.0, more than 2.0} {} {sd 447.99 against 450.0, more than 2.0}}
+
+test swapped-share {the on device's share as the bench's misses} -body {
+    relative_miss share 87.2 12.8 0.2
+} -result {share 87.2 against 12.8, more than 20.0 %}
+
+test no-condition {bench output without condition 16 fails} -body {
+    bench_condition "condition 15 clock 0.6 V drop 0.06 V, data 0.5 V drop 0.06 V\n  swing 1 to 2 mV, off share 3.4 %" 16
+} -returnCodes error -result {lat_figures: no condition 16 in the bench output}
+
+test garbled-condition {a garbled share fails} -body {
+    bench_condition "condition 16 clock 0.5 V drop 0 V, data 0.5 V drop 0 V\n  swing 1 to 2 mV, off share 12.7x %" 16
+} -returnCodes error -result {lat_figures: garbled condition 16, '12.7x'}
+
+test no-clock-device {a cell without XMCKN is not instrumented} -body {
+    instrument [regsub -line {^XMCKN .*$} [read_text $cdl] ""]
+} -returnCodes error -result {lat_figures: 0 lines of XMCKN in the cell}
+
+test instrumented-lines {each clock drain moves behind its source} -body {
+    lmap line [regexp -all -line -inline {^[XV]MCK.*$} [instrument [read_text $cdl]]] {
+        lrange $line 0 3
+    }
+} -result {{XMCKP SDM CKP VSS} {VMCKP SD SDM 0} {XMCKN SQM CKN VSS} {VMCKN SQ SQM 0}}
+
+test width {clock width is w times m} -body {
+    list [clock_width "XMCKP SD CKP VSS VSS sg13_lv_nmos w=1.5u l=0.13u m=2"] \
+        [clock_width "XMCKP SD CKP VSS VSS sg13_lv_nmos w=2.5u l=0.13u"]
+} -result {3.0 2.5}
+
+test no-width {a clock device without w fails} -body {
+    clock_width "XMCKP SD CKP VSS VSS sg13_lv_nmos l=0.13u m=2"
+} -returnCodes error -result {lat_figures: no width in 'XMCKP SD CKP VSS VSS sg13_lv_nmos l=0.13u m=2'}
+
+cleanupTests
