@@ -85,7 +85,7 @@ slow     27 C   271.8 mV    378.2 mV    7.9 mV     25.7 mV        0.63 mA  7.0 %
 slow     125 C  240.1 mV *  374.7 mV    16.1 mV    47.7 mV        0.63 mA  13.1 %     0.184
 =======  =====  ==========  ==========  =========  =============  =======  =========  =======
 
-The specification limits are 250 to 500 mV of swing, at most 60 mV of VOH drop and of hold VOH drop, and at most 1.5 mA of supply current. Off share is the off clock device's share of the latch current in hold against opposing data, taken from the two output levels. Density is the on clock device's current per um of width in mA/um at the nominal clock (500 mV, high at VDD).
+The specification limits are 250 to 500 mV of swing, at most 60 mV of VOH drop and of hold VOH drop, and at most 1.5 mA of supply current. Off share is the off clock device's share of the latch current in hold against opposing data, taken from the two output levels. tests/lat_figures.test compares it and the density with the clock devices' currents measured directly at typical, 27 C (12.78 against 12.77 percent, and 0.331 against 0.334 mA/um). Density is the on clock device's current per um of width in mA/um at the nominal clock (500 mV, high at VDD).
 
 The swing, VOH and hold rows are missed. The latch current is set by the clock device at a gate voltage of VDD, and it falls 1.9 times from typical -40 C to slow 125 C. The off clock device adds its current in transparent states and takes it away in hold, so the largest and the smallest swing differ by about 2.8 times, against the 2.0 of the 250 to 500 mV band. The sizing keeps the latch holding its state at every corner, temperature and input level, and leaves the misses at the typical corner. The misses are listed in signoff/pending and in row 12 of the design review table.
 
