@@ -91,6 +91,25 @@ proc gate_pitch {length} {
     return [expr {$length + 0.38}]
 }
 
+# Metal2 track k and the first track right of x
+proc track {k} {
+    return [snap5 [expr {0.24 + 0.48 * $k}]]
+}
+
+proc first_track_after {x} {
+    return [expr {int(ceil(($x - 0.24) / 0.48 - 1e-6))}]
+}
+
+# First source and drain region of a merged pair, whose shared middle
+# region is always a source
+proc first_drain {fingers} {
+    return [expr {$fingers % 2 == 0 ? 1 : 0}]
+}
+
+proc first_source {fingers} {
+    return [expr {$fingers % 2 == 0 ? 0 : 1}]
+}
+
 # x of the contact centre of region j of a row starting at x0
 proc region_x {x0 j {length 0.13}} {
     global end_margin

@@ -17,14 +17,6 @@ set quad_width    3.00
 set load_width    0.50
 set load_length   0.78
 
-proc track {k} {
-    return [snap5 [expr {0.24 + 0.48 * $k}]]
-}
-
-proc first_track_after {x} {
-    return [expr {int(ceil(($x - 0.24) / 0.48 - 1e-6))}]
-}
-
 # ----------------------------------------------------------------------
 # Floorplan along x
 # ----------------------------------------------------------------------
@@ -37,14 +29,6 @@ set clock_pitch [gate_pitch $clock_length]
 # n-diffusion stays 0.32 um off the side edges, clear of a tap's NWell
 # (NW.d) where the pairs rise above the band's lower edge
 set side_margin 0.32
-
-# first and last source and drain regions of a merged pair
-proc first_drain {fingers} {
-    return [expr {$fingers % 2 == 0 ? 1 : 0}]
-}
-proc first_source {fingers} {
-    return [expr {$fingers % 2 == 0 ? 0 : 1}]
-}
 
 # gate and output pins between the two pairs: DP DN QN QP
 set data_x   $side_margin
