@@ -13,7 +13,6 @@ BUILD      := build
 
 CELLS      := cml_tap cml_lat_x1
 C          ?=
-MAGDIR     ?= mag
 
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 
@@ -24,13 +23,10 @@ all: cells
 deps:
 	@bash flow/deps.sh
 
-# every cell from its committed layout, and each drawing script run
-# again into build/mag for comparison with the committed one
+# every cell from its committed layout; tests/mag_check.test compares
+# each layout with what its drawing script writes
 cells:
-	@for cell in $(CELLS); do \
-	    $(MAKE) --no-print-directory mag C=$$cell MAGDIR=$(BUILD)/mag && \
-	    $(MAKE) --no-print-directory cell C=$$cell || exit 1; \
-	done
+	@for cell in $(CELLS); do $(MAKE) --no-print-directory cell C=$$cell || exit 1; done
 
 # ----------------------------------------------------------------------
 # One cell: GDS, LEF and parasitics, then LVS
@@ -60,11 +56,11 @@ gds: deps
 mag: deps
 	@test -n "$(C)" || { echo "make mag: give C=NAME"; exit 2; }
 	@rm -rf $(BUILD)/draw/$(C)
-	@mkdir -p $(BUILD)/log $(BUILD)/draw/$(C) $(MAGDIR)
+	@mkdir -p $(BUILD)/log $(BUILD)/draw/$(C)
 	cd $(BUILD)/draw/$(C) && CELL=$(C) $(MAGIC) $(abspath flow/draw.tcl) </dev/null \
 	    >$(abspath $(BUILD))/log/$(C).mag.log 2>&1 \
 	    || { tail -20 $(BUILD)/log/$(C).mag.log; exit 1; }
-	cp $(BUILD)/draw/$(C)/*.mag $(MAGDIR)/
+	cp $(BUILD)/draw/$(C)/*.mag mag/
 
 # ----------------------------------------------------------------------
 # Tests, then sign-off

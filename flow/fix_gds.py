@@ -33,14 +33,11 @@ width = boundary.bbox().right
 
 # Magic grows the tie's pSD and the well past the cell edges.  Clip them
 # to the cell, then draw the full-width band that meets the neighbour's.
-for layer in (psd, nwell):
+band = db.Region(db.Box(0, 0, width, round(PSD_BAND_TOP_UM / layout.dbu)))
+for layer, extra in ((psd, band), (nwell, db.Region())):
     shapes = db.Region(cell.shapes(layer))
     cell.shapes(layer).clear()
-    cell.shapes(layer).insert((shapes & boundary).merged())
-band = db.Region(db.Box(0, 0, width, round(PSD_BAND_TOP_UM / layout.dbu)))
-merged = (db.Region(cell.shapes(psd)) + band).merged()
-cell.shapes(psd).clear()
-cell.shapes(psd).insert(merged)
+    cell.shapes(layer).insert(((shapes & boundary) + extra).merged())
 
 # Magic writes rppd without EXTBlock, which the kit's decks need
 # over body and heads; blocks closer than EXTB.b are merged

@@ -9,6 +9,7 @@ namespace import ::tcltest::*
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root bench figures.tcl]
+source [file join $root tests common.tcl]
 
 set spec_deck     [file join $root bench decks cml_lat_x1.sp]
 set headroom_deck [file join $root bench decks cml_lat_x1_headroom.sp]
@@ -22,25 +23,6 @@ foreach suffix {_tr _hold _tr_worst _hold_worst} {
     }
 }
 lappend headroom hold_high_mv ck_off_share_pct hold_high_mv_worst ck_off_share_pct_worst
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc scratch {} {
-    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    for {set attempt 0} {$attempt < 100} {incr attempt} {
-        set folder [file join $base lat_bench-[pid]-[clock microseconds]-$attempt]
-        if {![file exists $folder]} {
-            file mkdir $folder
-            return $folder
-        }
-    }
-    error "lat_bench: no scratch folder under $base"
-}
 
 # Wrapper deck run in batch
 # The bench keeps {vdd}, so the wrapper gives it as a parameter.  The

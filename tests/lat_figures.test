@@ -9,6 +9,7 @@ namespace import ::tcltest::*
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root bench figures.tcl]
+source [file join $root tests common.tcl]
 
 set cdl           [file join $root cdl cml_lat_x1.cdl]
 set spec_deck     [file join $root bench decks cml_lat_x1.sp]
@@ -27,25 +28,6 @@ set corner {mos mos_tt res res_typ vdd 1.2 temp 27}
 set share_limit   0.20
 set density_limit 0.10
 set sd_limit      2.0
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc scratch {} {
-    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    for {set attempt 0} {$attempt < 100} {incr attempt} {
-        set folder [file join $base lat_figures-[pid]-[clock microseconds]-$attempt]
-        if {![file exists $folder]} {
-            file mkdir $folder
-            return $folder
-        }
-    }
-    error "lat_figures: no scratch folder under $base"
-}
 
 # ----------------------------------------------------------------------
 # Netlist

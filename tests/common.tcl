@@ -1,0 +1,28 @@
+# ----------------------------------------------------------------------
+# common.tcl
+# File and scratch folder helpers of the test files
+# ----------------------------------------------------------------------
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Fresh folder under TMPDIR, named after the test file
+proc scratch {} {
+    set prefix [file rootname [file tail [info script]]]
+    if {$prefix eq ""} {
+        set prefix test
+    }
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    for {set attempt 0} {$attempt < 100} {incr attempt} {
+        set folder [file join $base $prefix-[pid]-[clock microseconds]-$attempt]
+        if {![file exists $folder]} {
+            file mkdir $folder
+            return $folder
+        }
+    }
+    error "$prefix: no scratch folder under $base"
+}
