@@ -35,7 +35,7 @@ Ports          VDD, VSS, VBIAS
 3.1 Function
 ------------
 
-cml_lat_x1 is a tail-less CML D latch, a 2-MOSFET stack with no current source. It follows Towards a sub-2.5V, 100-Gb/s Serial Transceiver, slide 2-MOSFET stack topologies, which removes the current source because the devices need a drain-source voltage above 0.5 V at 40 Gb/s and more. The tracking pair (DP, DN) and the cross-coupled quad sit on the clock pair, whose sources go straight to VSS, and rppd loads hang from VDD. QP follows DP while CKP is above CKN and holds while CKP is below CKN. QN is the complement of QP.
+cml_lat_x1 is a tail-less CML D latch, a 2-MOSFET stack with no current source. It follows Towards a sub-2.5V, 100-Gb/s Serial Transceiver, slide 2-MOSFET stack topologies, which removes the current source because the devices need a drain-source voltage above 0.5 V at 40 Gb/s and more. The tracking pair (DP, DN) and the cross-coupled quad sit on the clock pair, whose sources go straight to VSS. Each output is loaded by a sg13_lv_pmos with its gate on VSS beside an rppd, so the load resistance follows the corner together with the NMOS current (section 8). QP follows DP while CKP is above CKN and holds while CKP is below CKN. QN is the complement of QP.
 
 The ports are listed below.
 
@@ -56,18 +56,19 @@ VBIAS  inout          bias rail, passes through unconnected
 3.2 Devices
 -----------
 
-The devices are sized as below (cdl/cml_lat_x1.cdl). Every transistor has L = 0.13 um, and each pair is drawn as one merged diffusion with a common source.
+The devices are sized as below (cdl/cml_lat_x1.cdl), as chosen in section 8.4. Every transistor has L = 0.13 um, and each NMOS pair is drawn as one merged diffusion with a common source.
 
-=========================  ============  =======  =========  ========================
+=========================  ============  =======  =========  =================================
 Device                     Finger width  Fingers  Total W    Note
-=========================  ============  =======  =========  ========================
-Clock pair MCKP, MCKN      1.5 um        2        3 um       sources on VSS
-Tracking pair MDP, MDN     3.0 um        8        24 um      sources on SD
-Quad MQP, MQN              3.0 um        11       33 um      sources on SQ
-Loads RP, RN (rppd)        0.5 um        1        l 0.78 um  straight body, b = 0
-=========================  ============  =======  =========  ========================
+=========================  ============  =======  =========  =================================
+Clock pair MCKP, MCKN      0.875 um      4        3.5 um     sources on VSS
+Tracking pair MDP, MDN     2.86 um       14       40.04 um   sources on SD
+Quad MQP, MQN              2.86 um       14       40.04 um   sources on SQ
+PMOS loads LP, LN          1.75 um       4        7 um       gate on VSS, source and body on VDD
+Resistor loads RP, RN      0.5 um        1        l 5.0 um   rppd, straight body, b = 0
+=========================  ============  =======  =========  =================================
 
-The cell is 23.04 x 11.34 um (261.27 um2, figure cml_lat_x1.area_um2 of ``signoff run signoff/vulpine.toml``). The clock pins lie past the right end of the clock pair, and the data and output pins in the gap between the tracking pair and the quad.
+The cell is 32.64 x 11.34 um (370.14 um2, figure cml_lat_x1.area_um2 of ``signoff run signoff/vulpine.toml``). The NMOS devices lie below the n-well band of the row frame, and the loads in it, with the cell's own n-well ties under the VDD rail. The resistors lie on the well, so their body terminal is VDD. The clock devices have four fingers of 0.875 um where the study had two of 1.75 um, so that the pairs end 0.31 um below the band. The clock pins lie past the right end of the clock pair, and the data and output pins in the gap between the tracking pair and the quad. The QP load reaches the QP pin along a Metal1 lead, and the PMOS gates reach the VSS rail through Metal2.
 
 3.3 Levels and current
 ----------------------

@@ -143,13 +143,14 @@ proc row_length {gates {length 0.13}} {
     return [snap5 [expr {0.30 + [gate_pitch $length] * $gates}]]
 }
 
-# n-diffusion with a contact in every source and drain region
-proc diff_row {x0 y0 width gates {length 0.13}} {
+# Diffusion (n unless given) with a contact in every source and drain
+# region
+proc diff_row {x0 y0 width gates {length 0.13} {diffusion ndiff} {contact ndc}} {
     set x1 [expr {$x0 + [row_length $gates $length]}]
-    rect ndiff $x0 $y0 $x1 [expr {$y0 + $width}]
+    rect $diffusion $x0 $y0 $x1 [expr {$y0 + $width}]
     for {set j 0} {$j <= $gates} {incr j} {
         set cx [region_x $x0 $j $length]
-        rect ndc [expr {$cx - 0.08}] [expr {$y0 + 0.07}] \
+        rect $contact [expr {$cx - 0.08}] [expr {$y0 + 0.07}] \
             [expr {$cx + 0.08}] [expr {$y0 + $width - 0.07}]
         rect m1 [expr {$cx - 0.13}] [expr {$y0 + 0.07}] \
             [expr {$cx + 0.13}] [expr {$y0 + $width - 0.07}]

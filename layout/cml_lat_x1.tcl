@@ -1,21 +1,24 @@
 # ----------------------------------------------------------------------
 # cml_lat_x1.tcl
-# Tail-less CML D latch, merged pairs
+# Tail-less CML D latch, merged pairs, PMOS and rppd loads
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [info script]] cml_frame.tcl]
 
 # Sizes, as in cdl/cml_lat_x1.cdl: fingers per device, finger width and
 # length in um
-set clock_fingers 2
-set clock_width   1.50
+set clock_fingers 4
+set clock_width   0.875
 set clock_length  0.13
-set data_fingers  8
-set data_width    3.00
-set quad_fingers  11
-set quad_width    3.00
-set load_width    0.50
-set load_length   0.78
+set data_fingers  14
+set data_width    2.86
+set quad_fingers  14
+set quad_width    2.86
+set load_fingers  4
+set load_width    1.75
+set load_length   0.13
+set rppd_width    0.50
+set rppd_length   5.00
 
 # ----------------------------------------------------------------------
 # Floorplan along x
@@ -58,19 +61,33 @@ set width  [snap5 [expr {0.48 * ceil(($last_x - 1e-6) / 0.48)}]]
 # ----------------------------------------------------------------------
 
 set clock_y   1.00
-set clock_top [expr {$clock_y + $clock_width}]
-set bus_y     [expr {$clock_top + 1.10}]
-set bus_top   [expr {$bus_y + 0.30}]
-set pair_y    [expr {$bus_top + 1.10}]
-set data_top  [expr {$pair_y + $data_width}]
-set quad_top  [expr {$pair_y + $quad_width}]
+set clock_top [snap5 [expr {$clock_y + $clock_width}]]
+set bus_y     [snap5 [expr {$clock_top + 1.10}]]
+set bus_top   [snap5 [expr {$bus_y + 0.30}]]
+set pair_y    [snap5 [expr {$bus_top + 1.10}]]
+set data_top  [snap5 [expr {$pair_y + $data_width}]]
+set quad_top  [snap5 [expr {$pair_y + $quad_width}]]
 set pair_top  [expr {max($data_top, $quad_top)}]
-set qp_bus_y  [expr {$pair_top + 0.22}]
-set qn_bus_y  [expr {$pair_top + 0.75}]
-set load_y    [expr {$qn_bus_y + 0.26 + 0.40}]
+set qp_bus_y  [snap5 [expr {$pair_top + 0.22}]]
+set qn_bus_y  [snap5 [expr {$pair_top + 0.75}]]
 set pin_top   9.90
 
+# n-diffusion stays 0.31 um below the n-well band (NW.d)
+if {$pair_top > $nwell_bottom - 0.31} {
+    error "cml_lat_x1: pairs reach [format %.3f $pair_top] um, into the n-well band"
+}
+
+# Loads in the band: the QP load's drains reach the QP pin along a Metal1
+# lead above the QN bus; gate straps below the PMOS rows, resistors level
+# with them
+set lead_y    [snap5 [expr {$qn_bus_y + 0.26 + 0.25}]]
+set lead_top  [snap5 [expr {$lead_y + 0.26}]]
+set pmos_y    [snap5 [expr {$lead_top + 0.11}]]
+set pmos_top  [snap5 [expr {$pmos_y + $load_width}]]
+set rppd_y    [snap5 [expr {$pmos_y + 0.08}]]
+
 cml_frame cml_lat_x1 $width
+rect nwell 0 $nwell_bottom $width $nwell_top
 
 # ----------------------------------------------------------------------
 # Clock pair, common source on VSS
@@ -92,7 +109,8 @@ gate_contact $ckp_x [expr {$far_strap + $strap_width / 2}]
 gate_contact $ckn_x [expr {$near_strap + $strap_width / 2}]
 
 # sources into VSS, drains up to SD and SQ.  The row starts below the
-# rail's edge, so drain contacts begin 0.18 um above it.
+# rail's edge, so drain contacts begin 0.18 um above it, and the rail is
+# painted back over the cut contacts.
 set drain_bottom [expr {$rail_width + 0.18}]
 for {set j 0} {$j <= $clock_gates} {incr j} {
     set x [region_x $clock_x $j $clock_length]
@@ -103,6 +121,7 @@ for {set j 0} {$j <= $clock_gates} {incr j} {
     erase ndc
     erase m1
     rect ndiff [expr {$x - 0.08}] [expr {$clock_y + 0.07}] [expr {$x + 0.08}] $drain_bottom
+    rect m1 [expr {$x - 0.13}] [expr {$clock_y + 0.07}] [expr {$x + 0.13}] $rail_width
     region_strap $x [expr {$clock_top - 0.07}] $bus_y
 }
 
@@ -183,21 +202,84 @@ via1 $qp_x [expr {$qp_bus_y + 0.13}]
 via1 $qn_x [expr {$qn_bus_y + 0.13}]
 
 # ----------------------------------------------------------------------
-# Loads above the QN bus: QN's left of the pins, QP's on the QP pin
+# Loads in the n-well band: QN's over the tracking pair, QP's over the quad
 # ----------------------------------------------------------------------
 
-set head 0.28
-set rp_left [expr {$qp_x + $head}]
-set rp_vdd  [expr {$rp_left + $load_length + $head}]
-rppd_x $rp_left $load_y $load_width $load_length
-via1 $qp_x [expr {$load_y + $load_width / 2.0}]
-region_strap $rp_vdd [expr {$load_y + 0.07}] [expr {$cell_height - $rail_width}]
+set load_gates   $load_fingers
+set load_pitch   [gate_pitch $load_length]
+set load_run     [row_length $load_gates $load_length]
+set drain_top    [snap5 [expr {$cell_height - $rail_width - 0.18}]]
+set strap_y      [snap5 [expr {$pmos_y - 0.18 - $strap_width}]]
+set head         0.28
 
-set rn_qn   [snap5 [expr {$qp_x - 1.30}]]
-set rn_vdd  [snap5 [expr {$rn_qn - 2 * $head - $load_length}]]
-rppd_x [expr {$rn_vdd + $head}] $load_y $load_width $load_length
-region_strap $rn_qn [expr {$load_y + $load_width - 0.07}] $qn_bus_y
-region_strap $rn_vdd [expr {$load_y + 0.07}] [expr {$cell_height - $rail_width}]
+# PMOS row, sources into VDD, drains cut 0.18 um below the rail, which is
+# painted back over the cut contacts; gates strapped below and tied to VSS
+# through a Metal2 drop on the outer side
+proc pmos_load {x0 side} {
+    global load_gates load_width load_length pmos_y pmos_top drain_top \
+        strap_y strap_width rail_width cell_height
+    diff_row $x0 $pmos_y $load_width $load_gates $load_length pdiff pdc
+    for {set k 0} {$k < $load_gates} {incr k} {
+        finger $x0 $k $strap_y [expr {$pmos_top + 0.18}] $load_length
+    }
+    set drains {}
+    for {set j 1} {$j <= $load_gates} {incr j 2} {
+        set x [region_x $x0 $j $load_length]
+        box [expr {$x - 0.13}]um ${drain_top}um [expr {$x + 0.13}]um [expr {$pmos_top - 0.07}]um
+        erase pdc
+        erase m1
+        rect pdiff [expr {$x - 0.08}] $drain_top [expr {$x + 0.08}] [expr {$pmos_top - 0.07}]
+        rect m1 [expr {$x - 0.13}] [expr {$cell_height - $rail_width}] [expr {$x + 0.13}] \
+            [expr {$pmos_top - 0.07}]
+        lappend drains $x
+    }
+
+    set end [expr {$x0 + [row_length $load_gates $load_length]}]
+    set contact_x [expr {$side < 0 ? $x0 - 0.30 : $end + 0.30}]
+    set contact_y [expr {$strap_y + $strap_width / 2}]
+    set first [gate_x $x0 0 $load_length]
+    set last  [expr {[gate_x $x0 [expr {$load_gates - 1}] $load_length] + $load_length}]
+    rect poly [expr {min($first, $contact_x)}] $strap_y [expr {max($last, $contact_x)}] \
+        [expr {$strap_y + $strap_width}]
+    gate_contact $contact_x $contact_y
+    rect m2 [expr {$contact_x - 0.10}] 0.75 [expr {$contact_x + 0.10}] $contact_y
+    via1 $contact_x 0.90
+    return $drains
+}
+
+# QN load: PMOS drains and the resistor's QN head straight down to the QN bus
+set ln_x 1.50
+foreach x [pmos_load $ln_x -1] {
+    region_strap $x [expr {$pmos_y + 0.07}] $qn_bus_y
+}
+set rn_left [snap5 [expr {$ln_x + $load_run + 0.60 + 0.43}]]
+rppd_x $rn_left $rppd_y $rppd_width $rppd_length
+region_strap [expr {$rn_left - $head}] [expr {$rppd_y + $rppd_width - 0.07}] $qn_bus_y
+region_strap [expr {$rn_left + $rppd_length + $head}] [expr {$rppd_y + 0.07}] \
+    [expr {$cell_height - $rail_width}]
+
+# QP load: resistor next to the QP pin, PMOS past it, both on the lead
+set rp_left [snap5 [expr {$qp_x + 0.80}]]
+rppd_x $rp_left $rppd_y $rppd_width $rppd_length
+region_strap [expr {$rp_left - $head}] [expr {$rppd_y + $rppd_width - 0.07}] $lead_y
+region_strap [expr {$rp_left + $rppd_length + $head}] [expr {$rppd_y + 0.07}] \
+    [expr {$cell_height - $rail_width}]
+set lp_x [snap5 [expr {$rp_left + $rppd_length + 0.43 + 0.60}]]
+set lp_drains [pmos_load $lp_x 1]
+foreach x $lp_drains {
+    region_strap $x [expr {$pmos_y + 0.07}] $lead_y
+}
+rect m1 [expr {$qp_x - 0.13}] $lead_y [expr {[lindex $lp_drains end] + 0.13}] $lead_top
+via1 $qp_x [expr {$lead_y + 0.13}]
+
+# n-well ties under the VDD rail, clear of the PMOS rows' implant
+set ln_end [expr {$ln_x + $load_run}]
+set lp_end [expr {$lp_x + $load_run}]
+foreach {left right} [list [expr {$ln_end + 0.60}] [expr {$lp_x - 0.60}] \
+        [expr {$lp_end + 0.60}] [expr {$width - 0.24}]] {
+    rect nsd $left 10.31 $right 10.75
+    rect nsc [expr {$left + 0.07}] 10.38 [expr {$right - 0.07}] 10.68
+}
 
 # ----------------------------------------------------------------------
 # Pins

@@ -1,694 +1,1104 @@
 magic
 tech ihp-sg13g2
-timestamp 1797728493
+magscale 1 2
+timestamp 1797752646
 << checkpaint >>
-rect -1000 -1000 3304 2134
+rect -2000 -2000 8528 4268
+<< nwell >>
+rect 0 1512 6528 2206
 << nmos >>
-rect 66 500 79 800
-rect 117 500 130 800
-rect 168 500 181 800
-rect 219 500 232 800
-rect 270 500 283 800
-rect 321 500 334 800
-rect 372 500 385 800
-rect 423 500 436 800
-rect 474 500 487 800
-rect 525 500 538 800
-rect 576 500 589 800
-rect 627 500 640 800
-rect 678 500 691 800
-rect 729 500 742 800
-rect 780 500 793 800
-rect 831 500 844 800
-rect 1143 500 1156 800
-rect 1194 500 1207 800
-rect 1245 500 1258 800
-rect 1296 500 1309 800
-rect 1347 500 1360 800
-rect 1398 500 1411 800
-rect 1449 500 1462 800
-rect 1500 500 1513 800
-rect 1551 500 1564 800
-rect 1602 500 1615 800
-rect 1653 500 1666 800
-rect 1704 500 1717 800
-rect 1755 500 1768 800
-rect 1806 500 1819 800
-rect 1857 500 1870 800
-rect 1908 500 1921 800
-rect 1959 500 1972 800
-rect 2010 500 2023 800
-rect 2061 500 2074 800
-rect 2112 500 2125 800
-rect 2163 500 2176 800
-rect 2214 500 2227 800
-rect 925 100 938 250
-rect 976 100 989 250
-rect 1027 100 1040 250
-rect 1078 100 1091 250
+rect 132 875 158 1447
+rect 234 875 260 1447
+rect 336 875 362 1447
+rect 438 875 464 1447
+rect 540 875 566 1447
+rect 642 875 668 1447
+rect 744 875 770 1447
+rect 846 875 872 1447
+rect 948 875 974 1447
+rect 1050 875 1076 1447
+rect 1152 875 1178 1447
+rect 1254 875 1280 1447
+rect 1356 875 1382 1447
+rect 1458 875 1484 1447
+rect 1560 875 1586 1447
+rect 1662 875 1688 1447
+rect 1764 875 1790 1447
+rect 1866 875 1892 1447
+rect 1968 875 1994 1447
+rect 2070 875 2096 1447
+rect 2172 875 2198 1447
+rect 2274 875 2300 1447
+rect 2376 875 2402 1447
+rect 2478 875 2504 1447
+rect 2580 875 2606 1447
+rect 2682 875 2708 1447
+rect 2784 875 2810 1447
+rect 2886 875 2912 1447
+rect 3534 875 3560 1447
+rect 3636 875 3662 1447
+rect 3738 875 3764 1447
+rect 3840 875 3866 1447
+rect 3942 875 3968 1447
+rect 4044 875 4070 1447
+rect 4146 875 4172 1447
+rect 4248 875 4274 1447
+rect 4350 875 4376 1447
+rect 4452 875 4478 1447
+rect 4554 875 4580 1447
+rect 4656 875 4682 1447
+rect 4758 875 4784 1447
+rect 4860 875 4886 1447
+rect 4962 875 4988 1447
+rect 5064 875 5090 1447
+rect 5166 875 5192 1447
+rect 5268 875 5294 1447
+rect 5370 875 5396 1447
+rect 5472 875 5498 1447
+rect 5574 875 5600 1447
+rect 5676 875 5702 1447
+rect 5778 875 5804 1447
+rect 5880 875 5906 1447
+rect 5982 875 6008 1447
+rect 6084 875 6110 1447
+rect 6186 875 6212 1447
+rect 6288 875 6314 1447
+rect 2894 200 2920 375
+rect 2996 200 3022 375
+rect 3098 200 3124 375
+rect 3200 200 3226 375
+rect 3302 200 3328 375
+rect 3404 200 3430 375
+rect 3506 200 3532 375
+rect 3608 200 3634 375
+<< pmos >>
+rect 368 1773 394 2123
+rect 470 1773 496 2123
+rect 572 1773 598 2123
+rect 674 1773 700 2123
+rect 4842 1773 4868 2123
+rect 4944 1773 4970 2123
+rect 5046 1773 5072 2123
+rect 5148 1773 5174 2123
 << ndiff >>
-rect 32 793 66 800
-rect 32 507 39 793
-rect 55 507 66 793
-rect 32 500 66 507
-rect 79 793 117 800
-rect 79 507 90 793
-rect 106 507 117 793
-rect 79 500 117 507
-rect 130 793 168 800
-rect 130 507 141 793
-rect 157 507 168 793
-rect 130 500 168 507
-rect 181 793 219 800
-rect 181 507 192 793
-rect 208 507 219 793
-rect 181 500 219 507
-rect 232 793 270 800
-rect 232 507 243 793
-rect 259 507 270 793
-rect 232 500 270 507
-rect 283 793 321 800
-rect 283 507 294 793
-rect 310 507 321 793
-rect 283 500 321 507
-rect 334 793 372 800
-rect 334 507 345 793
-rect 361 507 372 793
-rect 334 500 372 507
-rect 385 793 423 800
-rect 385 507 396 793
-rect 412 507 423 793
-rect 385 500 423 507
-rect 436 793 474 800
-rect 436 507 447 793
-rect 463 507 474 793
-rect 436 500 474 507
-rect 487 793 525 800
-rect 487 507 498 793
-rect 514 507 525 793
-rect 487 500 525 507
-rect 538 793 576 800
-rect 538 507 549 793
-rect 565 507 576 793
-rect 538 500 576 507
-rect 589 793 627 800
-rect 589 507 600 793
-rect 616 507 627 793
-rect 589 500 627 507
-rect 640 793 678 800
-rect 640 507 651 793
-rect 667 507 678 793
-rect 640 500 678 507
-rect 691 793 729 800
-rect 691 507 702 793
-rect 718 507 729 793
-rect 691 500 729 507
-rect 742 793 780 800
-rect 742 507 753 793
-rect 769 507 780 793
-rect 742 500 780 507
-rect 793 793 831 800
-rect 793 507 804 793
-rect 820 507 831 793
-rect 793 500 831 507
-rect 844 793 878 800
-rect 844 507 855 793
-rect 871 507 878 793
-rect 844 500 878 507
-rect 1109 793 1143 800
-rect 1109 507 1116 793
-rect 1132 507 1143 793
-rect 1109 500 1143 507
-rect 1156 793 1194 800
-rect 1156 507 1167 793
-rect 1183 507 1194 793
-rect 1156 500 1194 507
-rect 1207 793 1245 800
-rect 1207 507 1218 793
-rect 1234 507 1245 793
-rect 1207 500 1245 507
-rect 1258 793 1296 800
-rect 1258 507 1269 793
-rect 1285 507 1296 793
-rect 1258 500 1296 507
-rect 1309 793 1347 800
-rect 1309 507 1320 793
-rect 1336 507 1347 793
-rect 1309 500 1347 507
-rect 1360 793 1398 800
-rect 1360 507 1371 793
-rect 1387 507 1398 793
-rect 1360 500 1398 507
-rect 1411 793 1449 800
-rect 1411 507 1422 793
-rect 1438 507 1449 793
-rect 1411 500 1449 507
-rect 1462 793 1500 800
-rect 1462 507 1473 793
-rect 1489 507 1500 793
-rect 1462 500 1500 507
-rect 1513 793 1551 800
-rect 1513 507 1524 793
-rect 1540 507 1551 793
-rect 1513 500 1551 507
-rect 1564 793 1602 800
-rect 1564 507 1575 793
-rect 1591 507 1602 793
-rect 1564 500 1602 507
-rect 1615 793 1653 800
-rect 1615 507 1626 793
-rect 1642 507 1653 793
-rect 1615 500 1653 507
-rect 1666 793 1704 800
-rect 1666 507 1677 793
-rect 1693 507 1704 793
-rect 1666 500 1704 507
-rect 1717 793 1755 800
-rect 1717 507 1728 793
-rect 1744 507 1755 793
-rect 1717 500 1755 507
-rect 1768 793 1806 800
-rect 1768 507 1779 793
-rect 1795 507 1806 793
-rect 1768 500 1806 507
-rect 1819 793 1857 800
-rect 1819 507 1830 793
-rect 1846 507 1857 793
-rect 1819 500 1857 507
-rect 1870 793 1908 800
-rect 1870 507 1881 793
-rect 1897 507 1908 793
-rect 1870 500 1908 507
-rect 1921 793 1959 800
-rect 1921 507 1932 793
-rect 1948 507 1959 793
-rect 1921 500 1959 507
-rect 1972 793 2010 800
-rect 1972 507 1983 793
-rect 1999 507 2010 793
-rect 1972 500 2010 507
-rect 2023 793 2061 800
-rect 2023 507 2034 793
-rect 2050 507 2061 793
-rect 2023 500 2061 507
-rect 2074 793 2112 800
-rect 2074 507 2085 793
-rect 2101 507 2112 793
-rect 2074 500 2112 507
-rect 2125 793 2163 800
-rect 2125 507 2136 793
-rect 2152 507 2163 793
-rect 2125 500 2163 507
-rect 2176 793 2214 800
-rect 2176 507 2187 793
-rect 2203 507 2214 793
-rect 2176 500 2214 507
-rect 2227 793 2261 800
-rect 2227 507 2238 793
-rect 2254 507 2261 793
-rect 2227 500 2261 507
-rect 891 243 925 250
-rect 891 107 898 243
-rect 914 107 925 243
-rect 891 100 925 107
-rect 938 243 976 250
-rect 938 144 949 243
-rect 965 144 976 243
-rect 938 100 976 144
-rect 989 243 1027 250
-rect 989 107 1000 243
-rect 1016 107 1027 243
-rect 989 100 1027 107
-rect 1040 243 1078 250
-rect 1040 144 1051 243
-rect 1067 144 1078 243
-rect 1040 100 1078 144
-rect 1091 243 1125 250
-rect 1091 107 1102 243
-rect 1118 107 1125 243
-rect 1091 100 1125 107
+rect 64 1433 132 1447
+rect 64 889 78 1433
+rect 110 889 132 1433
+rect 64 875 132 889
+rect 158 1433 234 1447
+rect 158 889 180 1433
+rect 212 889 234 1433
+rect 158 875 234 889
+rect 260 1433 336 1447
+rect 260 889 282 1433
+rect 314 889 336 1433
+rect 260 875 336 889
+rect 362 1433 438 1447
+rect 362 889 384 1433
+rect 416 889 438 1433
+rect 362 875 438 889
+rect 464 1433 540 1447
+rect 464 889 486 1433
+rect 518 889 540 1433
+rect 464 875 540 889
+rect 566 1433 642 1447
+rect 566 889 588 1433
+rect 620 889 642 1433
+rect 566 875 642 889
+rect 668 1433 744 1447
+rect 668 889 690 1433
+rect 722 889 744 1433
+rect 668 875 744 889
+rect 770 1433 846 1447
+rect 770 889 792 1433
+rect 824 889 846 1433
+rect 770 875 846 889
+rect 872 1433 948 1447
+rect 872 889 894 1433
+rect 926 889 948 1433
+rect 872 875 948 889
+rect 974 1433 1050 1447
+rect 974 889 996 1433
+rect 1028 889 1050 1433
+rect 974 875 1050 889
+rect 1076 1433 1152 1447
+rect 1076 889 1098 1433
+rect 1130 889 1152 1433
+rect 1076 875 1152 889
+rect 1178 1433 1254 1447
+rect 1178 889 1200 1433
+rect 1232 889 1254 1433
+rect 1178 875 1254 889
+rect 1280 1433 1356 1447
+rect 1280 889 1302 1433
+rect 1334 889 1356 1433
+rect 1280 875 1356 889
+rect 1382 1433 1458 1447
+rect 1382 889 1404 1433
+rect 1436 889 1458 1433
+rect 1382 875 1458 889
+rect 1484 1433 1560 1447
+rect 1484 889 1506 1433
+rect 1538 889 1560 1433
+rect 1484 875 1560 889
+rect 1586 1433 1662 1447
+rect 1586 889 1608 1433
+rect 1640 889 1662 1433
+rect 1586 875 1662 889
+rect 1688 1433 1764 1447
+rect 1688 889 1710 1433
+rect 1742 889 1764 1433
+rect 1688 875 1764 889
+rect 1790 1433 1866 1447
+rect 1790 889 1812 1433
+rect 1844 889 1866 1433
+rect 1790 875 1866 889
+rect 1892 1433 1968 1447
+rect 1892 889 1914 1433
+rect 1946 889 1968 1433
+rect 1892 875 1968 889
+rect 1994 1433 2070 1447
+rect 1994 889 2016 1433
+rect 2048 889 2070 1433
+rect 1994 875 2070 889
+rect 2096 1433 2172 1447
+rect 2096 889 2118 1433
+rect 2150 889 2172 1433
+rect 2096 875 2172 889
+rect 2198 1433 2274 1447
+rect 2198 889 2220 1433
+rect 2252 889 2274 1433
+rect 2198 875 2274 889
+rect 2300 1433 2376 1447
+rect 2300 889 2322 1433
+rect 2354 889 2376 1433
+rect 2300 875 2376 889
+rect 2402 1433 2478 1447
+rect 2402 889 2424 1433
+rect 2456 889 2478 1433
+rect 2402 875 2478 889
+rect 2504 1433 2580 1447
+rect 2504 889 2526 1433
+rect 2558 889 2580 1433
+rect 2504 875 2580 889
+rect 2606 1433 2682 1447
+rect 2606 889 2628 1433
+rect 2660 889 2682 1433
+rect 2606 875 2682 889
+rect 2708 1433 2784 1447
+rect 2708 889 2730 1433
+rect 2762 889 2784 1433
+rect 2708 875 2784 889
+rect 2810 1433 2886 1447
+rect 2810 889 2832 1433
+rect 2864 889 2886 1433
+rect 2810 875 2886 889
+rect 2912 1433 2980 1447
+rect 2912 889 2934 1433
+rect 2966 889 2980 1433
+rect 2912 875 2980 889
+rect 3466 1433 3534 1447
+rect 3466 889 3480 1433
+rect 3512 889 3534 1433
+rect 3466 875 3534 889
+rect 3560 1433 3636 1447
+rect 3560 889 3582 1433
+rect 3614 889 3636 1433
+rect 3560 875 3636 889
+rect 3662 1433 3738 1447
+rect 3662 889 3684 1433
+rect 3716 889 3738 1433
+rect 3662 875 3738 889
+rect 3764 1433 3840 1447
+rect 3764 889 3786 1433
+rect 3818 889 3840 1433
+rect 3764 875 3840 889
+rect 3866 1433 3942 1447
+rect 3866 889 3888 1433
+rect 3920 889 3942 1433
+rect 3866 875 3942 889
+rect 3968 1433 4044 1447
+rect 3968 889 3990 1433
+rect 4022 889 4044 1433
+rect 3968 875 4044 889
+rect 4070 1433 4146 1447
+rect 4070 889 4092 1433
+rect 4124 889 4146 1433
+rect 4070 875 4146 889
+rect 4172 1433 4248 1447
+rect 4172 889 4194 1433
+rect 4226 889 4248 1433
+rect 4172 875 4248 889
+rect 4274 1433 4350 1447
+rect 4274 889 4296 1433
+rect 4328 889 4350 1433
+rect 4274 875 4350 889
+rect 4376 1433 4452 1447
+rect 4376 889 4398 1433
+rect 4430 889 4452 1433
+rect 4376 875 4452 889
+rect 4478 1433 4554 1447
+rect 4478 889 4500 1433
+rect 4532 889 4554 1433
+rect 4478 875 4554 889
+rect 4580 1433 4656 1447
+rect 4580 889 4602 1433
+rect 4634 889 4656 1433
+rect 4580 875 4656 889
+rect 4682 1433 4758 1447
+rect 4682 889 4704 1433
+rect 4736 889 4758 1433
+rect 4682 875 4758 889
+rect 4784 1433 4860 1447
+rect 4784 889 4806 1433
+rect 4838 889 4860 1433
+rect 4784 875 4860 889
+rect 4886 1433 4962 1447
+rect 4886 889 4908 1433
+rect 4940 889 4962 1433
+rect 4886 875 4962 889
+rect 4988 1433 5064 1447
+rect 4988 889 5010 1433
+rect 5042 889 5064 1433
+rect 4988 875 5064 889
+rect 5090 1433 5166 1447
+rect 5090 889 5112 1433
+rect 5144 889 5166 1433
+rect 5090 875 5166 889
+rect 5192 1433 5268 1447
+rect 5192 889 5214 1433
+rect 5246 889 5268 1433
+rect 5192 875 5268 889
+rect 5294 1433 5370 1447
+rect 5294 889 5316 1433
+rect 5348 889 5370 1433
+rect 5294 875 5370 889
+rect 5396 1433 5472 1447
+rect 5396 889 5418 1433
+rect 5450 889 5472 1433
+rect 5396 875 5472 889
+rect 5498 1433 5574 1447
+rect 5498 889 5520 1433
+rect 5552 889 5574 1433
+rect 5498 875 5574 889
+rect 5600 1433 5676 1447
+rect 5600 889 5622 1433
+rect 5654 889 5676 1433
+rect 5600 875 5676 889
+rect 5702 1433 5778 1447
+rect 5702 889 5724 1433
+rect 5756 889 5778 1433
+rect 5702 875 5778 889
+rect 5804 1433 5880 1447
+rect 5804 889 5826 1433
+rect 5858 889 5880 1433
+rect 5804 875 5880 889
+rect 5906 1433 5982 1447
+rect 5906 889 5928 1433
+rect 5960 889 5982 1433
+rect 5906 875 5982 889
+rect 6008 1433 6084 1447
+rect 6008 889 6030 1433
+rect 6062 889 6084 1433
+rect 6008 875 6084 889
+rect 6110 1433 6186 1447
+rect 6110 889 6132 1433
+rect 6164 889 6186 1433
+rect 6110 875 6186 889
+rect 6212 1433 6288 1447
+rect 6212 889 6234 1433
+rect 6266 889 6288 1433
+rect 6212 875 6288 889
+rect 6314 1433 6382 1447
+rect 6314 889 6336 1433
+rect 6368 889 6382 1433
+rect 6314 875 6382 889
+rect 2826 361 2894 375
+rect 2826 214 2840 361
+rect 2872 214 2894 361
+rect 2826 200 2894 214
+rect 2920 361 2996 375
+rect 2920 288 2942 361
+rect 2974 288 2996 361
+rect 2920 200 2996 288
+rect 3022 361 3098 375
+rect 3022 214 3044 361
+rect 3076 214 3098 361
+rect 3022 200 3098 214
+rect 3124 361 3200 375
+rect 3124 288 3146 361
+rect 3178 288 3200 361
+rect 3124 200 3200 288
+rect 3226 361 3302 375
+rect 3226 214 3248 361
+rect 3280 214 3302 361
+rect 3226 200 3302 214
+rect 3328 361 3404 375
+rect 3328 288 3350 361
+rect 3382 288 3404 361
+rect 3328 200 3404 288
+rect 3430 361 3506 375
+rect 3430 214 3452 361
+rect 3484 214 3506 361
+rect 3430 200 3506 214
+rect 3532 361 3608 375
+rect 3532 288 3554 361
+rect 3586 288 3608 361
+rect 3532 200 3608 288
+rect 3634 361 3702 375
+rect 3634 214 3656 361
+rect 3688 214 3702 361
+rect 3634 200 3702 214
+<< pdiff >>
+rect 300 2109 368 2123
+rect 300 1787 314 2109
+rect 346 1787 368 2109
+rect 300 1773 368 1787
+rect 394 1980 470 2123
+rect 394 1787 416 1980
+rect 448 1787 470 1980
+rect 394 1773 470 1787
+rect 496 2109 572 2123
+rect 496 1787 518 2109
+rect 550 1787 572 2109
+rect 496 1773 572 1787
+rect 598 1980 674 2123
+rect 598 1787 620 1980
+rect 652 1787 674 1980
+rect 598 1773 674 1787
+rect 700 2109 768 2123
+rect 700 1787 722 2109
+rect 754 1787 768 2109
+rect 4774 2109 4842 2123
+rect 700 1773 768 1787
+rect 4774 1787 4788 2109
+rect 4820 1787 4842 2109
+rect 4774 1773 4842 1787
+rect 4868 1980 4944 2123
+rect 4868 1787 4890 1980
+rect 4922 1787 4944 1980
+rect 4868 1773 4944 1787
+rect 4970 2109 5046 2123
+rect 4970 1787 4992 2109
+rect 5024 1787 5046 2109
+rect 4970 1773 5046 1787
+rect 5072 1980 5148 2123
+rect 5072 1787 5094 1980
+rect 5126 1787 5148 1980
+rect 5072 1773 5148 1787
+rect 5174 2109 5242 2123
+rect 5174 1787 5196 2109
+rect 5228 1787 5242 2109
+rect 5174 1773 5242 1787
 << ndiffc >>
-rect 39 507 55 793
-rect 90 507 106 793
-rect 141 507 157 793
-rect 192 507 208 793
-rect 243 507 259 793
-rect 294 507 310 793
-rect 345 507 361 793
-rect 396 507 412 793
-rect 447 507 463 793
-rect 498 507 514 793
-rect 549 507 565 793
-rect 600 507 616 793
-rect 651 507 667 793
-rect 702 507 718 793
-rect 753 507 769 793
-rect 804 507 820 793
-rect 855 507 871 793
-rect 1116 507 1132 793
-rect 1167 507 1183 793
-rect 1218 507 1234 793
-rect 1269 507 1285 793
-rect 1320 507 1336 793
-rect 1371 507 1387 793
-rect 1422 507 1438 793
-rect 1473 507 1489 793
-rect 1524 507 1540 793
-rect 1575 507 1591 793
-rect 1626 507 1642 793
-rect 1677 507 1693 793
-rect 1728 507 1744 793
-rect 1779 507 1795 793
-rect 1830 507 1846 793
-rect 1881 507 1897 793
-rect 1932 507 1948 793
-rect 1983 507 1999 793
-rect 2034 507 2050 793
-rect 2085 507 2101 793
-rect 2136 507 2152 793
-rect 2187 507 2203 793
-rect 2238 507 2254 793
-rect 898 107 914 243
-rect 949 144 965 243
-rect 1000 107 1016 243
-rect 1051 144 1067 243
-rect 1102 107 1118 243
+rect 78 889 110 1433
+rect 180 889 212 1433
+rect 282 889 314 1433
+rect 384 889 416 1433
+rect 486 889 518 1433
+rect 588 889 620 1433
+rect 690 889 722 1433
+rect 792 889 824 1433
+rect 894 889 926 1433
+rect 996 889 1028 1433
+rect 1098 889 1130 1433
+rect 1200 889 1232 1433
+rect 1302 889 1334 1433
+rect 1404 889 1436 1433
+rect 1506 889 1538 1433
+rect 1608 889 1640 1433
+rect 1710 889 1742 1433
+rect 1812 889 1844 1433
+rect 1914 889 1946 1433
+rect 2016 889 2048 1433
+rect 2118 889 2150 1433
+rect 2220 889 2252 1433
+rect 2322 889 2354 1433
+rect 2424 889 2456 1433
+rect 2526 889 2558 1433
+rect 2628 889 2660 1433
+rect 2730 889 2762 1433
+rect 2832 889 2864 1433
+rect 2934 889 2966 1433
+rect 3480 889 3512 1433
+rect 3582 889 3614 1433
+rect 3684 889 3716 1433
+rect 3786 889 3818 1433
+rect 3888 889 3920 1433
+rect 3990 889 4022 1433
+rect 4092 889 4124 1433
+rect 4194 889 4226 1433
+rect 4296 889 4328 1433
+rect 4398 889 4430 1433
+rect 4500 889 4532 1433
+rect 4602 889 4634 1433
+rect 4704 889 4736 1433
+rect 4806 889 4838 1433
+rect 4908 889 4940 1433
+rect 5010 889 5042 1433
+rect 5112 889 5144 1433
+rect 5214 889 5246 1433
+rect 5316 889 5348 1433
+rect 5418 889 5450 1433
+rect 5520 889 5552 1433
+rect 5622 889 5654 1433
+rect 5724 889 5756 1433
+rect 5826 889 5858 1433
+rect 5928 889 5960 1433
+rect 6030 889 6062 1433
+rect 6132 889 6164 1433
+rect 6234 889 6266 1433
+rect 6336 889 6368 1433
+rect 2840 214 2872 361
+rect 2942 288 2974 361
+rect 3044 214 3076 361
+rect 3146 288 3178 361
+rect 3248 214 3280 361
+rect 3350 288 3382 361
+rect 3452 214 3484 361
+rect 3554 288 3586 361
+rect 3656 214 3688 361
+<< pdiffc >>
+rect 314 1787 346 2109
+rect 416 1787 448 1980
+rect 518 1787 550 2109
+rect 620 1787 652 1980
+rect 722 1787 754 2109
+rect 4788 1787 4820 2109
+rect 4890 1787 4922 1980
+rect 4992 1787 5024 2109
+rect 5094 1787 5126 1980
+rect 5196 1787 5228 2109
+<< nsubdiff >>
+rect 888 2136 4654 2150
+rect 888 2076 902 2136
+rect 4640 2076 4654 2136
+rect 5362 2136 6480 2150
+rect 888 2062 4654 2076
+rect 5362 2076 5376 2136
+rect 6466 2076 6480 2136
+rect 5362 2062 6480 2076
 << ptapdiff >>
-rect 0 18 9 48
-rect 2295 18 2304 48
+rect 0 36 18 96
+rect 6510 36 6528 96
+<< nsubdiffcont >>
+rect 902 2076 4640 2136
+rect 5376 2076 6466 2136
 << ptapdiffcont >>
-rect 9 18 2295 48
+rect 18 36 6510 96
 << poly >>
-rect 801 984 844 991
-rect 801 948 808 984
-rect 824 948 844 984
-rect 801 941 844 948
-rect 922 984 965 991
-rect 922 948 942 984
-rect 958 948 965 984
-rect 922 941 965 948
-rect 1065 984 1108 991
-rect 1065 948 1072 984
-rect 1088 948 1108 984
-rect 1065 941 1108 948
-rect 1186 984 1229 991
-rect 1186 948 1206 984
-rect 1222 948 1229 984
-rect 1186 941 1229 948
-rect 66 800 79 818
-rect 117 800 130 818
-rect 168 800 181 818
-rect 219 800 232 818
-rect 270 800 283 818
-rect 321 800 334 818
-rect 372 800 385 818
-rect 423 800 436 818
-rect 474 800 487 818
-rect 525 800 538 818
-rect 576 800 589 818
-rect 627 800 640 818
-rect 678 800 691 818
-rect 729 800 742 818
-rect 780 800 793 818
-rect 831 800 844 818
-rect 1143 800 1156 818
-rect 1194 800 1207 818
-rect 1245 800 1258 818
-rect 1296 800 1309 818
-rect 1347 800 1360 818
-rect 1398 800 1411 818
-rect 1449 800 1462 818
-rect 1500 800 1513 818
-rect 1551 800 1564 818
-rect 1602 800 1615 818
-rect 1653 800 1666 818
-rect 1704 800 1717 818
-rect 1755 800 1768 818
-rect 1806 800 1819 818
-rect 1857 800 1870 818
-rect 1908 800 1921 818
-rect 1959 800 1972 818
-rect 2010 800 2023 818
-rect 2061 800 2074 818
-rect 2112 800 2125 818
-rect 2163 800 2176 818
-rect 2214 800 2227 818
-rect 66 437 79 500
-rect 117 437 130 500
-rect 168 437 181 500
-rect 219 437 232 500
-rect 270 437 283 500
-rect 321 437 334 500
-rect 372 437 385 500
-rect 423 437 436 500
-rect 474 482 487 500
-rect 525 482 538 500
-rect 576 482 589 500
-rect 627 482 640 500
-rect 678 482 691 500
-rect 729 482 742 500
-rect 780 482 793 500
-rect 831 482 844 500
-rect 969 482 999 489
-rect 474 466 976 482
-rect 992 466 999 482
-rect 969 459 999 466
-rect 1017 482 1047 489
-rect 1143 482 1156 500
-rect 1194 482 1207 500
-rect 1245 482 1258 500
-rect 1296 482 1309 500
-rect 1347 482 1360 500
-rect 1398 482 1411 500
-rect 1449 482 1462 500
-rect 1500 482 1513 500
-rect 1551 482 1564 500
-rect 1602 482 1615 500
-rect 1653 482 1666 500
-rect 1017 466 1024 482
-rect 1040 466 1666 482
-rect 1017 459 1047 466
-rect 921 437 951 444
-rect 66 421 928 437
-rect 944 421 951 437
-rect 921 414 951 421
-rect 1065 437 1095 444
-rect 1704 437 1717 500
-rect 1755 437 1768 500
-rect 1806 437 1819 500
-rect 1857 437 1870 500
-rect 1908 437 1921 500
-rect 1959 437 1972 500
-rect 2010 437 2023 500
-rect 2061 437 2074 500
-rect 2112 437 2125 500
-rect 2163 437 2176 500
-rect 2214 437 2227 500
-rect 1065 421 1072 437
-rect 1088 421 2227 437
-rect 1065 414 1095 421
-rect 1209 329 1239 336
-rect 925 313 1216 329
-rect 1232 313 1239 329
-rect 925 250 938 313
-rect 976 250 989 313
-rect 1209 306 1239 313
-rect 1161 284 1191 291
-rect 1027 268 1168 284
-rect 1184 268 1191 284
-rect 1027 250 1040 268
-rect 1078 250 1091 268
-rect 1161 261 1191 268
-rect 925 82 938 100
-rect 976 82 989 100
-rect 1027 82 1040 100
-rect 1078 82 1091 100
+rect 368 2123 394 2159
+rect 470 2123 496 2159
+rect 572 2123 598 2159
+rect 674 2123 700 2159
+rect 4842 2123 4868 2159
+rect 4944 2123 4970 2159
+rect 5046 2123 5072 2159
+rect 5148 2123 5174 2159
+rect 888 1875 974 1889
+rect 888 1803 902 1875
+rect 934 1803 974 1875
+rect 888 1789 974 1803
+rect 1974 1875 2060 1889
+rect 1974 1803 2014 1875
+rect 2046 1803 2060 1875
+rect 1974 1789 2060 1803
+rect 3482 1875 3568 1889
+rect 3482 1803 3496 1875
+rect 3528 1803 3568 1875
+rect 3482 1789 3568 1803
+rect 4568 1875 4654 1889
+rect 4568 1803 4608 1875
+rect 4640 1803 4654 1875
+rect 4568 1789 4654 1803
+rect 210 1737 270 1751
+rect 368 1737 394 1773
+rect 470 1737 496 1773
+rect 572 1737 598 1773
+rect 674 1737 700 1773
+rect 210 1705 224 1737
+rect 256 1705 700 1737
+rect 4842 1737 4868 1773
+rect 4944 1737 4970 1773
+rect 5046 1737 5072 1773
+rect 5148 1737 5174 1773
+rect 5272 1737 5332 1751
+rect 4842 1705 5286 1737
+rect 5318 1705 5332 1737
+rect 210 1691 270 1705
+rect 5272 1691 5332 1705
+rect 132 1447 158 1483
+rect 234 1447 260 1483
+rect 336 1447 362 1483
+rect 438 1447 464 1483
+rect 540 1447 566 1483
+rect 642 1447 668 1483
+rect 744 1447 770 1483
+rect 846 1447 872 1483
+rect 948 1447 974 1483
+rect 1050 1447 1076 1483
+rect 1152 1447 1178 1483
+rect 1254 1447 1280 1483
+rect 1356 1447 1382 1483
+rect 1458 1447 1484 1483
+rect 1560 1447 1586 1483
+rect 1662 1447 1688 1483
+rect 1764 1447 1790 1483
+rect 1866 1447 1892 1483
+rect 1968 1447 1994 1483
+rect 2070 1447 2096 1483
+rect 2172 1447 2198 1483
+rect 2274 1447 2300 1483
+rect 2376 1447 2402 1483
+rect 2478 1447 2504 1483
+rect 2580 1447 2606 1483
+rect 2682 1447 2708 1483
+rect 2784 1447 2810 1483
+rect 2886 1447 2912 1483
+rect 3534 1447 3560 1483
+rect 3636 1447 3662 1483
+rect 3738 1447 3764 1483
+rect 3840 1447 3866 1483
+rect 3942 1447 3968 1483
+rect 4044 1447 4070 1483
+rect 4146 1447 4172 1483
+rect 4248 1447 4274 1483
+rect 4350 1447 4376 1483
+rect 4452 1447 4478 1483
+rect 4554 1447 4580 1483
+rect 4656 1447 4682 1483
+rect 4758 1447 4784 1483
+rect 4860 1447 4886 1483
+rect 4962 1447 4988 1483
+rect 5064 1447 5090 1483
+rect 5166 1447 5192 1483
+rect 5268 1447 5294 1483
+rect 5370 1447 5396 1483
+rect 5472 1447 5498 1483
+rect 5574 1447 5600 1483
+rect 5676 1447 5702 1483
+rect 5778 1447 5804 1483
+rect 5880 1447 5906 1483
+rect 5982 1447 6008 1483
+rect 6084 1447 6110 1483
+rect 6186 1447 6212 1483
+rect 6288 1447 6314 1483
+rect 132 749 158 875
+rect 234 749 260 875
+rect 336 749 362 875
+rect 438 749 464 875
+rect 540 749 566 875
+rect 642 749 668 875
+rect 744 749 770 875
+rect 846 749 872 875
+rect 948 749 974 875
+rect 1050 749 1076 875
+rect 1152 749 1178 875
+rect 1254 749 1280 875
+rect 1356 749 1382 875
+rect 1458 749 1484 875
+rect 1560 839 1586 875
+rect 1662 839 1688 875
+rect 1764 839 1790 875
+rect 1866 839 1892 875
+rect 1968 839 1994 875
+rect 2070 839 2096 875
+rect 2172 839 2198 875
+rect 2274 839 2300 875
+rect 2376 839 2402 875
+rect 2478 839 2504 875
+rect 2580 839 2606 875
+rect 2682 839 2708 875
+rect 2784 839 2810 875
+rect 2886 839 2912 875
+rect 3186 839 3246 853
+rect 1560 807 3200 839
+rect 3232 807 3246 839
+rect 3186 793 3246 807
+rect 3282 839 3342 853
+rect 3534 839 3560 875
+rect 3636 839 3662 875
+rect 3738 839 3764 875
+rect 3840 839 3866 875
+rect 3942 839 3968 875
+rect 4044 839 4070 875
+rect 4146 839 4172 875
+rect 4248 839 4274 875
+rect 4350 839 4376 875
+rect 4452 839 4478 875
+rect 4554 839 4580 875
+rect 4656 839 4682 875
+rect 4758 839 4784 875
+rect 4860 839 4886 875
+rect 3282 807 3296 839
+rect 3328 807 4886 839
+rect 3282 793 3342 807
+rect 3090 749 3150 763
+rect 132 717 3104 749
+rect 3136 717 3150 749
+rect 3090 703 3150 717
+rect 3378 749 3438 763
+rect 4962 749 4988 875
+rect 5064 749 5090 875
+rect 5166 749 5192 875
+rect 5268 749 5294 875
+rect 5370 749 5396 875
+rect 5472 749 5498 875
+rect 5574 749 5600 875
+rect 5676 749 5702 875
+rect 5778 749 5804 875
+rect 5880 749 5906 875
+rect 5982 749 6008 875
+rect 6084 749 6110 875
+rect 6186 749 6212 875
+rect 6288 749 6314 875
+rect 3378 717 3392 749
+rect 3424 717 6314 749
+rect 3378 703 3438 717
+rect 3858 533 3918 547
+rect 2894 501 3872 533
+rect 3904 501 3918 533
+rect 2894 375 2920 501
+rect 2996 375 3022 501
+rect 3098 375 3124 501
+rect 3200 375 3226 501
+rect 3858 487 3918 501
+rect 3762 443 3822 457
+rect 3302 411 3776 443
+rect 3808 411 3822 443
+rect 3302 375 3328 411
+rect 3404 375 3430 411
+rect 3506 375 3532 411
+rect 3608 375 3634 411
+rect 3762 397 3822 411
+rect 2894 164 2920 200
+rect 2996 164 3022 200
+rect 3098 164 3124 200
+rect 3200 164 3226 200
+rect 3302 164 3328 200
+rect 3404 164 3430 200
+rect 3506 164 3532 200
+rect 3608 164 3634 200
 << polycont >>
-rect 808 948 824 984
-rect 942 948 958 984
-rect 1072 948 1088 984
-rect 1206 948 1222 984
-rect 976 466 992 482
-rect 1024 466 1040 482
-rect 928 421 944 437
-rect 1072 421 1088 437
-rect 1216 313 1232 329
-rect 1168 268 1184 284
+rect 902 1803 934 1875
+rect 2014 1803 2046 1875
+rect 3496 1803 3528 1875
+rect 4608 1803 4640 1875
+rect 224 1705 256 1737
+rect 5286 1705 5318 1737
+rect 3200 807 3232 839
+rect 3296 807 3328 839
+rect 3104 717 3136 749
+rect 3392 717 3424 749
+rect 3872 501 3904 533
+rect 3776 411 3808 443
 << ppolyres >>
-rect 844 941 922 991
-rect 1108 941 1186 991
+rect 974 1789 1974 1889
+rect 3568 1789 4568 1889
 << metal1 >>
-rect 0 1008 2304 1134
-rect 803 984 829 1008
-rect 1201 984 1227 1008
-rect 803 948 808 984
-rect 824 948 829 984
-rect 937 948 942 984
-rect 958 948 963 984
-rect 1067 976 1072 984
-rect 1088 976 1093 984
-rect 1067 956 1070 976
-rect 1090 956 1093 976
-rect 1067 948 1072 956
-rect 1088 948 1093 956
-rect 1201 948 1206 984
-rect 1222 948 1227 984
-rect 937 901 963 948
-rect 1019 901 1045 906
-rect 85 898 2259 901
-rect 85 878 1022 898
-rect 1042 878 2259 898
-rect 85 875 2259 878
-rect 85 793 111 875
-rect 187 793 213 875
-rect 289 793 315 875
-rect 391 793 417 875
-rect 1019 870 1045 875
-rect 1067 848 1093 853
-rect 493 845 1647 848
-rect 493 825 1070 845
-rect 1090 825 1647 845
-rect 493 822 1647 825
-rect 493 793 519 822
-rect 595 793 621 822
-rect 697 793 723 822
-rect 799 793 825 822
-rect 1067 817 1093 822
-rect 1111 793 1137 822
-rect 1213 793 1239 822
-rect 1315 793 1341 822
-rect 1417 793 1443 822
-rect 1519 793 1545 822
-rect 1621 793 1647 822
-rect 1723 793 1749 875
-rect 1825 793 1851 875
-rect 1927 793 1953 875
-rect 2029 793 2055 875
-rect 2131 793 2157 875
-rect 2233 793 2259 875
-rect 34 507 39 793
-rect 55 507 60 793
-rect 85 507 90 793
-rect 106 507 111 793
-rect 136 507 141 793
-rect 157 507 162 793
-rect 187 507 192 793
-rect 208 507 213 793
-rect 238 507 243 793
-rect 259 507 264 793
-rect 289 507 294 793
-rect 310 507 315 793
-rect 340 507 345 793
-rect 361 507 366 793
-rect 391 507 396 793
-rect 412 507 417 793
-rect 442 507 447 793
-rect 463 507 468 793
-rect 493 507 498 793
-rect 514 507 519 793
-rect 544 507 549 793
-rect 565 507 570 793
-rect 595 507 600 793
-rect 616 507 621 793
-rect 646 507 651 793
-rect 667 507 672 793
-rect 697 507 702 793
-rect 718 507 723 793
-rect 748 507 753 793
-rect 769 507 774 793
-rect 799 507 804 793
-rect 820 507 825 793
-rect 850 507 855 793
-rect 871 507 876 793
-rect 1111 507 1116 793
-rect 1132 507 1137 793
-rect 1162 507 1167 793
-rect 1183 507 1188 793
-rect 1213 507 1218 793
-rect 1234 507 1239 793
-rect 1264 507 1269 793
-rect 1285 507 1290 793
-rect 1315 507 1320 793
-rect 1336 507 1341 793
-rect 1366 507 1371 793
-rect 1387 507 1392 793
-rect 1417 507 1422 793
-rect 1438 507 1443 793
-rect 1468 507 1473 793
-rect 1489 507 1494 793
-rect 1519 507 1524 793
-rect 1540 507 1545 793
-rect 1570 507 1575 793
-rect 1591 507 1596 793
-rect 1621 507 1626 793
-rect 1642 507 1647 793
-rect 1672 507 1677 793
-rect 1693 507 1698 793
-rect 1723 507 1728 793
-rect 1744 507 1749 793
-rect 1774 507 1779 793
-rect 1795 507 1800 793
-rect 1825 507 1830 793
-rect 1846 507 1851 793
-rect 1876 507 1881 793
-rect 1897 507 1902 793
-rect 1927 507 1932 793
-rect 1948 507 1953 793
-rect 1978 507 1983 793
-rect 1999 507 2004 793
-rect 2029 507 2034 793
-rect 2050 507 2055 793
-rect 2080 507 2085 793
-rect 2101 507 2106 793
-rect 2131 507 2136 793
-rect 2152 507 2157 793
-rect 2182 507 2187 793
-rect 2203 507 2208 793
-rect 2233 507 2238 793
-rect 2254 507 2259 793
-rect 34 390 60 507
-rect 136 390 162 507
-rect 238 390 264 507
-rect 340 390 366 507
-rect 442 390 468 507
-rect 544 390 570 507
-rect 646 390 672 507
-rect 748 390 774 507
-rect 850 390 876 507
-rect 971 484 997 492
-rect 971 464 974 484
-rect 994 464 997 484
-rect 971 456 997 464
-rect 1019 484 1045 492
-rect 1019 464 1022 484
-rect 1042 464 1045 484
-rect 1019 456 1045 464
-rect 923 439 949 447
-rect 923 419 926 439
-rect 946 419 949 439
-rect 923 411 949 419
-rect 1067 439 1093 447
-rect 1067 419 1070 439
-rect 1090 419 1093 439
-rect 1067 411 1093 419
-rect 1162 390 1188 507
-rect 1264 390 1290 507
-rect 1366 390 1392 507
-rect 1468 390 1494 507
-rect 1570 390 1596 507
-rect 1672 390 1698 507
-rect 1774 390 1800 507
-rect 1876 390 1902 507
-rect 1978 390 2004 507
-rect 2080 390 2106 507
-rect 2182 390 2208 507
-rect 34 360 970 390
-rect 944 243 970 360
-rect 1046 360 2208 390
-rect 1046 243 1072 360
-rect 1211 331 1237 339
-rect 1211 311 1214 331
-rect 1234 311 1237 331
-rect 1211 303 1237 311
-rect 1163 286 1189 294
-rect 1163 266 1166 286
-rect 1186 266 1189 286
-rect 1163 258 1189 266
-rect 893 126 898 243
-rect 0 107 898 126
-rect 914 126 919 243
-rect 944 144 949 243
-rect 965 144 970 243
-rect 995 126 1000 243
-rect 914 107 944 126
-rect 970 107 1000 126
-rect 1016 126 1021 243
-rect 1046 144 1051 243
-rect 1067 144 1072 243
-rect 1097 126 1102 243
-rect 1016 107 1046 126
-rect 1072 107 1102 126
-rect 1118 126 1123 243
-rect 1118 107 2304 126
-rect 0 48 2304 107
-rect 0 18 9 48
-rect 2295 18 2304 48
-rect 0 0 2304 18
+rect 0 2136 6528 2268
+rect 0 2109 902 2136
+rect 0 2016 314 2109
+rect 304 1787 314 2016
+rect 346 2016 518 2109
+rect 346 1787 356 2016
+rect 406 1787 416 1980
+rect 448 1787 458 1980
+rect 508 1787 518 2016
+rect 550 2016 722 2109
+rect 550 1787 560 2016
+rect 610 1787 620 1980
+rect 652 1787 662 1980
+rect 712 1787 722 2016
+rect 754 2076 902 2109
+rect 4640 2109 5376 2136
+rect 4640 2076 4788 2109
+rect 754 2016 4788 2076
+rect 754 1787 764 2016
+rect 2004 1875 2056 2016
+rect 4598 1875 4650 2016
+rect 892 1803 902 1875
+rect 934 1803 944 1875
+rect 2004 1803 2014 1875
+rect 2046 1803 2056 1875
+rect 3486 1803 3496 1875
+rect 3528 1803 3538 1875
+rect 4598 1803 4608 1875
+rect 4640 1803 4650 1875
+rect 214 1741 266 1757
+rect 214 1701 220 1741
+rect 260 1701 266 1741
+rect 214 1685 266 1701
+rect 406 1649 458 1787
+rect 610 1649 662 1787
+rect 892 1649 944 1803
+rect 3382 1751 3434 1761
+rect 3486 1751 3538 1803
+rect 4778 1787 4788 2016
+rect 4820 2016 4992 2109
+rect 4820 1787 4830 2016
+rect 4880 1787 4890 1980
+rect 4922 1787 4932 1980
+rect 4982 1787 4992 2016
+rect 5024 2016 5196 2109
+rect 5024 1787 5034 2016
+rect 5084 1787 5094 1980
+rect 5126 1787 5136 1980
+rect 5186 1787 5196 2016
+rect 5228 2076 5376 2109
+rect 6466 2076 6528 2136
+rect 5228 2016 6528 2076
+rect 5228 1787 5238 2016
+rect 4880 1751 4932 1787
+rect 5084 1751 5136 1787
+rect 3382 1745 5136 1751
+rect 3382 1705 3388 1745
+rect 3428 1705 5136 1745
+rect 3382 1699 5136 1705
+rect 5276 1741 5328 1757
+rect 5276 1701 5282 1741
+rect 5322 1701 5328 1741
+rect 3382 1689 3434 1699
+rect 5276 1685 5328 1701
+rect 3286 1649 3338 1659
+rect 170 1643 6276 1649
+rect 170 1603 3292 1643
+rect 3332 1603 6276 1643
+rect 170 1597 6276 1603
+rect 170 1433 222 1597
+rect 374 1433 426 1597
+rect 578 1433 630 1597
+rect 782 1433 834 1597
+rect 986 1433 1038 1597
+rect 1190 1433 1242 1597
+rect 1394 1433 1446 1597
+rect 3286 1587 3338 1597
+rect 3382 1543 3434 1553
+rect 1598 1537 4848 1543
+rect 1598 1497 3388 1537
+rect 3428 1497 4848 1537
+rect 1598 1491 4848 1497
+rect 1598 1433 1650 1491
+rect 1802 1433 1854 1491
+rect 2006 1433 2058 1491
+rect 2210 1433 2262 1491
+rect 2414 1433 2466 1491
+rect 2618 1433 2670 1491
+rect 2822 1433 2874 1491
+rect 3382 1481 3434 1491
+rect 3572 1433 3624 1491
+rect 3776 1433 3828 1491
+rect 3980 1433 4032 1491
+rect 4184 1433 4236 1491
+rect 4388 1433 4440 1491
+rect 4592 1433 4644 1491
+rect 4796 1433 4848 1491
+rect 5000 1433 5052 1597
+rect 5204 1433 5256 1597
+rect 5408 1433 5460 1597
+rect 5612 1433 5664 1597
+rect 5816 1433 5868 1597
+rect 6020 1433 6072 1597
+rect 6224 1433 6276 1597
+rect 68 889 78 1433
+rect 110 889 120 1433
+rect 170 889 180 1433
+rect 212 889 222 1433
+rect 272 889 282 1433
+rect 314 889 324 1433
+rect 374 889 384 1433
+rect 416 889 426 1433
+rect 476 889 486 1433
+rect 518 889 528 1433
+rect 578 889 588 1433
+rect 620 889 630 1433
+rect 680 889 690 1433
+rect 722 889 732 1433
+rect 782 889 792 1433
+rect 824 889 834 1433
+rect 884 889 894 1433
+rect 926 889 936 1433
+rect 986 889 996 1433
+rect 1028 889 1038 1433
+rect 1088 889 1098 1433
+rect 1130 889 1140 1433
+rect 1190 889 1200 1433
+rect 1232 889 1242 1433
+rect 1292 889 1302 1433
+rect 1334 889 1344 1433
+rect 1394 889 1404 1433
+rect 1436 889 1446 1433
+rect 1496 889 1506 1433
+rect 1538 889 1548 1433
+rect 1598 889 1608 1433
+rect 1640 889 1650 1433
+rect 1700 889 1710 1433
+rect 1742 889 1752 1433
+rect 1802 889 1812 1433
+rect 1844 889 1854 1433
+rect 1904 889 1914 1433
+rect 1946 889 1956 1433
+rect 2006 889 2016 1433
+rect 2048 889 2058 1433
+rect 2108 889 2118 1433
+rect 2150 889 2160 1433
+rect 2210 889 2220 1433
+rect 2252 889 2262 1433
+rect 2312 889 2322 1433
+rect 2354 889 2364 1433
+rect 2414 889 2424 1433
+rect 2456 889 2466 1433
+rect 2516 889 2526 1433
+rect 2558 889 2568 1433
+rect 2618 889 2628 1433
+rect 2660 889 2670 1433
+rect 2720 889 2730 1433
+rect 2762 889 2772 1433
+rect 2822 889 2832 1433
+rect 2864 889 2874 1433
+rect 2924 889 2934 1433
+rect 2966 889 2976 1433
+rect 68 655 120 889
+rect 272 655 324 889
+rect 476 655 528 889
+rect 680 655 732 889
+rect 884 655 936 889
+rect 1088 655 1140 889
+rect 1292 655 1344 889
+rect 1496 655 1548 889
+rect 1700 655 1752 889
+rect 1904 655 1956 889
+rect 2108 655 2160 889
+rect 2312 655 2364 889
+rect 2516 655 2568 889
+rect 2720 655 2772 889
+rect 2924 655 2976 889
+rect 3470 889 3480 1433
+rect 3512 889 3522 1433
+rect 3572 889 3582 1433
+rect 3614 889 3624 1433
+rect 3674 889 3684 1433
+rect 3716 889 3726 1433
+rect 3776 889 3786 1433
+rect 3818 889 3828 1433
+rect 3878 889 3888 1433
+rect 3920 889 3930 1433
+rect 3980 889 3990 1433
+rect 4022 889 4032 1433
+rect 4082 889 4092 1433
+rect 4124 889 4134 1433
+rect 4184 889 4194 1433
+rect 4226 889 4236 1433
+rect 4286 889 4296 1433
+rect 4328 889 4338 1433
+rect 4388 889 4398 1433
+rect 4430 889 4440 1433
+rect 4490 889 4500 1433
+rect 4532 889 4542 1433
+rect 4592 889 4602 1433
+rect 4634 889 4644 1433
+rect 4694 889 4704 1433
+rect 4736 889 4746 1433
+rect 4796 889 4806 1433
+rect 4838 889 4848 1433
+rect 4898 889 4908 1433
+rect 4940 889 4950 1433
+rect 5000 889 5010 1433
+rect 5042 889 5052 1433
+rect 5102 889 5112 1433
+rect 5144 889 5154 1433
+rect 5204 889 5214 1433
+rect 5246 889 5256 1433
+rect 5306 889 5316 1433
+rect 5348 889 5358 1433
+rect 5408 889 5418 1433
+rect 5450 889 5460 1433
+rect 5510 889 5520 1433
+rect 5552 889 5562 1433
+rect 5612 889 5622 1433
+rect 5654 889 5664 1433
+rect 5714 889 5724 1433
+rect 5756 889 5766 1433
+rect 5816 889 5826 1433
+rect 5858 889 5868 1433
+rect 5918 889 5928 1433
+rect 5960 889 5970 1433
+rect 6020 889 6030 1433
+rect 6062 889 6072 1433
+rect 6122 889 6132 1433
+rect 6164 889 6174 1433
+rect 6224 889 6234 1433
+rect 6266 889 6276 1433
+rect 6326 889 6336 1433
+rect 6368 889 6378 1433
+rect 3190 843 3242 859
+rect 3190 803 3196 843
+rect 3236 803 3242 843
+rect 3190 787 3242 803
+rect 3286 843 3338 859
+rect 3286 803 3292 843
+rect 3332 803 3338 843
+rect 3286 787 3338 803
+rect 3094 753 3146 769
+rect 3094 713 3100 753
+rect 3140 713 3146 753
+rect 3094 697 3146 713
+rect 3382 753 3434 769
+rect 3382 713 3388 753
+rect 3428 713 3434 753
+rect 3382 697 3434 713
+rect 3470 655 3522 889
+rect 3674 655 3726 889
+rect 3878 655 3930 889
+rect 4082 655 4134 889
+rect 4286 655 4338 889
+rect 4490 655 4542 889
+rect 4694 655 4746 889
+rect 4898 655 4950 889
+rect 5102 655 5154 889
+rect 5306 655 5358 889
+rect 5510 655 5562 889
+rect 5714 655 5766 889
+rect 5918 655 5970 889
+rect 6122 655 6174 889
+rect 6326 655 6378 889
+rect 68 595 3188 655
+rect 2932 361 2984 595
+rect 3136 361 3188 595
+rect 3340 595 6378 655
+rect 3340 361 3392 595
+rect 3544 361 3596 595
+rect 3862 537 3914 553
+rect 3862 497 3868 537
+rect 3908 497 3914 537
+rect 3862 481 3914 497
+rect 3766 447 3818 463
+rect 3766 407 3772 447
+rect 3812 407 3818 447
+rect 3766 391 3818 407
+rect 2830 252 2840 361
+rect 0 214 2840 252
+rect 2872 252 2882 361
+rect 2932 288 2942 361
+rect 2974 288 2984 361
+rect 3034 252 3044 361
+rect 2872 214 3044 252
+rect 3076 252 3086 361
+rect 3136 288 3146 361
+rect 3178 288 3188 361
+rect 3238 252 3248 361
+rect 3076 214 3248 252
+rect 3280 252 3290 361
+rect 3340 288 3350 361
+rect 3382 288 3392 361
+rect 3442 252 3452 361
+rect 3280 214 3452 252
+rect 3484 252 3494 361
+rect 3544 288 3554 361
+rect 3586 288 3596 361
+rect 3646 252 3656 361
+rect 3484 214 3656 252
+rect 3688 252 3698 361
+rect 3688 214 6528 252
+rect 0 200 6528 214
+rect 0 160 220 200
+rect 260 160 5282 200
+rect 5322 160 6528 200
+rect 0 96 6528 160
+rect 0 36 18 96
+rect 6510 36 6528 96
+rect 0 0 6528 36
 << via1 >>
-rect 1070 956 1072 976
-rect 1072 956 1088 976
-rect 1088 956 1090 976
-rect 1022 878 1042 898
-rect 1070 825 1090 845
-rect 974 482 994 484
-rect 974 466 976 482
-rect 976 466 992 482
-rect 992 466 994 482
-rect 974 464 994 466
-rect 1022 482 1042 484
-rect 1022 466 1024 482
-rect 1024 466 1040 482
-rect 1040 466 1042 482
-rect 1022 464 1042 466
-rect 926 437 946 439
-rect 926 421 928 437
-rect 928 421 944 437
-rect 944 421 946 437
-rect 926 419 946 421
-rect 1070 437 1090 439
-rect 1070 421 1072 437
-rect 1072 421 1088 437
-rect 1088 421 1090 437
-rect 1070 419 1090 421
-rect 1214 329 1234 331
-rect 1214 313 1216 329
-rect 1216 313 1232 329
-rect 1232 313 1234 329
-rect 1214 311 1234 313
-rect 1166 284 1186 286
-rect 1166 268 1168 284
-rect 1168 268 1184 284
-rect 1184 268 1186 284
-rect 1166 266 1186 268
+rect 220 1737 260 1741
+rect 220 1705 224 1737
+rect 224 1705 256 1737
+rect 256 1705 260 1737
+rect 220 1701 260 1705
+rect 3388 1705 3428 1745
+rect 5282 1737 5322 1741
+rect 5282 1705 5286 1737
+rect 5286 1705 5318 1737
+rect 5318 1705 5322 1737
+rect 5282 1701 5322 1705
+rect 3292 1603 3332 1643
+rect 3388 1497 3428 1537
+rect 3196 839 3236 843
+rect 3196 807 3200 839
+rect 3200 807 3232 839
+rect 3232 807 3236 839
+rect 3196 803 3236 807
+rect 3292 839 3332 843
+rect 3292 807 3296 839
+rect 3296 807 3328 839
+rect 3328 807 3332 839
+rect 3292 803 3332 807
+rect 3100 749 3140 753
+rect 3100 717 3104 749
+rect 3104 717 3136 749
+rect 3136 717 3140 749
+rect 3100 713 3140 717
+rect 3388 749 3428 753
+rect 3388 717 3392 749
+rect 3392 717 3424 749
+rect 3424 717 3428 749
+rect 3388 713 3428 717
+rect 3868 533 3908 537
+rect 3868 501 3872 533
+rect 3872 501 3904 533
+rect 3904 501 3908 533
+rect 3868 497 3908 501
+rect 3772 443 3812 447
+rect 3772 411 3776 443
+rect 3776 411 3808 443
+rect 3808 411 3812 443
+rect 3772 407 3812 411
+rect 220 160 260 200
+rect 5282 160 5322 200
 << metal2 >>
-rect 926 439 946 990
-rect 974 484 994 990
-rect 974 456 994 464
-rect 1022 898 1042 990
-rect 1022 484 1042 878
-rect 1022 456 1042 464
-rect 1070 976 1090 990
-rect 1070 845 1090 956
-rect 926 411 946 419
-rect 1070 439 1090 825
-rect 1070 411 1090 419
-rect 1166 286 1186 990
-rect 1214 331 1234 990
-rect 1214 303 1234 311
-rect 1166 258 1186 266
+rect 220 1741 260 1751
+rect 220 200 260 1701
+rect 3100 753 3140 1980
+rect 3196 843 3236 1980
+rect 3196 787 3236 803
+rect 3292 1643 3332 1980
+rect 3292 843 3332 1603
+rect 3292 787 3332 803
+rect 3388 1745 3428 1980
+rect 3388 1537 3428 1705
+rect 3100 697 3140 713
+rect 3388 753 3428 1497
+rect 3388 697 3428 713
+rect 3772 447 3812 1980
+rect 3868 537 3908 1980
+rect 3868 481 3908 497
+rect 5282 1741 5322 1751
+rect 3772 391 3812 407
+rect 220 150 260 160
+rect 5282 200 5322 1701
+rect 5282 150 5322 160
 << metal3 >>
-rect 0 546 2304 588
+rect 0 1092 6528 1176
 << labels >>
-flabel metal2 926 411 946 990 0 FreeSans 80 0 0 0 DP
+flabel metal2 3100 697 3140 1980 0 FreeSans 160 0 0 0 DP
 port 1 nsew signal input
-flabel metal2 974 456 994 990 0 FreeSans 80 0 0 0 DN
+flabel metal2 3196 787 3236 1980 0 FreeSans 160 0 0 0 DN
 port 2 nsew signal input
-flabel metal2 1214 303 1234 990 0 FreeSans 80 0 0 0 CKP
+flabel metal2 3868 481 3908 1980 0 FreeSans 160 0 0 0 CKP
 port 3 nsew signal input
-flabel metal2 1166 258 1186 990 0 FreeSans 80 0 0 0 CKN
+flabel metal2 3772 391 3812 1980 0 FreeSans 160 0 0 0 CKN
 port 4 nsew signal input
-flabel metal2 1070 411 1090 990 0 FreeSans 80 0 0 0 QP
+flabel metal2 3388 697 3428 1980 0 FreeSans 160 0 0 0 QP
 port 5 nsew signal output
-flabel metal2 1022 456 1042 990 0 FreeSans 80 0 0 0 QN
+flabel metal2 3292 787 3332 1980 0 FreeSans 160 0 0 0 QN
 port 6 nsew signal output
-flabel metal1 0 1008 2304 1134 0 FreeSans 80 0 0 0 VDD
+flabel metal1 0 2016 6528 2268 0 FreeSans 160 0 0 0 VDD
 port 7 nsew power bidirectional
-flabel metal1 0 0 9 126 0 FreeSans 80 0 0 0 VSS
+flabel metal1 0 0 6528 252 0 FreeSans 160 0 0 0 VSS
 port 8 nsew ground bidirectional
-flabel metal3 0 546 2304 588 0 FreeSans 80 0 0 0 VBIAS
+flabel metal3 0 1092 6528 1176 0 FreeSans 160 0 0 0 VBIAS
 port 9 nsew signal bidirectional
 << properties >>
-string FIXED_BBOX 0 0 2304 1134
+string FIXED_BBOX 0 0 6528 2268
 string LEFclass CORE
 string LEFsite CmlSite
 string LEFsymmetry X Y
