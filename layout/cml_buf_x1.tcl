@@ -155,10 +155,7 @@ proc tail_row {x0 fingers bus_y} {
     set drain_bottom [expr {$rail_width + 0.18}]
     for {set j 1} {$j <= $fingers} {incr j 2} {
         set x [region_x $x0 $j $tail_length]
-        box [expr {$x - 0.13}]um [expr {$tail_y + 0.07}]um [expr {$x + 0.13}]um ${drain_bottom}um
-        erase ndc
-        erase m1
-        rect ndiff [expr {$x - 0.08}] [expr {$tail_y + 0.07}] [expr {$x + 0.08}] $drain_bottom
+        contact_cut $x [expr {$tail_y + 0.07}] $drain_bottom [expr {$tail_y + 0.07}] $rail_width
         region_strap $x [expr {$tail_y + $tail_width - 0.07}] $bus_y
     }
 }

@@ -157,6 +157,17 @@ proc diff_row {x0 y0 width gates {length 0.13} {diffusion ndiff} {contact ndc}} 
     }
 }
 
+# Contact of the region at x cut back between y1 and y2, where the region
+# runs under a rail that it must not touch.  Erasing the contact takes the
+# rail's Metal1 with it, so the rail is painted back from rail_y1 to rail_y2.
+proc contact_cut {x y1 y2 rail_y1 rail_y2 {diffusion ndiff} {contact ndc}} {
+    box [expr {$x - 0.13}]um ${y1}um [expr {$x + 0.13}]um ${y2}um
+    erase $contact
+    erase m1
+    rect $diffusion [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+    rect m1 [expr {$x - 0.13}] $rail_y1 [expr {$x + 0.13}] $rail_y2
+}
+
 # Gate finger k from y1 to y2
 proc finger {x0 k y1 y2 {length 0.13}} {
     set gx [gate_x $x0 $k $length]

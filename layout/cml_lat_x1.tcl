@@ -109,19 +109,14 @@ gate_contact $ckp_x [expr {$far_strap + $strap_width / 2}]
 gate_contact $ckn_x [expr {$near_strap + $strap_width / 2}]
 
 # sources into VSS, drains up to SD and SQ.  The row starts below the
-# rail's edge, so drain contacts begin 0.18 um above it, and the rail is
-# painted back over the cut contacts.
+# rail's edge, so drain contacts begin 0.18 um above it.
 set drain_bottom [expr {$rail_width + 0.18}]
 for {set j 0} {$j <= $clock_gates} {incr j} {
     set x [region_x $clock_x $j $clock_length]
     if {$j % 2 == 0} {
         continue
     }
-    box [expr {$x - 0.13}]um [expr {$clock_y + 0.07}]um [expr {$x + 0.13}]um ${drain_bottom}um
-    erase ndc
-    erase m1
-    rect ndiff [expr {$x - 0.08}] [expr {$clock_y + 0.07}] [expr {$x + 0.08}] $drain_bottom
-    rect m1 [expr {$x - 0.13}] [expr {$clock_y + 0.07}] [expr {$x + 0.13}] $rail_width
+    contact_cut $x [expr {$clock_y + 0.07}] $drain_bottom [expr {$clock_y + 0.07}] $rail_width
     region_strap $x [expr {$clock_top - 0.07}] $bus_y
 }
 
@@ -212,9 +207,8 @@ set drain_top    [snap5 [expr {$cell_height - $rail_width - 0.18}]]
 set strap_y      [snap5 [expr {$pmos_y - 0.18 - $strap_width}]]
 set head         0.28
 
-# PMOS row, sources into VDD, drains cut 0.18 um below the rail, which is
-# painted back over the cut contacts; gates strapped below and tied to VSS
-# through a Metal2 drop on the outer side
+# PMOS row, sources into VDD, drains cut 0.18 um below the rail; gates
+# strapped below and tied to VSS through a Metal2 drop on the outer side
 proc pmos_load {x0 side} {
     global load_gates load_width load_length pmos_y pmos_top drain_top \
         strap_y strap_width rail_width cell_height
@@ -225,12 +219,8 @@ proc pmos_load {x0 side} {
     set drains {}
     for {set j 1} {$j <= $load_gates} {incr j 2} {
         set x [region_x $x0 $j $load_length]
-        box [expr {$x - 0.13}]um ${drain_top}um [expr {$x + 0.13}]um [expr {$pmos_top - 0.07}]um
-        erase pdc
-        erase m1
-        rect pdiff [expr {$x - 0.08}] $drain_top [expr {$x + 0.08}] [expr {$pmos_top - 0.07}]
-        rect m1 [expr {$x - 0.13}] [expr {$cell_height - $rail_width}] [expr {$x + 0.13}] \
-            [expr {$pmos_top - 0.07}]
+        contact_cut $x $drain_top [expr {$pmos_top - 0.07}] \
+            [expr {$cell_height - $rail_width}] [expr {$pmos_top - 0.07}] pdiff pdc
         lappend drains $x
     }
 

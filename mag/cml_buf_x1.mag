@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797736345
+timestamp 1797752746
 << checkpaint >>
 rect -2000 -2000 7280 4268
 << nmos >>
@@ -1203,32 +1203,27 @@ rect 832 252 842 386
 rect 918 288 928 386
 rect 960 288 970 386
 rect 1046 252 1056 386
-rect 832 214 918 252
-rect 970 214 1056 252
+rect 832 214 1056 252
 rect 1088 252 1098 386
 rect 1174 288 1184 386
 rect 1216 288 1226 386
 rect 1302 252 1312 386
-rect 1088 214 1174 252
-rect 1226 214 1312 252
+rect 1088 214 1312 252
 rect 1344 252 1354 386
 rect 1430 288 1440 386
 rect 1472 288 1482 386
 rect 1558 252 1568 386
-rect 1344 214 1430 252
-rect 1482 214 1568 252
+rect 1344 214 1568 252
 rect 1600 252 1610 386
 rect 1686 288 1696 386
 rect 1728 288 1738 386
 rect 1814 252 1824 386
-rect 1600 214 1686 252
-rect 1738 214 1824 252
+rect 1600 214 1824 252
 rect 1856 252 1866 386
 rect 1942 288 1952 386
 rect 1984 288 1994 386
 rect 2070 252 2080 386
-rect 1856 214 1942 252
-rect 1994 214 2080 252
+rect 1856 214 2080 252
 rect 2112 252 2122 386
 rect 3078 252 3088 386
 rect 2112 214 3088 252
@@ -1236,50 +1231,42 @@ rect 3120 252 3130 386
 rect 3206 288 3216 386
 rect 3248 288 3258 386
 rect 3334 252 3344 386
-rect 3120 214 3206 252
-rect 3258 214 3344 252
+rect 3120 214 3344 252
 rect 3376 252 3386 386
 rect 3462 288 3472 386
 rect 3504 288 3514 386
 rect 3590 252 3600 386
-rect 3376 214 3462 252
-rect 3514 214 3600 252
+rect 3376 214 3600 252
 rect 3632 252 3642 386
 rect 3718 288 3728 386
 rect 3760 288 3770 386
 rect 3846 252 3856 386
-rect 3632 214 3718 252
-rect 3770 214 3856 252
+rect 3632 214 3856 252
 rect 3888 252 3898 386
 rect 3974 288 3984 386
 rect 4016 288 4026 386
 rect 4102 252 4112 386
-rect 3888 214 3974 252
-rect 4026 214 4112 252
+rect 3888 214 4112 252
 rect 4144 252 4154 386
 rect 4230 288 4240 386
 rect 4272 288 4282 386
 rect 4358 252 4368 386
-rect 4144 214 4230 252
-rect 4282 214 4368 252
+rect 4144 214 4368 252
 rect 4400 252 4410 386
 rect 4486 288 4496 386
 rect 4528 288 4538 386
 rect 4614 252 4624 386
-rect 4400 214 4486 252
-rect 4538 214 4624 252
+rect 4400 214 4624 252
 rect 4656 252 4666 386
 rect 4742 288 4752 386
 rect 4784 288 4794 386
 rect 4870 252 4880 386
-rect 4656 214 4742 252
-rect 4794 214 4880 252
+rect 4656 214 4880 252
 rect 4912 252 4922 386
 rect 4998 288 5008 386
 rect 5040 288 5050 386
 rect 5126 252 5136 386
-rect 4912 214 4998 252
-rect 5050 214 5136 252
+rect 4912 214 5136 252
 rect 5168 252 5178 386
 rect 5168 214 5280 252
 rect 0 96 5280 214
@@ -1407,7 +1394,7 @@ flabel metal2 4156 716 4196 1980 0 FreeSans 160 0 0 0 YN
 port 4 nsew signal output
 flabel metal1 0 2016 5280 2268 0 FreeSans 160 0 0 0 VDD
 port 5 nsew power bidirectional
-flabel metal1 0 0 18 252 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 0 5280 252 0 FreeSans 160 0 0 0 VSS
 port 6 nsew ground bidirectional
 flabel metal3 0 1092 5280 1176 0 FreeSans 160 0 0 0 VBIAS
 port 7 nsew signal bidirectional
