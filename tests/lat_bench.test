@@ -18,18 +18,50 @@ set stub          [file join $cases lat_x1_stub.sp]
 set latch {swing_mv voh_drop_mv hold_voh_drop_mv idd_ma ck_off_share_pct ck_density_ma_um}
 set headroom {}
 foreach suffix {_tr _hold _tr_worst _hold_worst} {
-    foreach name {vds_ckp vds_ckn vds_dp vds_dn vds_qp vds_qn vgs_track vgs_clock} {
-        lappend headroom ${name}_mv$suffix
+    if {[string match _tr* $suffix]} {
+        set on {ckp dp}
+    } else {
+        set on {ckn qn}
+    }
+    foreach name {ckp ckn dp dn qp qn lp ln} {
+        lappend headroom vds_${name}_mv$suffix
+    }
+    foreach name $on {
+        lappend headroom vgs_${name}_mv$suffix
+    }
+    foreach name [list {*}$on lp ln] {
+        lappend headroom sat_${name}_mv$suffix
     }
 }
-lappend headroom hold_high_mv ck_off_share_pct hold_high_mv_worst ck_off_share_pct_worst
+
+# The headroom bench's replicas need the kit's models, taken at the
+# typical corner, 27 C
+set kit_corner {mos mos_tt res res_typ temp 27}
+
+proc kit_models {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "lat_bench: PDK_ROOT is not set"
+    }
+    file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice
+}
+
+# Model lines of the wrapper, with the kit's .spiceinit copied to the
+# folder for the OSDI models
+proc kit_lines {folder} {
+    set models [kit_models]
+    file copy [file join $models .spiceinit] $folder
+    set lines ".temp [dict get $::kit_corner temp]\n"
+    append lines ".lib [file join $models models cornerMOSlv.lib] [dict get $::kit_corner mos]\n"
+    append lines ".lib [file join $models models cornerRES.lib] [dict get $::kit_corner res]\n"
+    return $lines
+}
 
 # Wrapper deck run in batch in a scratch folder
 # The bench keeps {vdd}, so the wrapper gives it as a parameter.  The
 # deck's own title line is dropped, because only the wrapper's first line
 # is the title.  ROOT is the folder where the spec deck reads the clock
 # width from cdl/cml_lat_x1.cdl, the repository's root as under signoff.
-proc run_bench {deck stub order side hold ripple {root ""}} {
+proc run_bench {deck stub order side hold ripple {root ""} {kit 0}} {
     if {$root eq ""} {
         set root $::root
     }
@@ -42,6 +74,9 @@ proc run_bench {deck stub order side hold ripple {root ""}} {
     puts $handle "* lat_bench wrapper"
     puts $handle ".param vdd = 1.2"
     puts $handle ".param stub_order = $order stub_side = $side stub_hold = $hold stub_ripple = $ripple"
+    if {$kit} {
+        puts -nonewline $handle [kit_lines $folder]
+    }
     if {$stub ne ""} {
         puts $handle ".include $stub"
     }
@@ -50,14 +85,22 @@ proc run_bench {deck stub order side hold ripple {root ""}} {
 
     set saved [array get ::env ROOT]
     set ::env(ROOT) $root
+    set saved_kit [array get ::env PDK]
+    set ::env(PDK) ihp-sg13g2
     set here [pwd]
     cd $folder
     catch {exec ngspice -b $wrapper 2>@1} output
     cd $here
-    unset ::env(ROOT)
+    unset ::env(ROOT) ::env(PDK)
     array set ::env $saved
+    array set ::env $saved_kit
     file delete -force $folder
     return $output
+}
+
+# The headroom bench on the stub with the kit's models
+proc run_headroom {deck stub hold ripple} {
+    run_bench $deck $stub 1 1 $hold $ripple "" 1
 }
 
 # One run of each variant, kept for the tests that read it
@@ -129,9 +172,63 @@ proc spec_expected {q_run0 {ck_width_um ""}} {
         ck_density_ma_um $density
 }
 
-# Headroom figures of the early stub at VDD 1.2 V, SD = 0.2 CKP, SQ = 0.2 CKN
-proc headroom_case {q ckhigh cklow suffix} {
+# Width, length and model of a device of the schematic
+proc cdl_device {text name} {
+    if {![regexp -line "^$name\\s.*\$" $text line]} {
+        error "cdl_device: no $name in the cell"
+    }
+    if {![regexp {\s(sg13_lv_[np]mos)\s} $line -> model] || \
+            ![regexp {\sw=([0-9.]+)u(\s|$)} $line -> width] || \
+            ![regexp {\sl=([0-9.]+)u(\s|$)} $line -> length]} {
+        error "cdl_device: no model, width or length in '$line'"
+    }
+    list $model $width $length
+}
+
+# Saturation voltages in V of lone devices at the kit corner, one per
+# {name device d g s b} with the terminal voltages in V
+proc vdss_of {devices} {
+    set text [read_text [file join $::root cdl cml_lat_x1.cdl]]
+    set folder [scratch]
+    set handle [open [file join $folder replicas.sp] w]
+    puts $handle "* lat_bench replicas"
+    puts -nonewline $handle [kit_lines $folder]
+    foreach entry $devices {
+        lassign $entry name device d g s b
+        lassign [cdl_device $text $device] model width length
+        puts $handle "X$name ${name}d ${name}g ${name}s ${name}b $model w=${width}u l=${length}u"
+        foreach terminal {d g s b} {
+            puts $handle "V$name$terminal $name$terminal 0 [set $terminal]"
+        }
+    }
+    puts $handle ".control\nset num_threads=1\nop"
+    foreach entry $devices {
+        lassign $entry name device
+        set model [lindex [cdl_device $text $device] 0]
+        puts $handle "let value = -1\nlet value = @n.x$name.n$model\[vdss\]"
+        puts $handle "if value > 0\n  echo \"$name = \$&value\"\nend"
+    }
+    puts $handle ".endc\n.end"
+    close $handle
+
+    set saved [array get ::env PDK]
+    set ::env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b replicas.sp 2>@1} output
+    cd $here
+    unset ::env(PDK)
+    array set ::env $saved
+    file delete -force $folder
+    figures::parse $output [lmap entry $devices {lindex $entry 0}]
+}
+
+# Headroom figures of the early stub at VDD 1.2 V, SD = 0.2 CKP and
+# SQ = 0.2 CKN.  The saturation margins are left as replicas to read,
+# {figure vds_mv device d g s b}.
+proc headroom_case {q ckhigh dhigh suffix} {
     set vdd 1200.0
+    set cklow   [expr {$ckhigh - 650.0}]
     set qp_tr   [expr {$vdd - 10 - $q - 0.5}]
     set qn_tr   [expr {$vdd - 310 - 5 * $q}]
     set qp_hold [expr {$vdd - 30 - 2 * $q - 0.5}]
@@ -142,24 +239,90 @@ proc headroom_case {q ckhigh cklow suffix} {
     set sq_hold $sd_tr
 
     set result [dict create]
+    set replicas {}
     foreach state {tr hold} {
         set qp [set qp_$state]
         set qn [set qn_$state]
         set sd [set sd_$state]
         set sq [set sq_$state]
-        dict set result vds_ckp_mv_$state$suffix   $sd
-        dict set result vds_ckn_mv_$state$suffix   $sq
-        dict set result vds_dp_mv_$state$suffix    [expr {$qn - $sd}]
-        dict set result vds_dn_mv_$state$suffix    [expr {$qp - $sd}]
-        dict set result vds_qp_mv_$state$suffix    [expr {$qp - $sq}]
-        dict set result vds_qn_mv_$state$suffix    [expr {$qn - $sq}]
-        dict set result vgs_track_mv_$state$suffix [expr {$vdd - $sd}]
-        dict set result vgs_clock_mv_$state$suffix $ckhigh
+        dict set result vds_ckp_mv_$state$suffix $sd
+        dict set result vds_ckn_mv_$state$suffix $sq
+        dict set result vds_dp_mv_$state$suffix  [expr {$qn - $sd}]
+        dict set result vds_dn_mv_$state$suffix  [expr {$qp - $sd}]
+        dict set result vds_qp_mv_$state$suffix  [expr {$qp - $sq}]
+        dict set result vds_qn_mv_$state$suffix  [expr {$qn - $sq}]
+        dict set result vds_lp_mv_$state$suffix  [expr {$vdd - $qp}]
+        dict set result vds_ln_mv_$state$suffix  [expr {$vdd - $qn}]
+        if {$state eq "tr"} {
+            dict set result vgs_ckp_mv_$state$suffix $ckhigh
+            dict set result vgs_dp_mv_$state$suffix  [expr {$dhigh - $sd}]
+            lappend replicas \
+                [list sat_ckp_mv_$state$suffix $sd XMCKP $sd $ckhigh 0 0] \
+                [list sat_dp_mv_$state$suffix [expr {$qn - $sd}] XMDP $qn $dhigh $sd 0]
+        } else {
+            dict set result vgs_ckn_mv_$state$suffix $ckhigh
+            dict set result vgs_qn_mv_$state$suffix  [expr {$qp - $sq}]
+            lappend replicas \
+                [list sat_ckn_mv_$state$suffix $sq XMCKN $sq $ckhigh 0 0] \
+                [list sat_qn_mv_$state$suffix [expr {$qn - $sq}] XMQN $qn $qp $sq 0]
+        }
+        lappend replicas \
+            [list sat_lp_mv_$state$suffix [expr {$vdd - $qp}] XLP $qp 0 $vdd $vdd] \
+            [list sat_ln_mv_$state$suffix [expr {$vdd - $qn}] XLN $qn 0 $vdd $vdd]
     }
-    set drop [expr {$vdd - $qp_hold}]
-    dict set result hold_high_mv$suffix     $drop
-    dict set result ck_off_share_pct$suffix [expr {100 * $drop / ($drop + $vdd - $qn_hold)}]
-    return $result
+    list $result $replicas
+}
+
+# Both cases, the margins from one run of lone devices.  Nominal: clock
+# high at VDD, 250 mV data high at VDD.  Worst: clock high at VDD, 500 mV
+# data high 60 mV below VDD.
+proc headroom_expected {} {
+    global headroom_cache
+    if {[info exists headroom_cache]} {
+        return $headroom_cache
+    }
+    lassign [headroom_case [stub_weight 0.65 0 0.25 0 1] 1200.0 1200.0 ""] nominal first
+    lassign [headroom_case [stub_weight 0.65 0 0.5 0.06 1] 1200.0 1140.0 _worst] worst second
+    set expected [dict merge $nominal $worst]
+    set devices {}
+    set index 0
+    foreach replica [concat $first $second] {
+        lassign $replica figure vds device d g s b
+        lappend devices [list r$index $device [expr {$d / 1e3}] [expr {$g / 1e3}] \
+            [expr {$s / 1e3}] [expr {$b / 1e3}]]
+        incr index
+    }
+    set vdss [vdss_of $devices]
+    set index 0
+    foreach replica [concat $first $second] {
+        lassign $replica figure vds
+        dict set expected $figure [expr {$vds - 1e3 * [dict get $vdss r$index]}]
+        incr index
+    }
+    set headroom_cache $expected
+}
+
+# Headroom figures against the expected ones, a list of mismatches.  The
+# margins go through two rounded alters and echoes, so they are held to
+# 0.01 mV.
+proc headroom_compare {figures expected} {
+    set misses {}
+    dict for {name want} $expected {
+        set printed [dict get $figures $name]
+        if {[llength $printed] != 1} {
+            lappend misses "$name printed $printed"
+            continue
+        }
+        if {[string match sat_* $name]} {
+            set near [expr {abs($printed - $want) <= 0.01}]
+        } else {
+            set near [close_to $printed $want]
+        }
+        if {!$near} {
+            lappend misses "$name $printed not $want"
+        }
+    }
+    return $misses
 }
 
 # ----------------------------------------------------------------------
@@ -325,24 +488,69 @@ test spec-stuck-driver {a clock driver stuck in hold prints no figures} -setup {
 # Headroom bench
 # ----------------------------------------------------------------------
 
-test headroom-figures {every device voltage of both cases} -body {
-    set output [bench_output headroom $headroom_deck $stub 1 1 1 0]
-    set expected [headroom_case [stub_weight 0.5 0 0.25 0 1] 1200.0 700.0 ""]
-    set expected [dict merge $expected [headroom_case [stub_weight 0.45 0.06 0.25 0 1] 1140.0 690.0 _worst]]
-    compare [figures::parse $output $headroom] $expected
+proc headroom_output {} {
+    global headroom_output
+    if {![info exists headroom_output]} {
+        set headroom_output [run_headroom $::headroom_deck $::stub 1 0]
+    }
+    return $headroom_output
+}
+
+# The deck with one of its lines rewritten, as a deliberate test bug
+proc deck_variant {pattern replacement} {
+    set folder [scratch]
+    set variant [file join $folder headroom.sp]
+    set text [read_text $::headroom_deck]
+    if {[regsub -all -line $pattern $text $replacement text] == 0} {
+        error "deck_variant: no '$pattern' in the deck"
+    }
+    set handle [open $variant w]
+    puts $handle "* deliberate test bug: '$pattern' rewritten"
+    puts -nonewline $handle [string range $text [expr {[string first \n $text] + 1}] end]
+    close $handle
+    return $variant
+}
+
+test headroom-figures {every voltage and saturation margin of both cases} -body {
+    headroom_compare [figures::parse [headroom_output] $headroom] [headroom_expected]
 } -result {}
 
+test headroom-names {the figures are exactly the expected ones} -body {
+    set printed [dict keys [figures::parse [headroom_output] $headroom]]
+    list [llength $printed] [expr {[lsort $printed] eq [lsort [dict keys [headroom_expected]]]}]
+} -result {56 1}
+
+test headroom-cases {the worst case drives its data high 60 mV below VDD} -body {
+    set figures [figures::parse [headroom_output] $headroom]
+    lmap name {vgs_dp_mv_tr vgs_dp_mv_tr_worst} {
+        format %.1f [dict get $figures $name]
+    }
+} -result {960.0 900.0}
+
 test headroom-flip {a latch that flips in hold prints no figures} -body {
-    set output [run_bench $headroom_deck $stub 1 1 0 0]
+    set output [run_headroom $headroom_deck $stub 0 0]
     list [regexp -line {^Error: cml_lat_x1 headroom, state 1 of 0 did not settle} $output] \
         [catch {figures::parse $output $headroom} message] $message
 } -result {1 1 {figures: missing figure vds_ckp_mv_tr}}
 
-test headroom-ripple {2.2 mV of ripple in a window prints no figures} -body {
-    set output [run_bench $headroom_deck $stub 1 1 1 1.1e-3]
+test headroom-ripple-past {2.2 mV of ripple in a window prints no figures} -body {
+    set output [run_headroom $headroom_deck $stub 1 1.1e-3]
     list [regexp -line {^Error: cml_lat_x1 headroom, state 0 of 0 did not settle} $output] \
         [catch {figures::parse $output $headroom} message] $message
 } -result {1 1 {figures: missing figure vds_ckp_mv_tr}}
+
+test headroom-ripple-within {1.8 mV of ripple in a window settles} -body {
+    set output [run_headroom $headroom_deck $stub 1 0.9e-3]
+    set figures [figures::parse $output $headroom]
+    set misses {}
+    foreach name {vds_lp_mv_tr vds_ln_mv_hold_worst sat_qn_mv_hold} {
+        set want [dict get [headroom_expected] $name]
+        if {abs([dict get $figures $name] - $want) > 0.05} {
+            lappend misses "$name [dict get $figures $name] not $want"
+        }
+    }
+    set misses
+} -result {}
 
 test headroom-no-inner-nets {a cell without SD and SQ prints no figures} -setup {
     set folder [scratch]
@@ -351,11 +559,100 @@ test headroom-no-inner-nets {a cell without SD and SQ prints no figures} -setup 
     puts -nonewline $handle [regsub -all -line {^BS[DQ] .*$} [read_text $stub] ""]
     close $handle
 } -body {
-    set output [run_bench $headroom_deck $bare 1 1 1 0]
+    set output [run_headroom $headroom_deck $bare 1 0]
     list [regexp -line {^Error: cml_lat_x1 headroom, case 0 has no nets} $output] \
         [catch {figures::parse $output $headroom} message] $message
 } -cleanup {
     file delete -force $folder
 } -result {1 1 {figures: missing figure vds_ckp_mv_tr}}
+
+test headroom-no-vdss {a saturation voltage that cannot be read prints no figures} -setup {
+    set variant [deck_variant {nsg13_lv_nmos\[vdss\]$} {nsg13_lv_nmos[nosuch]}]
+} -body {
+    set output [run_headroom $variant $stub 1 0]
+    list [regexp -line {^Error: cml_lat_x1 headroom, no saturation voltage of the ck replica in state 0 of 0$} $output] \
+        [regexp -line {^Error: cml_lat_x1 headroom, no saturation voltage of the pair replica in state 1 of 1$} $output] \
+        [catch {figures::parse $output $headroom} message] $message
+} -cleanup {
+    file delete -force [file dirname $variant]
+} -result {1 1 1 {figures: missing figure vds_ckp_mv_tr}}
+
+test headroom-no-load-vdss {a load replica that cannot be read prints no figures} -setup {
+    set variant [deck_variant {xrln\.nsg13_lv_pmos\[vdss\]$} {xrln.nsg13_lv_pmos[nosuch]}]
+} -body {
+    set output [run_headroom $variant $stub 1 0]
+    list [regexp -line {^Error: cml_lat_x1 headroom, no saturation voltage of the ln replica in state 1 of 1$} $output] \
+        [regexp -line {of the lp replica} $output] \
+        [catch {figures::parse $output $headroom} message] $message
+} -cleanup {
+    file delete -force [file dirname $variant]
+} -result {1 0 1 {figures: missing figure vds_ckp_mv_tr}}
+
+test headroom-unbiased {a replica left at its netlist bias prints no figures} -setup {
+    set variant [deck_variant {^\s*alter vrqns dc = .*$} {}]
+} -body {
+    set output [run_headroom $variant $stub 1 0]
+    list [regexp -line {^Error: cml_lat_x1 headroom, no saturation voltage of the pair replica in state 1 of 0$} $output] \
+        [regexp -line {pair replica in state 0} $output] \
+        [catch {figures::parse $output $headroom} message] $message
+} -cleanup {
+    file delete -force [file dirname $variant]
+} -result {1 0 1 {figures: missing figure vds_ckp_mv_tr}}
+
+# ----------------------------------------------------------------------
+# Headroom replicas against the schematic
+# ----------------------------------------------------------------------
+
+# Replicas of a deck whose width, length or model differ from the device
+# each stands for, Xrckp for XMCKP and Xrlp for XLP
+proc replica_misses {deck cdl} {
+    set replicas [regexp -all -line -inline {^Xr\S+\s.*$} $deck]
+    if {[llength $replicas] == 0} {
+        error "replica_misses: no replicas in the deck"
+    }
+    set misses {}
+    foreach line $replicas {
+        set name [string range [lindex $line 0] 2 end]
+        set matches [regexp -all -line -inline -nocase "^X\[ML\]?$name\\s.*\$" $cdl]
+        if {[llength $matches] != 1} {
+            error "replica_misses: [llength $matches] devices of the cell for Xr$name"
+        }
+        set device [lindex [lindex $matches 0] 0]
+        set want [cdl_device $cdl $device]
+        set have [cdl_device $line [lindex $line 0]]
+        if {$have ne $want} {
+            lappend misses "Xr$name $have, $device $want"
+        }
+    }
+    return $misses
+}
+
+test replica-geometry {every replica has its device's model, width and length} -body {
+    replica_misses [read_text $headroom_deck] [read_text [file join $root cdl cml_lat_x1.cdl]]
+} -result {}
+
+test replica-count {a replica for each on device} -body {
+    lmap line [regexp -all -line -inline {^Xr\S+} [read_text $headroom_deck]] {string tolower $line}
+} -result {xrckp xrckn xrdp xrqn xrlp xrln}
+
+test replica-wider {a replica wider than its device is reported} -body {
+    replica_misses "Xrdp D G S 0 sg13_lv_nmos w=3.0u l=0.13u" \
+        "XMDP  QN DP SD VSS sg13_lv_nmos w=2.86u l=0.13u m=14"
+} -result {{Xrdp sg13_lv_nmos 3.0 0.13, XMDP sg13_lv_nmos 2.86 0.13}}
+
+test replica-model {a PMOS replica of an NMOS device is reported} -body {
+    replica_misses "Xrdp D G S 0 sg13_lv_pmos w=2.86u l=0.13u" \
+        "XMDP  QN DP SD VSS sg13_lv_nmos w=2.86u l=0.13u m=14"
+} -result {{Xrdp sg13_lv_pmos 2.86 0.13, XMDP sg13_lv_nmos 2.86 0.13}}
+
+test replica-no-device {a replica without its device fails} -body {
+    replica_misses "Xrqn D G S 0 sg13_lv_nmos w=2.86u l=0.13u" \
+        "XMDP  QN DP SD VSS sg13_lv_nmos w=2.86u l=0.13u m=14"
+} -returnCodes error -result {replica_misses: 0 devices of the cell for Xrqn}
+
+test replica-no-length {a device without a length fails} -body {
+    replica_misses "Xrdp D G S 0 sg13_lv_nmos w=2.86u l=0.13u" \
+        "XMDP  QN DP SD VSS sg13_lv_nmos w=2.86u m=14"
+} -returnCodes error -result {cdl_device: no model, width or length in 'XMDP  QN DP SD VSS sg13_lv_nmos w=2.86u m=14'}
 
 cleanupTests

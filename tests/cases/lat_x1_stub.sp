@@ -12,7 +12,7 @@
 * The input levels give s = 2.375 + 2.5 ckswing + 50/3 ckdrop - 4 dswing
 * - 56.25 ddrop, which is the run number of the spec bench, with the
 * clock of the cml_buf_x1 stand-in (720 mV, high 12 mV below VDD) in
-* run 0, and 2.625 and 3.5 for the two cases of the headroom bench.  The
+* run 0, and 3 and -1.375 for the two cases of the headroom bench.  The
 * weight is q = 7.5 + stub_order (7.5 - 3.75 s).  Output levels below
 * VDD in mV are
 *   high, transparent or agreeing    10 + q
