@@ -16,19 +16,22 @@ set driver_cdls   [list [file join $root cdl cml_bias.cdl] [file join $root cdl 
 set spec_deck     [file join $root bench decks cml_lat_x1.sp]
 set headroom_deck [file join $root bench decks cml_lat_x1_headroom.sp]
 set currents_deck [file join $cases lat_x1_currents.sp]
+set knee_deck     [file join $cases lat_x1_knee.sp]
 
 set direct {share_direct_pct density_direct_ma_um sd_direct_mv_tr}
 
 # Inputs of the spec bench's run 0, as it echoes them, and of the current deck
 set run0 {clock cml_buf_x1 data 0.25 data_drop 0.06}
 
-# Typical corner
+# Typical corner, and the slow corner of the headroom study
 set corner {mos mos_tt res res_typ vdd 1.2 temp 27}
+set slow   {mos mos_ss res res_wcs vdd 1.08 temp 125}
 
 # Limits, relative and in mV
 set share_limit   0.20
 set density_limit 0.10
 set sd_limit      2.0
+set knee_limit    0.25
 
 # ----------------------------------------------------------------------
 # Netlist
@@ -94,7 +97,7 @@ proc run_deck {deck cell corner {params {}}} {
 # goes in with cml_bias and cml_buf_x1, which the spec bench and the
 # current deck drive the clock through.
 proc deck_output {key} {
-    global outputs cdl driver_cdls spec_deck headroom_deck currents_deck corner
+    global outputs cdl driver_cdls spec_deck headroom_deck currents_deck knee_deck corner slow
     if {[info exists outputs($key)]} {
         return $outputs($key)
     }
@@ -123,6 +126,14 @@ proc deck_output {key} {
         }
         plain {
             set output [run_deck $currents_deck $plain$drivers $corner $library]
+        }
+        headroom_slow {
+            set output [run_deck $headroom_deck $plain $slow]
+        }
+        knee {
+            lassign [finger $plain XMCKP] finger_width finger_length
+            set output [run_deck $knee_deck "" $slow \
+                [list ck_width $finger_width ck_length $finger_length]]
         }
     }
     set outputs($key) $output
@@ -198,6 +209,29 @@ proc sd_check {headroom direct} {
     absolute_miss vds_ckp_mv_tr $vds $direct $sd_limit
 }
 
+# Saturation voltage of the on clock device, transparent, from the
+# headroom figures against the knee of its output curve
+proc knee_check {headroom knee} {
+    global knee_limit
+    set names {vds_ckp_mv_tr sat_ckp_mv_tr}
+    set figures [figures::parse $headroom $names]
+    set vdsat [expr {[dict get $figures vds_ckp_mv_tr] - [dict get $figures sat_ckp_mv_tr]}]
+    set knee [dict get [figures::parse $knee knee_vdsat_mv] knee_vdsat_mv]
+    relative_miss vdsat_ckp_mv_tr $vdsat $knee $knee_limit
+}
+
+# Finger width and length of a device in um, {w l}
+proc finger {text device} {
+    if {![regexp -line "^$device\\s.*\$" $text line]} {
+        error "lat_figures: no $device in the cell"
+    }
+    if {![regexp {\sw=([0-9.]+)u(\s|$)} $line -> width] || \
+            ![regexp {\sl=([0-9.]+)u(\s|$)} $line -> length]} {
+        error "lat_figures: no width or length in '$line'"
+    }
+    list $width $length
+}
+
 # ----------------------------------------------------------------------
 # Against the clock currents
 # ----------------------------------------------------------------------
@@ -217,6 +251,14 @@ test density {bench density within 10 % of the direct density} -body {
 
 test headroom-sd {vds_ckp_mv_tr within 2 mV of V(SD) at 250 mV data} -body {
     sd_check [deck_output headroom] [deck_output direct_headroom]
+} -result {}
+
+# In the square law the knee is the saturation voltage itself.  The short
+# device's velocity saturation bends the curve, and at the slow corner the
+# knee came 4 to 16 percent under the model's figure for gate-source
+# voltages of 0.65 to 1.08 V, so 25 percent still catches a factor of 2.
+test headroom-knee {clock device saturation voltage within 25 % of the knee, slow corner} -body {
+    knee_check [deck_output headroom_slow] [deck_output knee]
 } -result {}
 
 test no-sources {a cell without VMCKP fails the comparison} -body {
@@ -243,6 +285,31 @@ test sd-limit {just past 2 mV either way misses, just within passes} -body {
     list [absolute_miss sd 451.99 450.0 2.0] [absolute_miss sd 452.01 450.0 2.0] \
         [absolute_miss sd 448.01 450.0 2.0] [absolute_miss sd 447.99 450.0 2.0]
 } -result {{} {sd 452.01 against 450.0, more than 2.0} {} {sd 447.99 against 450.0, more than 2.0}}
+
+test knee-limit {just past 25 % either way misses, just within passes} -body {
+    list [relative_miss vdsat 499.9 400.0 0.25] [relative_miss vdsat 500.1 400.0 0.25] \
+        [relative_miss vdsat 300.1 400.0 0.25] [relative_miss vdsat 299.9 400.0 0.25]
+} -result {{} {vdsat 500.1 against 400.0, more than 25.0 %} {} {vdsat 299.9 against 400.0, more than 25.0 %}}
+
+test knee-doubled {a margin taken against twice the saturation voltage misses} -body {
+    knee_check "vds_ckp_mv_tr = 444.0\nsat_ckp_mv_tr = -406.0" "knee_vdsat_mv = 400.0"
+} -result {vdsat_ckp_mv_tr 850.0 against 400.0, more than 25.0 %}
+
+test knee-halved {a margin taken against half the saturation voltage misses} -body {
+    knee_check "vds_ckp_mv_tr = 444.0\nsat_ckp_mv_tr = 231.5" "knee_vdsat_mv = 400.0"
+} -result {vdsat_ckp_mv_tr 212.5 against 400.0, more than 25.0 %}
+
+test no-knee {a knee run without its figure fails} -body {
+    knee_check "vds_ckp_mv_tr = 444.0\nsat_ckp_mv_tr = 19.0" "Error: lat_x1_knee, no output curve"
+} -returnCodes error -result {figures: missing figure knee_vdsat_mv}
+
+test finger-size {finger width and length of the clock device} -body {
+    finger "XMCKP SD CKP VSS VSS sg13_lv_nmos w=0.875u l=0.13u m=4" XMCKP
+} -result {0.875 0.13}
+
+test finger-no-length {a device without a length fails} -body {
+    finger "XMCKP SD CKP VSS VSS sg13_lv_nmos w=0.875u m=4" XMCKP
+} -returnCodes error -result {lat_figures: no width or length in 'XMCKP SD CKP VSS VSS sg13_lv_nmos w=0.875u m=4'}
 
 test swapped-share {the on device's share as the bench's misses} -body {
     relative_miss share 87.2 12.8 0.2

@@ -11,7 +11,7 @@
 * ideal clock of the headroom bench.
 
 * Input levels
-.param cksw    = 0.50
+.param cksw    = 0.65
 .param ckhigh  = {vdd}
 .param cklow   = {vdd - cksw}
 .param dhigh   = {vdd - data_drop}
