@@ -35,9 +35,9 @@ Tie strip implant       pSD        0 to 0.63                    full width
 N-well band             NWell      7.56 to 11.03                full width
 ======================  =========  ===========================  ===========================
 
-Each rail is 2.52 um wide and centred on the cell edge, so 1.26 um of it lies inside each of the two rows that share it. A cell may notch the inner edge of a rail where a device needs the room (cml_lat_x1 has two notches, 0.26 um wide and 0.19 um deep, over its clock drains), but the rail always runs over the full width and keeps its full height at both side edges. The ptap1 strip lies under the VSS rail, is contacted to it along its length, and meets the strip of the next cell across the abutment. The pSD band is drawn over the full width in every cell so that the bands of neighbouring cells merge. Magic's own pSD around the strip grows past the cell edges, so ``make cell`` clips it to the cell and adds the band to the GDS (flow/fix_gds.py).
+Each rail is 2.52 um wide and centred on the cell edge, so 1.26 um of it lies inside each of the two rows that share it. A cell may notch the inner edge of a rail where a device needs the room, but the rail always runs over the full width and keeps its full height at both side edges. Where a device's contact is cut back under a rail, the rail is painted back over it (contact_cut in the row frame). The ptap1 strip lies under the VSS rail, is contacted to it along its length, and meets the strip of the next cell across the abutment. The pSD band is drawn over the full width in every cell so that the bands of neighbouring cells merge. Magic's own pSD around the strip grows past the cell edges, so ``make cell`` clips it to the cell and adds the band to the GDS (flow/fix_gds.py).
 
-The NWell band is drawn only in a cell that contains PMOS devices (the loads of the tail-less cells and cml2cmos_x1) or an n-well tie. It stops 0.31 um short of the top edge, so the bands of two flipped rows lie 0.62 um apart (NW.b) and never meet at a corner. Every other cell keeps NWell out of the band. The N+ active areas of such a cell stay below y = 7.25 um or at least 0.32 um inside both side edges, which keeps them 0.31 um away from the NWell band of a neighbouring cell (NW.d).
+The NWell band is drawn only in a cell that contains PMOS devices (the loads of the tail-less cells and cml2cmos_x1) or an n-well tie, and such a cell ties its own band to VDD under the VDD rail, so it needs no tap cell beside it. It stops 0.31 um short of the top edge, so the bands of two flipped rows lie 0.62 um apart (NW.b) and never meet at a corner. Every other cell keeps NWell out of the band. The N+ active areas of such a cell stay below y = 7.25 um or at least 0.32 um inside both side edges, which keeps them 0.31 um away from the NWell band of a neighbouring cell (NW.d).
 
 3 Bias rail
 ===========

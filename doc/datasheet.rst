@@ -68,7 +68,7 @@ PMOS loads LP, LN          1.75 um       4        7 um       gate on VSS, source
 Resistor loads RP, RN      0.5 um        1        l 5.0 um   rppd, straight body, b = 0
 =========================  ============  =======  =========  =================================
 
-The cell is 32.64 x 11.34 um (370.14 um2, figure cml_lat_x1.area_um2 of ``signoff run signoff/vulpine.toml``). The NMOS devices lie below the n-well band of the row frame, and the loads in it, with the cell's own n-well ties under the VDD rail. The resistors lie on the well, so their body terminal is VDD. The clock devices have four fingers of 0.875 um where the study had two of 1.75 um, so that the pairs end 0.31 um below the band. The clock pins lie past the right end of the clock pair, and the data and output pins in the gap between the tracking pair and the quad. The QP load reaches the QP pin along a Metal1 lead, and the PMOS gates reach the VSS rail through Metal2.
+The cell is 32.64 x 11.34 um (370.14 um2, figure cml_lat_x1.area_um2 of ``signoff run signoff/vulpine.toml``). The NMOS devices lie below the n-well band of the row frame, and the loads in it, with the cell's own n-well ties under the VDD rail. The resistors lie on the well, so their body terminal is VDD. The clock devices have four fingers of 0.875 um where the study had two of 1.75 um, so that the pairs end 0.31 um below the band. The clock pins lie past the right end of the clock pair, and the data and output pins in the gap between the tracking pair and the quad. The two PMOS loads share one row right of the QP resistor. The QP load reaches the QP pin along a Metal1 lead, and the PMOS gates reach the VSS rail along Metal1 past the right end of the quad, so the VSS pin stays on Metal1 in the LEF.
 
 3.3 Levels and current
 ----------------------
@@ -95,24 +95,26 @@ With the clock class the hold droop and the VOH drop are met at both corners, wh
 4 Headroom study of cml_lat_x1
 ==============================
 
-The 2-MOSFET stack was checked at the slow corner (ss, 1.08 V, 125 C) on the extracted netlist with ``signoff sim signoff/vulpine.toml cml_lat_x1_headroom --corner slow``, which runs bench/decks/cml_lat_x1_headroom.sp. The nominal case drives the clock at 500 mV with its high at VDD, and the worst case at 450 mV with its high at VDD - 60 mV. Data swings 250 mV in both. The DC voltage across each device is given below in mV for the settled transparent state (D = 1) and for hold against opposing data.
+The 2-MOSFET stack was checked at the slow corner (ss, 1.08 V, 125 C) on the extracted netlist with ``signoff sim signoff/vulpine.toml cml_lat_x1_headroom --corner slow``, which runs bench/decks/cml_lat_x1_headroom.sp. The nominal case drives the clock 650 mV below VDD and the data at 250 mV, both high at VDD. The worst case keeps that clock and drives 500 mV data with its high 60 mV below VDD, which of the 16 class extremes left an on device the least saturation margin at schematic level. The saturation margin is the drain-source voltage minus the model's saturation voltage (vdss of PSP), read from a one-finger replica of each on device biased at the voltages of the settled state. The table gives the DC values in mV for the settled transparent state (D = 1) and for hold against opposing data.
 
-=====================================  ===========  ======  =================  ===========
-Device                                 Transparent  Hold    Transparent worst  Hold worst
-=====================================  ===========  ======  =================  ===========
-MCKP, drain-source                     407          599     424                603
-MCKN, drain-source                     571          409     584                425
-MDP, drain-source                      337          160     363                205
-MDN, drain-source                      657          451     645                445
-MQP, drain-source                      494          641     486                622
-MQN, drain-source                      174          349     203                382
-On tracking device, gate-source        673          481     656                477
-On clock device, gate-source           1080         1080    1020               1020
-=====================================  ===========  ======  =================  ===========
+========================================  ===========  ======  =================  ==========
+Device                                    Transparent  Hold    Transparent worst  Hold worst
+========================================  ===========  ======  =================  ==========
+MCKP, drain-source                        444          694     395                645
+MCKN, drain-source                        660          431     666                431
+MDP, drain-source                         341          86      393                136
+MDN, drain-source                         629          381     685                430
+MQP, drain-source                         413          644     414                644
+MQN, drain-source                         125          350     122                349
+LP, source-drain (QP below VDD)           6.7          5.0     0.1                4.9
+LN, source-drain (QN below VDD)           294          299     292                299
+On clock device, gate-source              1080         1080    1080               1080
+On tracking or quad device, gate-source   636          644     625                644
+On clock device, saturation margin        19           6       -30                6
+On tracking or quad device, margin        142          146     196                146
+========================================  ===========  ======  =================  ==========
 
-In the transparent state the on devices are MCKP and MDP, and in hold MCKN and MQN. The on tracking device keeps 337 mV across it at a gate-source voltage of 673 mV, and the on quad device 349 mV, with 407 and 409 mV across the clock device below them. The held high output sits 30.5 mV below VDD in the nominal case and 32.2 mV in the worst case, and the off clock device keeps 8.7 and 10.6 percent of the latch current.
-
-Every on device of the stack keeps more than 0.3 V across it at 1.08 V and 125 C, and the latch holds its state in every case. The 2-MOSFET stack therefore fits the slow corner, and the 1.2 V plan holds for headroom. What did not hold was the earlier level standard at the typical corner, which is not a headroom limit. The study ran with the earlier clock class (450 to 500 mV) and is to be run again on the redrawn latch.
+In the transparent state the on devices are MCKP and MDP, and in hold MCKN and MQN. Every on device keeps at least 341 mV across it. The on tracking and quad devices stay in saturation with 142 to 196 mV of margin. The on clock device, whose gate is at VDD, works at the edge of saturation, 6 to 19 mV inside it, and in the worst transparent case 30 mV into triode, where the 500 mV data pulls SD down. The PMOS loads work in triode (their margins are -516 to -228 mV). The 2-MOSFET stack therefore fits the slow corner with the clock class, and the 1.2 V plan holds for headroom.
 
 5 Device densities
 ==================
@@ -185,7 +187,7 @@ slow     27 C   -7.5 %    -1.7 %    +2.5 %    +6.0 %    728.5 mV
 slow     125 C  -9.2 %    -1.8 %    +3.1 %    +6.8 %    730.6 mV
 =======  =====  ========  ========  ========  ========  ==========
 
-A tail between 0.3 and 0.5 V copies within -9.2 and +5.2 percent at every condition, inside the -10 to 10 percent of row bias_copy. That row is judged inside cml_buf_x1, whose tails copy within -8.9 and +8.0 percent (section 7.4).
+A tail between 0.3 and 0.5 V copies within -9.2 and +5.2 percent at every condition, inside the -10 to 10 percent of row bias_copy. That row is judged inside cml_buf_x1, whose tails copy within -8.7 and +8.2 percent (section 7.4).
 
 6 cml_bias
 ==========
@@ -267,7 +269,7 @@ l1     l2     First swing  High      Clock       Off share  First tail  First ta
 
 A small first-stage swing leaves the second stage's off device conducting, which pulls the high output down and spreads the clock swing over the corners. A large one pushes the first pair toward triode, so a 250 mV input moves less than 95 percent of the first tail at typical 125 C. A long second-stage load raises the swing but lowers the second tail node, which copies low at the slow corner. The driver uses l1 = 1.6 um (0.95 kohm at res_typ) and l2 = 3.0 um (0.84 kohm), the middle of the table. Every figure then lies inside its limit, with the least margin on the first tail at typical 125 C (+8.5 percent against 10) and on the moved share at typical 125 C (95.8 against 95 percent). The reference's drain shift in cml_bias was chosen in the same study, so that both tails fit (section 5.3).
 
-The window closes at 8 GHz. With the rated load the drawn driver gives only 192 to 289 mV of swing there (section 7.5), because each stage's load resistance and the next stage's gate capacitance limit its bandwidth to a few GHz. A swing near the clock class at 8 GHz needs each stage's bandwidth well above 8 GHz, which at these gate loads takes several times the current that the driver's 1.5 mA budget allows. Row div2_high, which needs a divider to divide an 8 GHz clock from this driver, is therefore at risk.
+The window closes at 8 GHz. With the rated load the drawn driver gives only 193 to 290 mV of swing there (section 7.5), because each stage's load resistance and the next stage's gate capacitance limit its bandwidth to a few GHz. A swing near the clock class at 8 GHz needs each stage's bandwidth well above 8 GHz, which at these gate loads takes several times the current that the driver's 1.5 mA budget allows. Row div2_high, which needs a divider to divide an 8 GHz clock from this driver, is therefore at risk.
 
 7.2 Function
 ------------
@@ -314,12 +316,12 @@ The figures below come from ``signoff sim signoff/vulpine.toml cml_buf_x1 --corn
 =======  =====  ===============  ========  =======  ===============  ========  ========  ===========  =========
 Corner   Temp   Swing            VOH drop  IDD      Delay rise/fall  Tail 1    Tail 2    Share moved  Off share
 =======  =====  ===============  ========  =======  ===============  ========  ========  ===========  =========
-typical  -40 C  670.8-672.5 mV   1.6 mV    1.30 mA  113 / 112 ps     +3.9 %    -0.3 %    99.4 %       0.004 %
-typical  27 C   677.0-678.7 mV   1.7 mV    1.32 mA  112 / 111 ps     +5.6 %    +0.7 %    98.5 %       0.038 %
-typical  125 C  677.1-683.5 mV   6.2 mV    1.35 mA  111 / 109 ps     +8.0 %    +1.3 %    95.6 %       0.627 %
-slow     -40 C  675.0-677.1 mV   2.0 mV    1.18 mA  121 / 120 ps     -5.7 %    -8.0 %    99.7 %       0.000 %
-slow     27 C   677.6-679.4 mV   2.0 mV    1.20 mA  120 / 119 ps     -4.5 %    -7.9 %    99.2 %       0.008 %
-slow     125 C  673.8-677.8 mV   3.1 mV    1.21 mA  120 / 118 ps     -2.8 %    -8.9 %    97.1 %       0.164 %
+typical  -40 C  673.6-675.4 mV   1.6 mV    1.30 mA  113 / 112 ps     +4.1 %    +0.2 %    99.4 %       0.004 %
+typical  27 C   679.5-681.2 mV   1.8 mV    1.32 mA  112 / 111 ps     +5.8 %    +1.1 %    98.5 %       0.039 %
+typical  125 C  678.9-685.4 mV   6.2 mV    1.35 mA  111 / 109 ps     +8.2 %    +1.6 %    95.6 %       0.637 %
+slow     -40 C  677.5-679.6 mV   2.0 mV    1.19 mA  121 / 120 ps     -5.5 %    -7.6 %    99.7 %       0.000 %
+slow     27 C   679.7-681.5 mV   2.0 mV    1.20 mA  120 / 119 ps     -4.3 %    -7.6 %    99.2 %       0.008 %
+slow     125 C  675.4-679.4 mV   3.2 mV    1.21 mA  120 / 118 ps     -2.6 %    -8.7 %    97.1 %       0.165 %
 =======  =====  ===============  ========  =======  ===============  ========  ========  ===========  =========
 
 The limits are 650 to 800 mV of swing (row swing_cml_buf_x1), at most 60 mV of VOH drop (voh_cml_buf_x1), at most 1.5 mA (current_cml_buf_x1), -10 to 10 percent for both tails (bias_copy) and at least 95 percent of the first tail moved (buf_input_share, the target of section 3.1 of the architecture, kept in signoff/vulpine.toml). All are met at every condition, with the least margin on the second tail at slow 125 C and on the share at typical 125 C.
@@ -333,15 +335,15 @@ The same runs drive the input at 8 GHz, once at the floor of the data class (250
 Corner   Temp   Floor input: swing, high, low,     Top input: swing, high, low,
                 crossing                           crossing
 =======  =====  =================================  =================================
-typical  -40 C  230, 203, 433, 316 mV              289, 178, 467, 313 mV
-typical  27 C   224, 214, 438, 324 mV              284, 189, 472, 321 mV
-typical  125 C  206, 236, 442, 337 mV              269, 209, 478, 335 mV
-slow     -40 C  219, 192, 412, 298 mV              276, 170, 445, 295 mV
-slow     27 C   211, 203, 414, 304 mV              269, 179, 448, 301 mV
-slow     125 C  192, 222, 414, 314 mV              252, 197, 448, 311 mV
+typical  -40 C  231, 204, 435, 318 mV              290, 179, 469, 315 mV
+typical  27 C   225, 215, 439, 325 mV              285, 190, 474, 323 mV
+typical  125 C  207, 237, 443, 338 mV              270, 210, 479, 336 mV
+slow     -40 C  220, 193, 413, 299 mV              277, 170, 447, 296 mV
+slow     27 C   212, 203, 415, 305 mV              270, 180, 449, 302 mV
+slow     125 C  193, 222, 415, 315 mV              252, 197, 450, 312 mV
 =======  =====  =================================  =================================
 
-At 8 GHz the driver gives 192 to 289 mV of swing, a third to a half of the clock class, and its high level sits 170 to 236 mV below VDD. The edges are symmetric: the outputs cross within 13 mV of the middle of their levels, on its high side, so the two phases never sit low together (design review, finding 16). The shortfall is the driver's bandwidth, as section 7.1 describes. Whether a tail-less divider still divides with such a clock is the question of row div2_high, which comes with cml_div2_x1.
+At 8 GHz the driver gives 193 to 290 mV of swing, a third to a half of the clock class, and its high level sits 170 to 237 mV below VDD. The edges are symmetric: the outputs cross within 13 mV of the middle of their levels, on its high side, so the two phases never sit low together (design review, finding 16). The shortfall is the driver's bandwidth, as section 7.1 describes. Whether a tail-less divider still divides with such a clock is the question of row div2_high, which comes with cml_div2_x1.
 
 7.6 Driven by the latch
 -----------------------
@@ -351,15 +353,15 @@ bench/decks/cml_lat_x1_drives_buf.sp drives cml_buf_x1 from the extracted cml_la
 =======  =====  ==============  =============
 Corner   Temp   Share moved     Latch swing
 =======  =====  ==============  =============
-typical  -40 C  99.97 %         447.6 mV
-typical  27 C   99.96 %         429.0 mV
-typical  125 C  99.66 %         382.5 mV
-slow     -40 C  99.84 %         271.1 mV
-slow     27 C   99.46 %         271.4 mV
-slow     125 C  96.82 %         255.2 mV
+typical  -40 C  99.81 %         292.2 mV
+typical  27 C   99.65 %         312.4 mV
+typical  125 C  97.92 %         301.6 mV
+slow     -40 C  98.10 %         200.1 mV
+slow     27 C   97.81 %         222.6 mV
+slow     125 C  94.23 % *       223.5 mV
 =======  =====  ==============  =============
 
-The limit is 95 percent (row lat_drives_buf, kept in signoff/vulpine.toml like buf_input_share). The present latch, drawn for the earlier clock class, does not reach the 250 mV floor in this bench, so the floor itself is covered by the driver's own row buf_input_share.
+The limit is 95 percent (row lat_drives_buf, kept in signoff/vulpine.toml like buf_input_share), and the value marked with an asterisk misses it. At the slow corner the latch gives only 200 to 224 mV in this condition, below the 250 mV floor of the data class (section 3.3). At 125 C, where the driver's first pair needs the most input, that moves 94.2 percent of the first tail, while an ideal 250 mV input moves 97.1 percent (section 7.4). The miss is listed in signoff/pending as vulpine:spec:lat_drives_buf and follows from the latch's swing miss.
 
 8 Latch study for the clock class
 =================================
@@ -417,4 +419,4 @@ No candidate inside the band divides at 8 GHz with any clock. The wide devices t
 8.4 Choice
 ----------
 
-The latch is to be redrawn as ck3.5-d40-q40-p7-r5: clock devices of 2 x 1.75 um, tracking pair and quad of 14 x 2.86 um each, and loads of a sg13_lv_pmos of 3 x 2.33 um (L = 0.13 um) beside an rppd of w 0.5 um and l 5 um. It meets every level figure but the bottom of the swing band, which it misses by 19.4 mV at slow -40 C with the clock high 60 mV below VDD, and its on clock device runs at 0.352 mA/um at typical 27 C, above the 0.30 mA/um of section 5.2 but on the flat top of fT. A divider of it does not divide at 8 GHz, so row div2_high is expected to miss with this latch and this clock driver. The redrawn layout and the headroom study on it are pending.
+The latch was redrawn as ck3.5-d40-q40-p7-r5: clock devices of 3.5 um, tracking pair and quad of 14 x 2.86 um each, and loads of a 7 um sg13_lv_pmos (L = 0.13 um) beside an rppd of w 0.5 um and l 5 um. The study drew the clock devices as 2 x 1.75 um and the PMOS as 3 x 2.33 um, and the layout splits them into four fingers each (section 3.2) at the same width. At schematic level it meets every level figure but the bottom of the swing band, which it misses by 19.4 mV at slow -40 C with the clock high 60 mV below VDD, and its on clock device runs at 0.352 mA/um at typical 27 C, above the 0.30 mA/um of section 5.2 but on the flat top of fT. A divider of it does not divide at 8 GHz, so row div2_high is expected to miss with this latch and this clock driver. Section 3.3 gives the figures of the drawn latch after extraction.

@@ -27,7 +27,7 @@ The findings of both review rounds and their cover are given below, numbered as 
      - cml_bias has no headroom at the slow corner. A diode at 0.3 mA/um needs 1.24 V, above the 1.08 V supply, and at 0.15 mA/um the tails copy 21 to 37 percent low. Halving the reference left the buffer swing inside the old band, so the bias fault was not caught.
      - high
      - Tail density of at most 0.1 mA/um, a headroom row for the IREF source (at least 190 mV), the tail copy judged inside cml_buf_x1, and a clock driver band of 650 to 800 mV, which a doubled tail leaves. The library takes 0.05 mA/um at L = 0.26 um, and cml_bias shifts its reference's drain about 0.27 V below the gate so that a tail at 0.3 to 0.5 V copies within -9.2 to +5.2 percent (datasheet, section 5.3).
-     - bench/decks/cml_bias.sp, rows bias_headroom and current_cml_bias, met at both corners and three temperatures. The copy study bench/decks/cml_bias_copy.sp (``signoff sim``, no row) gives the tail copy and the plain-diode candidates. Row bias_copy on bench/decks/cml_buf_x1.sp, with the tails metered by bench/tail_meters.tcl, met at -8.9 to +8.0 percent. The fault bias_mirror_halved (tests/faults/bias_mirror_halved.patch) halves the reference and must fail spec:swing_cml_buf_x1; at schematic level it lifts the driver's swing to 839 to 975 mV.
+     - bench/decks/cml_bias.sp, rows bias_headroom and current_cml_bias, met at both corners and three temperatures. The copy study bench/decks/cml_bias_copy.sp (``signoff sim``, no row) gives the tail copy and the plain-diode candidates. Row bias_copy on bench/decks/cml_buf_x1.sp, with the tails metered by bench/tail_meters.tcl, met at -8.7 to +8.2 percent. The fault bias_mirror_halved (tests/faults/bias_mirror_halved.patch) halves the reference and must fail spec:swing_cml_buf_x1; at schematic level it lifts the driver's swing to 839 to 975 mV.
    * - 3
      - A 250 mV input does not switch a data pair sized at the density of peak fT. About a fifth of the current stays on the off side, so each stage shrinks the swing further.
      - high
@@ -67,7 +67,7 @@ The findings of both review rounds and their cover are given below, numbered as 
      - One pair cannot turn the data class into a large-swing clock. With its drains far below its inputs, the on device is in triode and the tail node drops to 0.2 to 0.4 V. A 250 mV input then left the off device 13 to 31 percent of the current, and the tail copied 0.70 to 0.87 of N x IREF.
      - high
      - Two DC-coupled stages with rppd loads. The first gives about 450 mV with its pair in saturation.
-     - The DC window study bench/decks/cml_buf_x1_window.sp (datasheet, section 7.1) and rows swing_cml_buf_x1, bias_copy and buf_input_share on bench/decks/cml_buf_x1.sp, rerun on the drawn driver after extraction. With the 250 mV input 60 mV below VDD the second stage's off device keeps at most 0.63 percent of its tail (typical 125 C), the first tail moves at least 95.6 percent, the swing is 671 to 684 mV and the tails copy within -8.9 and +8.0 percent at both corners and three temperatures (datasheet, section 7.4).
+     - The DC window study bench/decks/cml_buf_x1_window.sp (datasheet, section 7.1) and rows swing_cml_buf_x1, bias_copy and buf_input_share on bench/decks/cml_buf_x1.sp, rerun on the drawn driver after extraction. With the 250 mV input 60 mV below VDD the second stage's off device keeps at most 0.64 percent of its tail (typical 125 C), the first tail moves at least 95.6 percent, the swing is 674 to 685 mV and the tails copy within -8.7 and +8.2 percent at both corners and three temperatures (datasheet, section 7.4).
    * - 11
      - A small clock swing bounds the clock device's density through the off share. With one clock device 30 mV above a diode's level and the other 450 mV lower, the off share at 125 C was 2.2 to 2.3 percent at 0.10 mA/um, 5.2 to 6.2 at 0.15 and 8.7 to 11 at 0.20.
      - high
@@ -82,7 +82,7 @@ The findings of both review rounds and their cover are given below, numbered as 
      - At 8 GHz a driver's levels fall short of their DC values. An ideal 1.0 mA current steer into rppd loads, loaded by two 11 um clock devices and 10 fF, gave its high 66 to 82 mV under the DC level at tt 27 C and ss 125 C.
      - medium
      - The driver's deck reports its swing, levels and crossing point at 8 GHz with the rated load beside the 1 GHz rows.
-     - bench/decks/cml_buf_x1.sp at 8 GHz with the rated load, on the drawn driver after extraction. The levels fall far shorter than the case: the swing is 192 to 289 mV and the high sits 170 to 236 mV below VDD (datasheet, section 7.5). The driver's bandwidth at its 1.5 mA budget is the cause, and the shortfall stays open under plan:cell:cml_buf_x1 until a divider shows whether it still divides (vulpine:spec:div2_high).
+     - bench/decks/cml_buf_x1.sp at 8 GHz with the rated load, on the drawn driver after extraction. The levels fall far shorter than the case: the swing is 193 to 290 mV and the high sits 170 to 237 mV below VDD (datasheet, section 7.5). The driver's bandwidth at its 1.5 mA budget is the cause, and the shortfall stays open under plan:cell:cml_buf_x1 until a divider shows whether it still divides (vulpine:spec:div2_high).
    * - 14
      - Class extremes for five tail-less cells do not fit the CI budget. Nine transients per condition make 270 for five cells at six conditions, about 46 minutes on one core.
      - medium
@@ -92,7 +92,7 @@ The findings of both review rounds and their cover are given below, numbered as 
      - A second stage driven 450 mV below VDD cannot give a low under 400 mV with its high within 60 mV. No sizing of pair, tail and PMOS load met both at tt and ss at three temperatures. With rppd loads and a 650 mV drive, a 560 ohm second stage gave 702 to 901 mV with its high 0 to 59 mV down, and 620 ohm dropped the high 80 mV at tt 125 C, so the window is narrow.
      - high
      - The clock class is referred to VDD with a swing of 650 to 800 mV. The driver's work opens with a study of its DC window.
-     - The DC window study (datasheet, section 7.1) found the window with a first stage of 470 to 521 mV. Rows swing_cml_buf_x1 and voh_cml_buf_x1 on the drawn driver after extraction: 671 to 684 mV with the high at most 6.2 mV below VDD at both corners and three temperatures.
+     - The DC window study (datasheet, section 7.1) found the window with a first stage of 470 to 521 mV. Rows swing_cml_buf_x1 and voh_cml_buf_x1 on the drawn driver after extraction: 674 to 685 mV with the high at most 6.2 mV below VDD at both corners and three temperatures.
    * - 16
      - A ratioed second stage rises slower than it falls, so both clock phases sit low together. At ss 125 C and 8 GHz both phases were under 0.45 V for 4 to 16 percent of the time, the divider's current fell to 0.37 to 0.44 mA against 1.07 with a symmetric clock, and it did not divide.
      - high
@@ -102,7 +102,7 @@ The findings of both review rounds and their cover are given below, numbered as 
      - Row bias_copy fails by design on a tail that runs in triode. A second-stage tail pulled to 0.1 to 0.3 V carried 0.57 mA against 1.0 at ss 125 C.
      - medium
      - Both driver tails stay in saturation, and bias_copy reads both.
-     - Row bias_copy reads both tails through the meters of bench/tail_meters.tcl. On the drawn driver the first tail copies -5.7 to +8.0 percent and the second -8.9 to +1.3 percent at both corners and three temperatures. The second tail sits lowest at slow 125 C, where its node is 0.3 V above VSS.
+     - Row bias_copy reads both tails through the meters of bench/tail_meters.tcl. On the drawn driver the first tail copies -5.5 to +8.2 percent and the second -8.7 to +1.6 percent at both corners and three temperatures. The second tail sits lowest at slow 125 C, where its node is 0.3 V above VSS.
    * - 18
      - The upper slew threshold lies inside the allowed drop of the output high. With slew taken at VDD - 50 mV and a voh limit of 60 mV, an output that settles 48 mV down crosses the threshold only along its slow tail, and one 55 mV down never does. cml_xor2_x1, whose off B device always loads one side of the quad, would pass its voh row and still have no rising slew.
      - medium

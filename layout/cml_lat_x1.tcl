@@ -78,8 +78,8 @@ if {$pair_top > $nwell_bottom - 0.31} {
 }
 
 # Loads in the band: the QP load's drains reach the QP pin along a Metal1
-# lead above the QN bus; gate straps below the PMOS rows, resistors level
-# with them
+# lead above the QN bus; gate strap below the PMOS row, resistors level
+# with it
 set lead_y    [snap5 [expr {$qn_bus_y + 0.26 + 0.25}]]
 set lead_top  [snap5 [expr {$lead_y + 0.26}]]
 set pmos_y    [snap5 [expr {$lead_top + 0.11}]]
@@ -197,76 +197,76 @@ via1 $qp_x [expr {$qp_bus_y + 0.13}]
 via1 $qn_x [expr {$qn_bus_y + 0.13}]
 
 # ----------------------------------------------------------------------
-# Loads in the n-well band: QN's over the tracking pair, QP's over the quad
+# Loads in the n-well band: resistors beside the pin gap, both PMOS loads
+# in one row past the QP resistor
 # ----------------------------------------------------------------------
 
-set load_gates   $load_fingers
-set load_pitch   [gate_pitch $load_length]
-set load_run     [row_length $load_gates $load_length]
-set drain_top    [snap5 [expr {$cell_height - $rail_width - 0.18}]]
-set strap_y      [snap5 [expr {$pmos_y - 0.18 - $strap_width}]]
-set head         0.28
+set load_gates [expr {2 * $load_fingers}]
+set load_run   [row_length $load_gates $load_length]
+set drain_top  [snap5 [expr {$cell_height - $rail_width - 0.18}]]
+set strap_y    [snap5 [expr {$pmos_y - 0.18 - $strap_width}]]
+set rail_foot  [expr {$cell_height - $rail_width}]
+set head       0.28
 
-# PMOS row, sources into VDD, drains cut 0.18 um below the rail; gates
-# strapped below and tied to VSS through a Metal2 drop on the outer side
-proc pmos_load {x0 side} {
-    global load_gates load_width load_length pmos_y pmos_top drain_top \
-        strap_y strap_width rail_width cell_height
-    diff_row $x0 $pmos_y $load_width $load_gates $load_length pdiff pdc
-    for {set k 0} {$k < $load_gates} {incr k} {
-        finger $x0 $k $strap_y [expr {$pmos_top + 0.18}] $load_length
-    }
-    set drains {}
-    for {set j 1} {$j <= $load_gates} {incr j 2} {
-        set x [region_x $x0 $j $load_length]
-        contact_cut $x $drain_top [expr {$pmos_top - 0.07}] \
-            [expr {$cell_height - $rail_width}] [expr {$pmos_top - 0.07}] pdiff pdc
-        lappend drains $x
-    }
-
-    set end [expr {$x0 + [row_length $load_gates $load_length]}]
-    set contact_x [expr {$side < 0 ? $x0 - 0.30 : $end + 0.30}]
-    set contact_y [expr {$strap_y + $strap_width / 2}]
-    set first [gate_x $x0 0 $load_length]
-    set last  [expr {[gate_x $x0 [expr {$load_gates - 1}] $load_length] + $load_length}]
-    rect poly [expr {min($first, $contact_x)}] $strap_y [expr {max($last, $contact_x)}] \
-        [expr {$strap_y + $strap_width}]
-    gate_contact $contact_x $contact_y
-    rect m2 [expr {$contact_x - 0.10}] 0.75 [expr {$contact_x + 0.10}] $contact_y
-    via1 $contact_x 0.90
-    return $drains
-}
-
-# QN load: PMOS drains and the resistor's QN head straight down to the QN bus
-set ln_x 1.50
-foreach x [pmos_load $ln_x -1] {
-    region_strap $x [expr {$pmos_y + 0.07}] $qn_bus_y
-}
-set rn_left [snap5 [expr {$ln_x + $load_run + 0.60 + 0.43}]]
+# QN resistor left of the gap, QN head inward, strapped down to the QN bus
+set rn_right [snap5 [expr {$dp_x - 0.80}]]
+set rn_left  [expr {$rn_right - $rppd_length}]
 rppd_x $rn_left $rppd_y $rppd_width $rppd_length
-region_strap [expr {$rn_left - $head}] [expr {$rppd_y + $rppd_width - 0.07}] $qn_bus_y
-region_strap [expr {$rn_left + $rppd_length + $head}] [expr {$rppd_y + 0.07}] \
-    [expr {$cell_height - $rail_width}]
+region_strap [expr {$rn_right + $head}] [expr {$rppd_y + $rppd_width - 0.07}] $qn_bus_y
+region_strap [expr {$rn_left - $head}] [expr {$rppd_y + 0.07}] $rail_foot
 
-# QP load: resistor next to the QP pin, PMOS past it, both on the lead
+# QP resistor right of the gap, QP head inward, down to the lead
 set rp_left [snap5 [expr {$qp_x + 0.80}]]
 rppd_x $rp_left $rppd_y $rppd_width $rppd_length
 region_strap [expr {$rp_left - $head}] [expr {$rppd_y + $rppd_width - 0.07}] $lead_y
-region_strap [expr {$rp_left + $rppd_length + $head}] [expr {$rppd_y + 0.07}] \
-    [expr {$cell_height - $rail_width}]
+region_strap [expr {$rp_left + $rppd_length + $head}] [expr {$rppd_y + 0.07}] $rail_foot
+
+# PMOS row, QP half first.  Sources go into VDD, drains stop 0.18 um
+# below the rail.
 set lp_x [snap5 [expr {$rp_left + $rppd_length + 0.43 + 0.60}]]
-set lp_drains [pmos_load $lp_x 1]
-foreach x $lp_drains {
-    region_strap $x [expr {$pmos_y + 0.07}] $lead_y
+diff_row $lp_x $pmos_y $load_width $load_gates $load_length pdiff pdc
+for {set k 0} {$k < $load_gates} {incr k} {
+    finger $lp_x $k $strap_y [expr {$pmos_top + 0.18}] $load_length
 }
-rect m1 [expr {$qp_x - 0.13}] $lead_y [expr {[lindex $lp_drains end] + 0.13}] $lead_top
+set qp_drains {}
+for {set j 1} {$j < $load_gates} {incr j 2} {
+    set x [region_x $lp_x $j $load_length]
+    contact_cut $x $drain_top [expr {$pmos_top - 0.07}] $rail_foot [expr {$pmos_top - 0.07}] \
+        pdiff pdc
+    if {$j < $load_fingers} {
+        region_strap $x [expr {$pmos_y + 0.07}] $lead_y
+        lappend qp_drains $x
+    } else {
+        region_strap $x [expr {$pmos_y + 0.07}] $qn_bus_y
+    }
+}
+
+# QP lead from the last QP drain to the QP pin
+rect m1 [expr {$qp_x - 0.13}] $lead_y [expr {[lindex $qp_drains end] + 0.13}] $lead_top
 via1 $qp_x [expr {$lead_y + 0.13}]
 
-# n-well ties under the VDD rail, clear of the PMOS rows' implant
-set ln_end [expr {$ln_x + $load_run}]
-set lp_end [expr {$lp_x + $load_run}]
-foreach {left right} [list [expr {$ln_end + 0.60}] [expr {$lp_x - 0.60}] \
-        [expr {$lp_end + 0.60}] [expr {$width - 0.24}]] {
+# Gates strapped below the row and tied to VSS along Metal1 past the right
+# end of the quad and its SQ bus.  The tie runs long beside the QN bus and
+# the quad's last strap, so it keeps 0.22 um from both (M1.e).
+set lp_end     [expr {$lp_x + $load_run}]
+set gate_x     [expr {$lp_end + 0.30}]
+set gate_y     [expr {$strap_y + $strap_width / 2}]
+set tie_x      [expr {$width - 0.26 - 0.13}]
+rect poly [gate_x $lp_x 0 $load_length] $strap_y $gate_x [expr {$strap_y + $strap_width}]
+rect poly [expr {$gate_x - 0.15}] [expr {$gate_y - 0.15}] [expr {$gate_x + 0.15}] \
+    [expr {$gate_y + 0.15}]
+rect pc [expr {$gate_x - 0.08}] [expr {$gate_y - 0.08}] [expr {$gate_x + 0.08}] \
+    [expr {$gate_y + 0.08}]
+rect m1 [expr {$gate_x - 0.13}] [expr {$gate_y - 0.13}] [expr {$tie_x + 0.13}] \
+    [expr {$gate_y + 0.13}]
+region_strap $tie_x $rail_width [expr {$gate_y + 0.13}]
+if {$tie_x - 0.13 < $sq_right + 0.22} {
+    error "cml_lat_x1: no room for the PMOS gate tie past the SQ bus"
+}
+
+# n-well ties under the VDD rail, clear of the PMOS row's implant
+foreach {left right} [list 0.24 [expr {$lp_x - 0.60}] [expr {$lp_end + 0.60}] \
+        [expr {$width - 0.24}]] {
     rect nsd $left 10.31 $right 10.75
     rect nsc [expr {$left + 0.07}] 10.38 [expr {$right - 0.07}] 10.68
 }

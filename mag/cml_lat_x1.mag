@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797752646
+timestamp 1797753785
 << checkpaint >>
 rect -2000 -2000 8528 4268
 << nwell >>
@@ -72,14 +72,14 @@ rect 3404 200 3430 375
 rect 3506 200 3532 375
 rect 3608 200 3634 375
 << pmos >>
-rect 368 1773 394 2123
-rect 470 1773 496 2123
-rect 572 1773 598 2123
-rect 674 1773 700 2123
 rect 4842 1773 4868 2123
 rect 4944 1773 4970 2123
 rect 5046 1773 5072 2123
 rect 5148 1773 5174 2123
+rect 5250 1773 5276 2123
+rect 5352 1773 5378 2123
+rect 5454 1773 5480 2123
+rect 5556 1773 5582 2123
 << ndiff >>
 rect 64 1433 132 1447
 rect 64 889 78 1433
@@ -350,27 +350,7 @@ rect 3634 214 3656 361
 rect 3688 214 3702 361
 rect 3634 200 3702 214
 << pdiff >>
-rect 300 2109 368 2123
-rect 300 1787 314 2109
-rect 346 1787 368 2109
-rect 300 1773 368 1787
-rect 394 1980 470 2123
-rect 394 1787 416 1980
-rect 448 1787 470 1980
-rect 394 1773 470 1787
-rect 496 2109 572 2123
-rect 496 1787 518 2109
-rect 550 1787 572 2109
-rect 496 1773 572 1787
-rect 598 1980 674 2123
-rect 598 1787 620 1980
-rect 652 1787 674 1980
-rect 598 1773 674 1787
-rect 700 2109 768 2123
-rect 700 1787 722 2109
-rect 754 1787 768 2109
 rect 4774 2109 4842 2123
-rect 700 1773 768 1787
 rect 4774 1787 4788 2109
 rect 4820 1787 4842 2109
 rect 4774 1773 4842 1787
@@ -386,10 +366,26 @@ rect 5072 1980 5148 2123
 rect 5072 1787 5094 1980
 rect 5126 1787 5148 1980
 rect 5072 1773 5148 1787
-rect 5174 2109 5242 2123
+rect 5174 2109 5250 2123
 rect 5174 1787 5196 2109
-rect 5228 1787 5242 2109
-rect 5174 1773 5242 1787
+rect 5228 1787 5250 2109
+rect 5174 1773 5250 1787
+rect 5276 1980 5352 2123
+rect 5276 1787 5298 1980
+rect 5330 1787 5352 1980
+rect 5276 1773 5352 1787
+rect 5378 2109 5454 2123
+rect 5378 1787 5400 2109
+rect 5432 1787 5454 2109
+rect 5378 1773 5454 1787
+rect 5480 1980 5556 2123
+rect 5480 1787 5502 1980
+rect 5534 1787 5556 1980
+rect 5480 1773 5556 1787
+rect 5582 2109 5650 2123
+rect 5582 1787 5604 2109
+rect 5636 1787 5650 2109
+rect 5582 1773 5650 1787
 << ndiffc >>
 rect 78 889 110 1433
 rect 180 889 212 1433
@@ -459,50 +455,49 @@ rect 3452 214 3484 361
 rect 3554 288 3586 361
 rect 3656 214 3688 361
 << pdiffc >>
-rect 314 1787 346 2109
-rect 416 1787 448 1980
-rect 518 1787 550 2109
-rect 620 1787 652 1980
-rect 722 1787 754 2109
 rect 4788 1787 4820 2109
 rect 4890 1787 4922 1980
 rect 4992 1787 5024 2109
 rect 5094 1787 5126 1980
 rect 5196 1787 5228 2109
+rect 5298 1787 5330 1980
+rect 5400 1787 5432 2109
+rect 5502 1787 5534 1980
+rect 5604 1787 5636 2109
 << nsubdiff >>
-rect 888 2136 4654 2150
-rect 888 2076 902 2136
+rect 48 2136 4654 2150
+rect 48 2076 62 2136
 rect 4640 2076 4654 2136
-rect 5362 2136 6480 2150
-rect 888 2062 4654 2076
-rect 5362 2076 5376 2136
+rect 5770 2136 6480 2150
+rect 48 2062 4654 2076
+rect 5770 2076 5784 2136
 rect 6466 2076 6480 2136
-rect 5362 2062 6480 2076
+rect 5770 2062 6480 2076
 << ptapdiff >>
 rect 0 36 18 96
 rect 6510 36 6528 96
 << nsubdiffcont >>
-rect 902 2076 4640 2136
-rect 5376 2076 6466 2136
+rect 62 2076 4640 2136
+rect 5784 2076 6466 2136
 << ptapdiffcont >>
 rect 18 36 6510 96
 << poly >>
-rect 368 2123 394 2159
-rect 470 2123 496 2159
-rect 572 2123 598 2159
-rect 674 2123 700 2159
 rect 4842 2123 4868 2159
 rect 4944 2123 4970 2159
 rect 5046 2123 5072 2159
 rect 5148 2123 5174 2159
-rect 888 1875 974 1889
-rect 888 1803 902 1875
-rect 934 1803 974 1875
-rect 888 1789 974 1803
-rect 1974 1875 2060 1889
-rect 1974 1803 2014 1875
-rect 2046 1803 2060 1875
-rect 1974 1789 2060 1803
+rect 5250 2123 5276 2159
+rect 5352 2123 5378 2159
+rect 5454 2123 5480 2159
+rect 5556 2123 5582 2159
+rect 1874 1875 1960 1889
+rect 1874 1803 1888 1875
+rect 1920 1803 1960 1875
+rect 1874 1789 1960 1803
+rect 2960 1875 3046 1889
+rect 2960 1803 3000 1875
+rect 3032 1803 3046 1875
+rect 2960 1789 3046 1803
 rect 3482 1875 3568 1889
 rect 3482 1803 3496 1875
 rect 3528 1803 3568 1875
@@ -511,22 +506,18 @@ rect 4568 1875 4654 1889
 rect 4568 1803 4608 1875
 rect 4640 1803 4654 1875
 rect 4568 1789 4654 1803
-rect 210 1737 270 1751
-rect 368 1737 394 1773
-rect 470 1737 496 1773
-rect 572 1737 598 1773
-rect 674 1737 700 1773
-rect 210 1705 224 1737
-rect 256 1705 700 1737
 rect 4842 1737 4868 1773
 rect 4944 1737 4970 1773
 rect 5046 1737 5072 1773
 rect 5148 1737 5174 1773
-rect 5272 1737 5332 1751
-rect 4842 1705 5286 1737
-rect 5318 1705 5332 1737
-rect 210 1691 270 1705
-rect 5272 1691 5332 1705
+rect 5250 1737 5276 1773
+rect 5352 1737 5378 1773
+rect 5454 1737 5480 1773
+rect 5556 1737 5582 1773
+rect 5680 1737 5740 1751
+rect 4842 1705 5694 1737
+rect 5726 1705 5740 1737
+rect 5680 1691 5740 1705
 rect 132 1447 158 1483
 rect 234 1447 260 1483
 rect 336 1447 362 1483
@@ -680,12 +671,11 @@ rect 3404 164 3430 200
 rect 3506 164 3532 200
 rect 3608 164 3634 200
 << polycont >>
-rect 902 1803 934 1875
-rect 2014 1803 2046 1875
+rect 1888 1803 1920 1875
+rect 3000 1803 3032 1875
 rect 3496 1803 3528 1875
 rect 4608 1803 4640 1875
-rect 224 1705 256 1737
-rect 5286 1705 5318 1737
+rect 5694 1705 5726 1737
 rect 3200 807 3232 839
 rect 3296 807 3328 839
 rect 3104 717 3136 749
@@ -693,45 +683,25 @@ rect 3392 717 3424 749
 rect 3872 501 3904 533
 rect 3776 411 3808 443
 << ppolyres >>
-rect 974 1789 1974 1889
+rect 1960 1789 2960 1889
 rect 3568 1789 4568 1889
 << metal1 >>
 rect 0 2136 6528 2268
-rect 0 2109 902 2136
-rect 0 2016 314 2109
-rect 304 1787 314 2016
-rect 346 2016 518 2109
-rect 346 1787 356 2016
-rect 406 1787 416 1980
-rect 448 1787 458 1980
-rect 508 1787 518 2016
-rect 550 2016 722 2109
-rect 550 1787 560 2016
-rect 610 1787 620 1980
-rect 652 1787 662 1980
-rect 712 1787 722 2016
-rect 754 2076 902 2109
-rect 4640 2109 5376 2136
+rect 0 2076 62 2136
+rect 4640 2109 5784 2136
 rect 4640 2076 4788 2109
-rect 754 2016 4788 2076
-rect 754 1787 764 2016
-rect 2004 1875 2056 2016
+rect 0 2016 4788 2076
+rect 1878 1875 1930 2016
 rect 4598 1875 4650 2016
-rect 892 1803 902 1875
-rect 934 1803 944 1875
-rect 2004 1803 2014 1875
-rect 2046 1803 2056 1875
+rect 1878 1803 1888 1875
+rect 1920 1803 1930 1875
+rect 2990 1803 3000 1875
+rect 3032 1803 3042 1875
+rect 2990 1649 3042 1803
 rect 3486 1803 3496 1875
 rect 3528 1803 3538 1875
 rect 4598 1803 4608 1875
 rect 4640 1803 4650 1875
-rect 214 1741 266 1757
-rect 214 1701 220 1741
-rect 260 1701 266 1741
-rect 214 1685 266 1701
-rect 406 1649 458 1787
-rect 610 1649 662 1787
-rect 892 1649 944 1803
 rect 3382 1751 3434 1761
 rect 3486 1751 3538 1803
 rect 4778 1787 4788 2016
@@ -745,22 +715,34 @@ rect 5024 1787 5034 2016
 rect 5084 1787 5094 1980
 rect 5126 1787 5136 1980
 rect 5186 1787 5196 2016
-rect 5228 2076 5376 2109
-rect 6466 2076 6528 2136
-rect 5228 2016 6528 2076
+rect 5228 2016 5400 2109
 rect 5228 1787 5238 2016
+rect 5288 1787 5298 1980
+rect 5330 1787 5340 1980
+rect 5390 1787 5400 2016
+rect 5432 2016 5604 2109
+rect 5432 1787 5442 2016
+rect 5492 1787 5502 1980
+rect 5534 1787 5544 1980
+rect 5594 1787 5604 2016
+rect 5636 2076 5784 2109
+rect 6466 2076 6528 2136
+rect 5636 2016 6528 2076
+rect 5636 1787 5646 2016
 rect 4880 1751 4932 1787
 rect 5084 1751 5136 1787
 rect 3382 1745 5136 1751
 rect 3382 1705 3388 1745
 rect 3428 1705 5136 1745
 rect 3382 1699 5136 1705
-rect 5276 1741 5328 1757
-rect 5276 1701 5282 1741
-rect 5322 1701 5328 1741
 rect 3382 1689 3434 1699
-rect 5276 1685 5328 1701
 rect 3286 1649 3338 1659
+rect 5288 1649 5340 1787
+rect 5492 1649 5544 1787
+rect 5684 1737 6476 1747
+rect 5684 1705 5694 1737
+rect 5726 1705 6476 1737
+rect 5684 1695 6476 1705
 rect 170 1643 6276 1649
 rect 170 1603 3292 1643
 rect 3332 1603 6276 1643
@@ -999,27 +981,14 @@ rect 3586 288 3596 361
 rect 3646 252 3656 361
 rect 3484 214 3656 252
 rect 3688 252 3698 361
+rect 6424 252 6476 1695
 rect 3688 214 6528 252
-rect 0 200 6528 214
-rect 0 160 220 200
-rect 260 160 5282 200
-rect 5322 160 6528 200
-rect 0 96 6528 160
+rect 0 96 6528 214
 rect 0 36 18 96
 rect 6510 36 6528 96
 rect 0 0 6528 36
 << via1 >>
-rect 220 1737 260 1741
-rect 220 1705 224 1737
-rect 224 1705 256 1737
-rect 256 1705 260 1737
-rect 220 1701 260 1705
 rect 3388 1705 3428 1745
-rect 5282 1737 5322 1741
-rect 5282 1705 5286 1737
-rect 5286 1705 5318 1737
-rect 5318 1705 5322 1737
-rect 5282 1701 5322 1705
 rect 3292 1603 3332 1643
 rect 3388 1497 3428 1537
 rect 3196 839 3236 843
@@ -1052,11 +1021,7 @@ rect 3772 411 3776 443
 rect 3776 411 3808 443
 rect 3808 411 3812 443
 rect 3772 407 3812 411
-rect 220 160 260 200
-rect 5282 160 5322 200
 << metal2 >>
-rect 220 1741 260 1751
-rect 220 200 260 1701
 rect 3100 753 3140 1980
 rect 3196 843 3236 1980
 rect 3196 787 3236 803
@@ -1071,11 +1036,7 @@ rect 3388 697 3428 713
 rect 3772 447 3812 1980
 rect 3868 537 3908 1980
 rect 3868 481 3908 497
-rect 5282 1741 5322 1751
 rect 3772 391 3812 407
-rect 220 150 260 160
-rect 5282 200 5322 1701
-rect 5282 150 5322 160
 << metal3 >>
 rect 0 1092 6528 1176
 << labels >>

@@ -383,8 +383,8 @@ test every-lef {the check reads every committed cell LEF} -body {
     file rootname [file tail $path]
 }]]
 
-test notched-rail {a notched VSS rail of cml_lat_x1 keeps its edges} -body {
-    set macro [arch::macro [read_text [file join $root lef cml_lat_x1.lef]]]
+test notched-rail {a VSS rail notched inside keeps its edges} -body {
+    set macro [arch::macro [read_text [file join $root tests cases notched_rail.lef]]]
     set rects [arch::rects $macro VSS Metal1]
     list [arch::edge_span $rects 0] [arch::edge_span $rects [dict get $macro width]]
 } -result {{0.000 1.260} {0.000 1.260}}

@@ -10,7 +10,7 @@ The cells below exist so far. signoff/pending lists, a row each, every cell, vie
 | cml_tap | row end with substrate and well ties, clean in DRC and LVS |
 | cml_lat_x1 | clean in DRC and LVS, drawn with rppd loads. Its bench drives the clock class through cml_buf_x1 and at the class's extremes: voh, lat_hold and current are met, and the largest swing misses at typical (swing_cml_lat_x1). Its logic check passes with the clock driven 650 mV below VDD. The redraw with PMOS loads is chosen (doc/datasheet.rst, section 8) and pending. |
 | cml_bias | bias mirror, IREF in and VBIAS out, with its bench bench/decks/cml_bias.sp |
-| cml_buf_x1 | two-stage clock driver, data class in and clock class out, clean in DRC, LVS and abutment. Its swing, voh, current, bias_copy and input-share rows are met after extraction; at its rated 8 GHz it swings only 192 to 289 mV (doc/datasheet.rst, section 7.5). Its logic check runs with cml_bias and a 100 uA reference as fixture. |
+| cml_buf_x1 | two-stage clock driver, data class in and clock class out, clean in DRC, LVS and abutment. Its swing, voh, current, bias_copy and input-share rows are met after extraction; at its rated 8 GHz it swings only 193 to 290 mV (doc/datasheet.rst, section 7.5). Its logic check runs with cml_bias and a 100 uA reference as fixture. |
 
 Each cell is a row cell on the CmlSite site (0.48 x 11.34 um) and abuts any other cell in either orientation. Layouts are drawn by Magic Tcl scripts, schematics are written directly as CDL, and every cell is checked in the kit's DRC and LVS and simulated after extraction at the typical (tt, 1.20 V, 27 C) and slow (ss, 1.08 V, 125 C) corners. The cell architecture is given in doc/cell_architecture.rst.
 
