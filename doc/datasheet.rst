@@ -86,9 +86,11 @@ slow     27 C   271.3 mV    354.6 mV    7.6 mV     1.0 mV         0.59 mA  0.4 %
 slow     125 C  254.1 mV    337.7 mV    15.2 mV    6.2 mV         0.57 mA  2.0 %      0.186
 =======  =====  ==========  ==========  =========  =============  =======  =========  =======
 
-The specification limits are 250 to 500 mV of swing, at most 60 mV of VOH drop and of hold VOH drop, and at most 1.5 mA of supply current, the latch's own. Off share is the off clock device's share of the latch current in hold against opposing data, taken from the two output levels, and density is the on clock device's current per um of width in mA/um in the run clocked by cml_buf_x1.
+The specification limits are 250 to 500 mV of swing, at most 60 mV of VOH drop and of hold VOH drop, and at most 1.5 mA of supply current, the latch's own. Off share is the off clock device's share of the latch current in hold against opposing data, and density is the on clock device's current per um of width in mA/um in the run clocked by cml_buf_x1.
 
-tests/lat_figures.test checks the off share and the density against the clock devices' currents measured directly. It runs the same bench on the schematic (cdl/cml_lat_x1.cdl, no parasitics) at typical, 27 C with the clock from cml_buf_x1, where the bench gives 2.232 percent and 0.342 mA/um and the direct currents 2.228 percent and 0.329 mA/um.
+The bench cannot probe the extracted devices, so it takes the off share from the two output drops. Each drop is applied to a replica of one output load in the bench (the PMOS and the resistor, sized as in the schematic), and the share is the high output's load current over the sum of both. A ratio of the drops alone would read low, because the PMOS conducts most at a small drop.
+
+tests/lat_figures.test checks the off share and the density against the clock devices' currents measured directly. It runs the same bench on the schematic (cdl/cml_lat_x1.cdl, no parasitics) at typical, 27 C with the clock from cml_buf_x1, where the bench gives 2.126 percent and 0.330 mA/um and the direct currents 2.057 percent and 0.322 mA/um.
 
 With the clock class the hold droop and the VOH drop are met at both corners, where the earlier 450 to 600 mV clock left the off clock device 14 to 23 percent of the current. The largest swing still misses at typical, because this latch was sized with rppd loads, whose swing follows the latch current from typical to slow. The redraw with loads that track the corner is chosen in section 8 and pending, as listed in signoff/pending and in row 9 of the design review table (doc/design_review.rst).
 

@@ -34,8 +34,8 @@ foreach suffix {_tr _hold _tr_worst _hold_worst} {
     }
 }
 
-# The headroom bench's replicas need the kit's models, taken at the
-# typical corner, 27 C
+# Both benches hold replicas of the cell's devices, so they run with the
+# kit's models at the typical corner, 27 C
 set kit_corner {mos mos_tt res res_typ temp 27}
 
 proc kit_models {} {
@@ -61,7 +61,7 @@ proc kit_lines {folder} {
 # deck's own title line is dropped, because only the wrapper's first line
 # is the title.  ROOT is the folder where the spec deck reads the clock
 # width from cdl/cml_lat_x1.cdl, the repository's root as under signoff.
-proc run_bench {deck stub order side hold ripple {root ""} {kit 0}} {
+proc run_bench {deck stub order side hold ripple {root ""}} {
     if {$root eq ""} {
         set root $::root
     }
@@ -74,9 +74,7 @@ proc run_bench {deck stub order side hold ripple {root ""} {kit 0}} {
     puts $handle "* lat_bench wrapper"
     puts $handle ".param vdd = 1.2"
     puts $handle ".param stub_order = $order stub_side = $side stub_hold = $hold stub_ripple = $ripple"
-    if {$kit} {
-        puts -nonewline $handle [kit_lines $folder]
-    }
+    puts -nonewline $handle [kit_lines $folder]
     if {$stub ne ""} {
         puts $handle ".include $stub"
     }
@@ -98,9 +96,9 @@ proc run_bench {deck stub order side hold ripple {root ""} {kit 0}} {
     return $output
 }
 
-# The headroom bench on the stub with the kit's models
+# The headroom bench on the stub
 proc run_headroom {deck stub hold ripple} {
-    run_bench $deck $stub 1 1 $hold $ripple "" 1
+    run_bench $deck $stub 1 1 $hold $ripple
 }
 
 # One run of each variant, kept for the tests that read it
@@ -141,12 +139,104 @@ proc compare {figures expected} {
 # Clock device width from the schematic, as the spec deck reads it
 set ck_width_um [clock_width [read_text [file join $root cdl cml_lat_x1.cdl]]]
 
+# Stub weights of runs 0 to 4 with stub_order 1, reversed with -1
+set weights {15.0 11.25 7.5 3.75 0.0}
+
+# Stub drops in mV of the high and the low output in hold against data,
+# weight q, extra 1 where the side output is high
+proc hold_drops {q extra} {
+    list [expr {30 + 2 * $q + 0.5 * $extra}] [expr {290 + 3 * $q}]
+}
+
+# Current in A of one output load at each stub drop in hold against data,
+# as a dict keyed by the drop in mV to three places.  XLP and XRP are
+# copied from the schematic with their nets mapped, QP to the drop's own
+# node, VDD to a 1.2 V rail and VSS to ground, and one op reads them all.
+proc load_currents {} {
+    global load_cache
+    if {[info exists load_cache]} {
+        return $load_cache
+    }
+    set text [read_text [file join $::root cdl cml_lat_x1.cdl]]
+    set drops {}
+    foreach q $::weights {
+        foreach extra {0 1} {
+            lappend drops {*}[hold_drops $q $extra]
+        }
+    }
+    set drops [lsort -real -unique $drops]
+
+    set folder [scratch]
+    set handle [open [file join $folder loads.sp] w]
+    puts $handle "* lat_bench loads"
+    puts -nonewline $handle [kit_lines $folder]
+    puts $handle "Vrail rail 0 1.2"
+    set index 0
+    foreach drop $drops {
+        foreach device {XLP XRP} {
+            if {![regexp -line "^$device\\s.*\$" $text line]} {
+                close $handle
+                file delete -force $folder
+                error "load_currents: no $device in the cell"
+            }
+            set nets [dict create QP out$index VDD rail VSS 0]
+            set fields [list $device$index]
+            foreach field [lrange [regexp -all -inline {\S+} $line] 1 end] {
+                if {[dict exists $nets $field]} {
+                    set field [dict get $nets $field]
+                }
+                lappend fields $field
+            }
+            puts $handle [join $fields]
+        }
+        puts $handle "Vout$index rail out$index [expr {$drop / 1e3}]"
+        incr index
+    }
+    puts $handle ".control\nset num_threads=1\nop"
+    for {set index 0} {$index < [llength $drops]} {incr index} {
+        puts $handle "let value = -1\nlet value = -i(vout$index)"
+        puts $handle "if value > 0\n  echo \"i$index = \$&value\"\nend"
+    }
+    puts $handle ".endc\n.end"
+    close $handle
+
+    set saved [array get ::env PDK]
+    set ::env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b loads.sp 2>@1} output
+    cd $here
+    unset ::env(PDK)
+    array set ::env $saved
+    file delete -force $folder
+
+    set names {}
+    for {set index 0} {$index < [llength $drops]} {incr index} {
+        lappend names i$index
+    }
+    set figures [figures::parse $output $names]
+    set load_cache [dict create]
+    set index 0
+    foreach drop $drops {
+        dict set load_cache [format %.3f $drop] [lindex [dict get $figures i$index] 0]
+        incr index
+    }
+    return $load_cache
+}
+
+# Off share of a stub hold state against data from the load currents
+proc hold_share {q extra} {
+    lassign [hold_drops $q $extra] high low
+    set currents [load_currents]
+    set high [dict get $currents [format %.3f $high]]
+    set low  [dict get $currents [format %.3f $low]]
+    expr {$high / ($high + $low)}
+}
+
 # On clock device current in mA, hold against data, weight q
 proc on_current {q extra} {
-    set high  [expr {30 + 2 * $q + 0.5 * $extra}]
-    set low   [expr {290 + 3 * $q}]
-    set idd   [expr {0.805 + 0.01 * $q + 0.002 * $extra}]
-    expr {$idd * (1 - $high / ($high + $low))}
+    set idd [expr {0.805 + 0.01 * $q + 0.002 * $extra}]
+    expr {$idd * (1 - [hold_share $q $extra])}
 }
 
 # Stub weight of a run's input levels, as the stub's header gives it
@@ -158,9 +248,16 @@ proc stub_weight {ckswing ckdrop dswing ddrop order} {
 # Worst values over runs are at weight 15 in either order, and run 0,
 # which gives the density, has weight 15 early and 0 late.  Swing
 # 259.5 + q is least at weight 0, and 300 + 4q greatest at weight 15.
+# The off share is the greatest over every hold against data.
 proc spec_expected {q_run0 {ck_width_um ""}} {
     if {$ck_width_um eq ""} {
         set ck_width_um $::ck_width_um
+    }
+    set share 0.0
+    foreach q $::weights {
+        foreach extra {0 1} {
+            set share [expr {max($share, [hold_share $q $extra])}]
+        }
     }
     set density [expr {max([on_current $q_run0 1], [on_current $q_run0 0]) / $ck_width_um}]
     dict create \
@@ -168,7 +265,7 @@ proc spec_expected {q_run0 {ck_width_um ""}} {
         voh_drop_mv      25.5 \
         hold_voh_drop_mv 60.5 \
         idd_ma           0.957 \
-        ck_off_share_pct [expr {100 * 60.5 / (60.5 + 335)}] \
+        ck_off_share_pct [expr {100 * $share}] \
         ck_density_ma_um $density
 }
 
@@ -329,6 +426,21 @@ proc headroom_compare {figures expected} {
 # Spec bench
 # ----------------------------------------------------------------------
 
+# A deck with one of its lines rewritten, as a deliberate test bug
+proc deck_variant {deck pattern replacement} {
+    set folder [scratch]
+    set variant [file join $folder deck.sp]
+    set text [read_text $deck]
+    if {[regsub -all -line -- $pattern $text $replacement text] == 0} {
+        error "deck_variant: no '$pattern' in the deck"
+    }
+    set handle [open $variant w]
+    puts $handle "* deliberate test bug: '$pattern' rewritten"
+    puts -nonewline $handle [string range $text [expr {[string first \n $text] + 1}] end]
+    close $handle
+    return $variant
+}
+
 test spec-weights {the stub gives each run its own weight} -body {
     lmap levels {{0.72 0.012 0.25 0.06} {0.8 0.06 0.25 0.06} {0.65 0 0.5 0}
                  {0.65 0 0.25 0} {0.65 0.06 0.25 0}} {
@@ -484,6 +596,62 @@ test spec-stuck-driver {a clock driver stuck in hold prints no figures} -setup {
     file delete -force [file dirname $variant]
 } -result {1 1 {figures: missing figure swing_mv}}
 
+test spec-no-load-current {a load current that cannot be read prints no figures} -setup {
+    set variant [deck_variant $spec_deck {-i\(vrld\)$} {-i(vnosuch)}]
+} -body {
+    set output [run_bench $variant $stub 1 1 1 0]
+    list [regexp -line {^Error: cml_lat_x1 bench, no load replica current at the high drop of state 2 of run 0$} $output] \
+        [regexp -line {^Error: cml_lat_x1 bench, no load replica current at the low drop of state 5 of run 4$} $output] \
+        [catch {figures::parse $output $latch} message] $message
+} -cleanup {
+    file delete -force [file dirname $variant]
+} -result {1 1 1 {figures: missing figure swing_mv}}
+
+test spec-unbiased-load {a load replica left at its netlist drop prints no figures} -setup {
+    set variant [deck_variant $spec_deck {^\s*alter vrld dc = .*$} {}]
+} -body {
+    set output [run_bench $variant $stub 1 1 1 0]
+    list [regexp -line {^Error: cml_lat_x1 bench, no load replica current at the high drop of state 2 of run 0$} $output] \
+        [catch {figures::parse $output $latch} message] $message
+} -cleanup {
+    file delete -force [file dirname $variant]
+} -result {1 1 {figures: missing figure swing_mv}}
+
+test spec-unrailed-load {a load replica left without its rail prints no figures} -setup {
+    set variant [deck_variant $spec_deck {^\s*alter vrls dc = .*$} {}]
+} -body {
+    set output [run_bench $variant $stub 1 1 1 0]
+    list [regexp -line {^Error: cml_lat_x1 bench, no load replica current at the low drop of state 5 of run 4$} $output] \
+        [catch {figures::parse $output $latch} message] $message
+} -cleanup {
+    file delete -force [file dirname $variant]
+} -result {1 1 {figures: missing figure swing_mv}}
+
+# The replica's drop offset by a few uV, against the bench's 10 uV
+proc offset_drop {offset} {
+    deck_variant $::spec_deck {^(\s*)alter vrld dc = .*$} \
+        "\\1let value = value + $offset\n\\1alter vrld dc = \$\\&value"
+}
+
+test spec-load-drop-past {a replica 12 uV off its drop prints no figures} -setup {
+    set variant [offset_drop 1.2e-5]
+} -body {
+    set output [run_bench $variant $stub 1 1 1 0]
+    list [regexp -line {^Error: cml_lat_x1 bench, no load replica current at the high drop of state 2 of run 0$} $output] \
+        [catch {figures::parse $output $latch} message] $message
+} -cleanup {
+    file delete -force [file dirname $variant]
+} -result {1 1 {figures: missing figure swing_mv}}
+
+test spec-load-drop-within {a replica 8 uV off its drop passes} -setup {
+    set variant [offset_drop 0.8e-5]
+} -body {
+    set output [run_bench $variant $stub 1 1 1 0]
+    list [regexp -line {^Error} $output] [llength [dict keys [figures::parse $output $latch]]]
+} -cleanup {
+    file delete -force [file dirname $variant]
+} -result {0 6}
+
 # ----------------------------------------------------------------------
 # Headroom bench
 # ----------------------------------------------------------------------
@@ -494,21 +662,6 @@ proc headroom_output {} {
         set headroom_output [run_headroom $::headroom_deck $::stub 1 0]
     }
     return $headroom_output
-}
-
-# The deck with one of its lines rewritten, as a deliberate test bug
-proc deck_variant {pattern replacement} {
-    set folder [scratch]
-    set variant [file join $folder headroom.sp]
-    set text [read_text $::headroom_deck]
-    if {[regsub -all -line $pattern $text $replacement text] == 0} {
-        error "deck_variant: no '$pattern' in the deck"
-    }
-    set handle [open $variant w]
-    puts $handle "* deliberate test bug: '$pattern' rewritten"
-    puts -nonewline $handle [string range $text [expr {[string first \n $text] + 1}] end]
-    close $handle
-    return $variant
 }
 
 test headroom-figures {every voltage and saturation margin of both cases} -body {
@@ -567,7 +720,7 @@ test headroom-no-inner-nets {a cell without SD and SQ prints no figures} -setup 
 } -result {1 1 {figures: missing figure vds_ckp_mv_tr}}
 
 test headroom-no-vdss {a saturation voltage that cannot be read prints no figures} -setup {
-    set variant [deck_variant {nsg13_lv_nmos\[vdss\]$} {nsg13_lv_nmos[nosuch]}]
+    set variant [deck_variant $headroom_deck {nsg13_lv_nmos\[vdss\]$} {nsg13_lv_nmos[nosuch]}]
 } -body {
     set output [run_headroom $variant $stub 1 0]
     list [regexp -line {^Error: cml_lat_x1 headroom, no saturation voltage of the ck replica in state 0 of 0$} $output] \
@@ -578,7 +731,7 @@ test headroom-no-vdss {a saturation voltage that cannot be read prints no figure
 } -result {1 1 1 {figures: missing figure vds_ckp_mv_tr}}
 
 test headroom-no-load-vdss {a load replica that cannot be read prints no figures} -setup {
-    set variant [deck_variant {xrln\.nsg13_lv_pmos\[vdss\]$} {xrln.nsg13_lv_pmos[nosuch]}]
+    set variant [deck_variant $headroom_deck {xrln\.nsg13_lv_pmos\[vdss\]$} {xrln.nsg13_lv_pmos[nosuch]}]
 } -body {
     set output [run_headroom $variant $stub 1 0]
     list [regexp -line {^Error: cml_lat_x1 headroom, no saturation voltage of the ln replica in state 1 of 1$} $output] \
@@ -589,7 +742,7 @@ test headroom-no-load-vdss {a load replica that cannot be read prints no figures
 } -result {1 0 1 {figures: missing figure vds_ckp_mv_tr}}
 
 test headroom-unbiased {a replica left at its netlist bias prints no figures} -setup {
-    set variant [deck_variant {^\s*alter vrqns dc = .*$} {}]
+    set variant [deck_variant $headroom_deck {^\s*alter vrqns dc = .*$} {}]
 } -body {
     set output [run_headroom $variant $stub 1 0]
     list [regexp -line {^Error: cml_lat_x1 headroom, no saturation voltage of the pair replica in state 1 of 0$} $output] \
@@ -600,12 +753,32 @@ test headroom-unbiased {a replica left at its netlist bias prints no figures} -s
 } -result {1 0 1 {figures: missing figure vds_ckp_mv_tr}}
 
 # ----------------------------------------------------------------------
-# Headroom replicas against the schematic
+# Replicas against the schematic
 # ----------------------------------------------------------------------
 
-# Replicas of a deck whose width, length or model differ from the device
-# each stands for, Xrckp for XMCKP and Xrlp for XLP
-proc replica_misses {deck cdl} {
+# Model, width, length and multiplier of an output load device, PMOS or
+# resistor, or of its replica
+proc load_device {text name} {
+    if {![regexp -line "^$name\\s.*\$" $text line]} {
+        error "load_device: no $name in the cell"
+    }
+    if {![regexp {\s(sg13_lv_pmos|rppd)\s} $line -> model] || \
+            ![regexp {\sw=([0-9.]+)u(\s|$)} $line -> width] || \
+            ![regexp {\sl=([0-9.]+)u(\s|$)} $line -> length]} {
+        error "load_device: no model, width or length in '$line'"
+    }
+    set multiplier 1
+    if {[regexp {\sm=} $line] && ![regexp {\sm=([0-9]+)(\s|$)} $line -> multiplier]} {
+        error "load_device: garbled multiplier in '$line'"
+    }
+    list $model $width $length $multiplier
+}
+
+# Replicas of a deck whose sizes or model differ from the device each
+# stands for, Xrckp for XMCKP, Xrlp for XLP and Xrrp for XRP.  The
+# headroom replicas are single fingers and the load replicas whole
+# devices, so sizes is cdl_device or load_device.
+proc replica_misses {deck cdl {sizes cdl_device}} {
     set replicas [regexp -all -line -inline {^Xr\S+\s.*$} $deck]
     if {[llength $replicas] == 0} {
         error "replica_misses: no replicas in the deck"
@@ -618,13 +791,33 @@ proc replica_misses {deck cdl} {
             error "replica_misses: [llength $matches] devices of the cell for Xr$name"
         }
         set device [lindex [lindex $matches 0] 0]
-        set want [cdl_device $cdl $device]
-        set have [cdl_device $line [lindex $line 0]]
+        set want [$sizes $cdl $device]
+        set have [$sizes $line [lindex $line 0]]
         if {$have ne $want} {
             lappend misses "Xr$name $have, $device $want"
         }
     }
     return $misses
+}
+
+# Nets of a device line ahead of its model, with the replica's nets named
+# as the QP load's
+proc load_nets {text name} {
+    if {![regexp -line "^$name\\s.*\$" $text line]} {
+        error "load_nets: no $name"
+    }
+    set names [dict create RLD QP RLS VDD 0 VSS]
+    set nets {}
+    foreach field [lrange [regexp -all -inline {\S+} $line] 1 end] {
+        if {$field in {sg13_lv_pmos rppd}} {
+            return $nets
+        }
+        if {[dict exists $names $field]} {
+            set field [dict get $names $field]
+        }
+        lappend nets $field
+    }
+    error "load_nets: no model in '$line'"
 }
 
 test replica-geometry {every replica has its device's model, width and length} -body {
@@ -634,6 +827,41 @@ test replica-geometry {every replica has its device's model, width and length} -
 test replica-count {a replica for each on device} -body {
     lmap line [regexp -all -line -inline {^Xr\S+} [read_text $headroom_deck]] {string tolower $line}
 } -result {xrckp xrckn xrdp xrqn xrlp xrln}
+
+test load-replica-geometry {each load replica has its device's model, sizes and multiplier} -body {
+    replica_misses [read_text $spec_deck] [read_text [file join $root cdl cml_lat_x1.cdl]] load_device
+} -result {}
+
+test load-replica-count {a replica for the PMOS and the resistor of one load} -body {
+    lmap line [regexp -all -line -inline {^Xr\S+} [read_text $spec_deck]] {string tolower $line}
+} -result {xrlp xrrp}
+
+test load-replica-nets {the load replicas connect as the QP load} -body {
+    set deck [read_text $spec_deck]
+    set cdl  [read_text [file join $root cdl cml_lat_x1.cdl]]
+    list [expr {[load_nets $deck Xrlp] eq [load_nets $cdl XLP]}] \
+        [expr {[load_nets $deck Xrrp] eq [load_nets $cdl XRP]}]
+} -result {1 1}
+
+test load-replica-finger {a load replica of one finger is reported} -body {
+    replica_misses "Xrlp RLD 0 RLS RLS sg13_lv_pmos w=1.75u l=0.13u" \
+        "XLP   QP VSS VDD VDD sg13_lv_pmos w=1.75u l=0.13u m=4" load_device
+} -result {{Xrlp sg13_lv_pmos 1.75 0.13 1, XLP sg13_lv_pmos 1.75 0.13 4}}
+
+test load-replica-longer {a resistor replica longer than its device is reported} -body {
+    replica_misses "Xrrp RLS RLD RLS rppd w=0.5u l=5.5u" \
+        "XRP   VDD QP VDD rppd w=0.5u l=5.0u" load_device
+} -result {{Xrrp rppd 0.5 5.5 1, XRP rppd 0.5 5.0 1}}
+
+test load-replica-garbled {a garbled multiplier fails} -body {
+    replica_misses "Xrlp RLD 0 RLS RLS sg13_lv_pmos w=1.75u l=0.13u m=4" \
+        "XLP   QP VSS VDD VDD sg13_lv_pmos w=1.75u l=0.13u m=4x" load_device
+} -returnCodes error -result {load_device: garbled multiplier in 'XLP   QP VSS VDD VDD sg13_lv_pmos w=1.75u l=0.13u m=4x'}
+
+test load-replica-nets-swapped {a resistor replica with its ends swapped is told apart} -body {
+    expr {[load_nets "Xrrp RLD RLS RLS rppd w=0.5u l=5.0u" Xrrp] eq \
+        [load_nets "XRP   VDD QP VDD rppd w=0.5u l=5.0u" XRP]}
+} -result 0
 
 test replica-wider {a replica wider than its device is reported} -body {
     replica_misses "Xrdp D G S 0 sg13_lv_nmos w=3.0u l=0.13u" \

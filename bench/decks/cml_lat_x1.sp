@@ -59,6 +59,17 @@ Vdn DN 0 PWL(0 {dlow}  8n {dlow}  8.025n {dhigh} 20n {dhigh} 20.025n {dlow}  28n
 
 Xdut DP DN CKP CKN QP QN VDDL VSS VBIAS cml_lat_x1
 
+* Replica of one output load
+* XLP beside XRP, with the sizes of cdl/cml_lat_x1.cdl.  The PMOS
+* conducts most at a small drop, so the off share is taken from the
+* currents that this replica carries at the two output drops, each read
+* after an op.  The extracted devices carry Magic's names and cannot be
+* probed themselves.
+Xrlp  RLD   0    RLS  RLS  sg13_lv_pmos w=1.75u l=0.13u m=4
+Xrrp  RLS   RLD  RLS       rppd         w=0.5u  l=5.0u
+Vrls  RLS   0    0
+Vrld  RLS   RLD  0
+
 .control
 set num_threads=1
 
@@ -121,6 +132,13 @@ if ck_width <= 0
   echo "Error: cml_lat_x1 bench, no clock width in cdl/cml_lat_x1.cdl"
   let failures = 1
 end
+
+* Load replica bias and currents in hold against data
+let rail          = 0
+let drop_high     = 0
+let drop_low      = 0
+let load_high     = 0
+let load_low      = 0
 
 foreach run 0 1 2 3 4
   let level = const.sources[$run]
@@ -197,10 +215,41 @@ foreach run 0 1 2 3 4
     let clock_swing_min = (clock_swing_min + clock_swing - abs(clock_swing_min - clock_swing)) / 2
     let clock_drop_max  = (clock_drop_max + clock_drop + abs(clock_drop_max - clock_drop)) / 2
 
-    * Off clock share from the outputs, the load value cancels
+    * Off clock share from the load currents at the two drops
     if const.opposing[state] > 0.5
       let hold_low = (hold_low + high_min - abs(hold_low - high_min)) / 2
-      let state_share = (supply_min - high_min) / ((supply_min - high_min) + (supply_min - low_max))
+      let const.rail = supply_min
+      let const.drop_high = supply_min - high_min
+      let const.drop_low  = supply_min - low_max
+      set hold = "$&state"
+      set tranplot = "$curplot"
+
+      * Each op starts from the const plot, so an op that leaves no plot
+      * of its own cannot hand on the previous op's values
+      foreach side high low
+        setplot const
+        let value = rail
+        alter vrls dc = $&value
+        let value = drop_$side
+        alter vrld dc = $&value
+        op
+
+        * A read that fails leaves -1, and the replica must show its bias
+        let read       = -1
+        let shown_rail = -1
+        let shown_drop = -1
+        let read       = -i(vrld)
+        let shown_rail = v(rls)
+        let shown_drop = v(rls) - v(rld)
+        if read le 0 | abs(shown_rail - const.rail) > 1e-5 | abs(shown_drop - const.drop_$side) > 1e-5
+          echo "Error: cml_lat_x1 bench, no load replica current at the $side drop of state $hold of run $run"
+          let const.failures = const.failures + 1
+        end
+        let const.load_$side = read
+      end
+      setplot $tranplot
+
+      let state_share = const.load_high / (const.load_high + const.load_low)
       let run_share = (run_share + state_share + abs(run_share - state_share)) / 2
       let state_density = state_idd * (1 - state_share)
       let run_density = (run_density + state_density + abs(run_density - state_density)) / 2
