@@ -68,22 +68,22 @@ PMOS loads LP, LN          1.75 um       4        7 um       gate on VSS, source
 Resistor loads RP, RN      0.5 um        1        l 5.0 um   rppd, straight body, b = 0
 =========================  ============  =======  =========  =================================
 
-The cell is 32.64 x 11.34 um (370.14 um2, figure cml_lat_x1.area_um2 of ``signoff run signoff/vulpine.toml``). The NMOS devices lie below the n-well band of the row frame, and the loads in it, with the cell's own n-well ties under the VDD rail. The resistors lie on the well, so their body terminal is VDD. The clock devices have four fingers of 0.875 um where the study had two of 1.75 um, so that the pairs end 0.31 um below the band. The clock pins lie past the right end of the clock pair, and the data and output pins in the gap between the tracking pair and the quad. The two PMOS loads share one row right of the QP resistor. The QP load reaches the QP pin along a Metal1 lead, and the PMOS gates reach the VSS rail along Metal1 past the right end of the quad, so the VSS pin stays on Metal1 in the LEF.
+The cell is 32.64 x 11.34 um (370.14 um2, figure cml_lat_x1.area_um2 of ``signoff run signoff/vulpine.toml``). The NMOS devices lie below the n-well band of the row frame, and the loads in it, with the cell's own n-well ties under the VDD rail. The resistors lie on the well, so their body terminal is VDD. The clock devices have four fingers of 0.875 um where the study had two of 1.75 um, so that the pairs end 0.31 um below the band. At the same total width the narrower fingers carry less current. ``signoff sim signoff/vulpine.toml cml_lat_x1_fingers --schematic --corner typical`` (bench/decks/cml_lat_x1_fingers.sp) sets the schematic transparent with 250 mV data at 27 C beside a copy with two fingers of 1.75 um, and gives 1.199 against 1.280 mA (6.35 percent less) and 395.6 against 434.3 mV of swing. The drawn latch therefore sits about 10 percent lower in the band than the study's figures of section 8. The clock pins lie past the right end of the clock pair, and the data and output pins in the gap between the tracking pair and the quad. The two PMOS loads share one row right of the QP resistor. The QP load reaches the QP pin along a Metal1 lead, and the PMOS gates reach the VSS rail along Metal1 past the right end of the quad, so the VSS pin stays on Metal1 in the LEF.
 
 3.3 Levels and current
 ----------------------
 
-The figures below come from ``signoff sim signoff/vulpine.toml cml_lat_x1 --corner typical --at temp=-40,27,125`` and ``--corner slow``, which run bench/decks/cml_lat_x1.sp on the extracted cell. The bench makes five runs at each condition. In the first the clock comes from cml_buf_x1 with cml_bias, as the library is used, and the data swings 250 mV with its high 60 mV below VDD. The other four drive an ideal clock and data at the extremes of the clock class (high at VDD or VDD - 60 mV, swing 650 or 800 mV) and of the data class (high at VDD or VDD - 60 mV, swing 250 or 500 mV), in the four combinations that give the worst of each figure; at schematic level they reproduce the worst of all 16 combinations. Swing is the lowest settled high minus the highest settled low of each run, over transparent states and hold against agreeing and opposing data, and both the smallest and the largest swing are given. Values outside the specification are marked with an asterisk.
+The figures below come from ``signoff sim signoff/vulpine.toml cml_lat_x1 --corner typical --at temp=-40,27,125`` and ``--corner slow``, which run bench/decks/cml_lat_x1.sp on the extracted cell. The bench makes five runs at each condition. In the first the clock comes from cml_buf_x1 with cml_bias, as the library is used, and the data swings 250 mV with its high 60 mV below VDD. The other four drive an ideal clock and data at the extremes of the clock class (high at VDD or VDD - 60 mV, swing 650 or 800 mV) and of the data class (high at VDD or VDD - 60 mV, swing 250 or 500 mV), in the four combinations that give the worst of each figure. A copy of the bench that runs all 16 combinations was run once on the schematic of the redrawn latch at both corners and three temperatures, and its worst swing, VOH drop, hold drop, current and off share equal those of the four runs to 0.01 (mV, mA or percent). That copy is not kept in the repository. Swing is the lowest settled high minus the highest settled low of each run, over transparent states and hold against agreeing and opposing data, and both the smallest and the largest swing are given. Values outside the specification are marked with an asterisk.
 
 =======  =====  ==========  ==========  =========  =============  =======  =========  =======
 Corner   Temp   Swing min   Swing max   VOH drop   Hold VOH drop  IDD      Off share  Density
 =======  =====  ==========  ==========  =========  =============  =======  =========  =======
-typical  -40 C  444.0 mV    597.2 mV *  37.6 mV    11.8 mV        1.06 mA  2.0 %      0.347
-typical  27 C   421.5 mV    584.0 mV *  46.7 mV    20.2 mV        1.05 mA  3.5 %      0.337
-typical  125 C  367.7 mV    547.1 mV *  59.2 mV    36.7 mV        0.99 mA  6.8 %      0.306
-slow     -40 C  271.1 mV    357.2 mV    3.9 mV     0.4 mV         0.59 mA  0.1 %      0.198
-slow     27 C   271.3 mV    354.6 mV    7.6 mV     1.0 mV         0.59 mA  0.4 %      0.197
-slow     125 C  254.1 mV    337.7 mV    15.2 mV    6.2 mV         0.57 mA  2.0 %      0.186
+typical  -40 C  290.5 mV    408.9 mV    9.0 mV     6.5 mV         1.19 mA  2.3 %      0.331
+typical  27 C   306.4 mV    441.7 mV    14.4 mV    11.5 mV        1.18 mA  3.8 %      0.323
+typical  125 C  287.8 mV    435.8 mV    23.3 mV    24.3 mV        1.12 mA  7.8 %      0.294
+slow     -40 C  198.9 mV *  290.4 mV    2.6 mV     2.7 mV         0.65 mA  1.6 %      0.184
+slow     27 C   221.6 mV *  316.2 mV    2.9 mV     3.2 mV         0.65 mA  1.7 %      0.184
+slow     125 C  217.9 mV *  312.7 mV    8.2 mV     9.3 mV         0.63 mA  4.8 %      0.175
 =======  =====  ==========  ==========  =========  =============  =======  =========  =======
 
 The specification limits are 250 to 500 mV of swing, at most 60 mV of VOH drop and of hold VOH drop, and at most 1.5 mA of supply current, the latch's own. Off share is the off clock device's share of the latch current in hold against opposing data, and density is the on clock device's current per um of width in mA/um in the run clocked by cml_buf_x1.
@@ -92,7 +92,17 @@ The bench cannot probe the extracted devices, so it takes the off share from the
 
 tests/lat_figures.test checks the off share and the density against the clock devices' currents measured directly. It runs the same bench on the schematic (cdl/cml_lat_x1.cdl, no parasitics) at typical, 27 C with the clock from cml_buf_x1, where the bench gives 2.126 percent and 0.330 mA/um and the direct currents 2.057 percent and 0.322 mA/um.
 
-With the clock class the hold droop and the VOH drop are met at both corners, where the earlier 450 to 600 mV clock left the off clock device 14 to 23 percent of the current. The largest swing still misses at typical, because this latch was sized with rppd loads, whose swing follows the latch current from typical to slow. The redraw with loads that track the corner is chosen in section 8 and pending, as listed in signoff/pending and in row 9 of the design review table (doc/design_review.rst).
+The VOH drop, the hold droop and the current are met at both corners. The swing is met at typical and, at the slow corner, whenever the clock high is at VDD. It misses only where the clock high sits 60 mV below VDD, which the clock class allows. The smallest swing of the runs at slow is given below by the clock's high level, in mV, from the same runs.
+
+=======  =====================  ==============  ==================  =====================
+Temp     Clock from cml_buf_x1  Ideal, at VDD   Ideal, VDD - 60 mV  IDD at VDD, at -60 mV
+=======  =====================  ==============  ==================  =====================
+-40 C    265.0                  280.4           198.9 *             0.646, 0.527 mA
+27 C     286.3                  302.3           221.6 *             0.649, 0.541 mA
+125 C    274.4                  287.7           217.9 *             0.628, 0.534 mA
+=======  =====================  ==============  ==================  =====================
+
+cml_buf_x1 holds the clock high within 0.9 mV of VDD at the latch, and the latch then keeps at least 265.0 mV. A clock high 60 mV down cuts the latch current by 15 to 18 percent, and the PMOS loads turn that into 24 to 29 percent less swing. The largest swing, 441.7 mV at typical 27 C, is 2.22 times the smallest, against the band's 2.0, so no scaling of the loads meets both ends, as the study of section 8 found. Row swing_cml_lat_x1 stays open in signoff/pending, and finding P3 of the design review table (doc/design_review.rst) gives the case and the proposed change to the clock class.
 
 4 Headroom study of cml_lat_x1
 ==============================
@@ -102,21 +112,21 @@ The 2-MOSFET stack was checked at the slow corner (ss, 1.08 V, 125 C) on the ext
 ========================================  ===========  ======  =================  ==========
 Device                                    Transparent  Hold    Transparent worst  Hold worst
 ========================================  ===========  ======  =================  ==========
-MCKP, drain-source                        444          694     395                645
-MCKN, drain-source                        660          431     666                431
-MDP, drain-source                         341          86      393                136
-MDN, drain-source                         629          381     685                430
-MQP, drain-source                         413          644     414                644
-MQN, drain-source                         125          350     122                349
-LP, source-drain (QP below VDD)           6.7          5.0     0.1                4.9
-LN, source-drain (QN below VDD)           294          299     292                299
+MCKP, drain-source                        444          694     394                645
+MCKN, drain-source                        660          431     665                431
+MDP, drain-source                         341          91      392                140
+MDN, drain-source                         629          380     685                429
+MQP, drain-source                         413          643     414                643
+MQN, drain-source                         125          354     121                354
+LP, source-drain (QP below VDD)           7.1          5.6     0.4                5.5
+LN, source-drain (QN below VDD)           295          295     293                295
 On clock device, gate-source              1080         1080    1080               1080
-On tracking or quad device, gate-source   636          644     625                644
+On tracking or quad device, gate-source   636          643     626                643
 On clock device, saturation margin        19           6       -30                6
-On tracking or quad device, margin        142          146     196                146
+On tracking or quad device, margin        141          151     195                151
 ========================================  ===========  ======  =================  ==========
 
-In the transparent state the on devices are MCKP and MDP, and in hold MCKN and MQN. Every on device keeps at least 341 mV across it. The on tracking and quad devices stay in saturation with 142 to 196 mV of margin. The on clock device, whose gate is at VDD, works at the edge of saturation, 6 to 19 mV inside it, and in the worst transparent case 30 mV into triode, where the 500 mV data pulls SD down. The PMOS loads work in triode (their margins are -516 to -228 mV). The 2-MOSFET stack therefore fits the slow corner with the clock class, and the 1.2 V plan holds for headroom.
+In the transparent state the on devices are MCKP and MDP, and in hold MCKN and MQN. Every on device keeps at least 341 mV across it. The on tracking and quad devices stay in saturation with 141 to 195 mV of margin. The on clock device, whose gate is at VDD, works at the edge of saturation, 6 to 19 mV inside it, and in the worst transparent case 30 mV into triode, where the 500 mV data pulls SD down. The PMOS loads work in triode (their margins are -521 to -231 mV). The 2-MOSFET stack therefore fits the slow corner with the clock class, and the 1.2 V plan holds for headroom.
 
 5 Device densities
 ==================
@@ -355,15 +365,15 @@ bench/decks/cml_lat_x1_drives_buf.sp drives cml_buf_x1 from the extracted cml_la
 =======  =====  ==============  =============
 Corner   Temp   Share moved     Latch swing
 =======  =====  ==============  =============
-typical  -40 C  99.81 %         292.2 mV
-typical  27 C   99.65 %         312.4 mV
-typical  125 C  97.92 %         301.6 mV
-slow     -40 C  98.10 %         200.1 mV
-slow     27 C   97.81 %         222.6 mV
-slow     125 C  94.23 % *       223.5 mV
+typical  -40 C  99.82 %         293.6 mV
+typical  27 C   99.66 %         313.5 mV
+typical  125 C  97.86 %         298.8 mV
+slow     -40 C  98.15 %         200.9 mV
+slow     27 C   97.85 %         223.3 mV
+slow     125 C  93.69 % *       218.0 mV
 =======  =====  ==============  =============
 
-The limit is 95 percent (row lat_drives_buf, kept in signoff/vulpine.toml like buf_input_share), and the value marked with an asterisk misses it. At the slow corner the latch gives only 200 to 224 mV in this condition, below the 250 mV floor of the data class (section 3.3). At 125 C, where the driver's first pair needs the most input, that moves 94.2 percent of the first tail, while an ideal 250 mV input moves 97.1 percent (section 7.4). The miss is listed in signoff/pending as vulpine:spec:lat_drives_buf and follows from the latch's swing miss.
+The limit is 95 percent (row lat_drives_buf, kept in signoff/vulpine.toml like buf_input_share), and the value marked with an asterisk misses it. At the slow corner the latch gives only 201 to 223 mV in this condition, below the 250 mV floor of the data class (section 3.3). At 125 C, where the driver's first pair needs the most input, that moves 93.7 percent of the first tail, while an ideal 250 mV input moves 97.1 percent (section 7.4). The miss is listed in signoff/pending as vulpine:spec:lat_drives_buf and follows from the latch's swing miss.
 
 8 Latch study for the clock class
 =================================
@@ -421,4 +431,4 @@ No candidate inside the band divides at 8 GHz with any clock. The wide devices t
 8.4 Choice
 ----------
 
-The latch was redrawn as ck3.5-d40-q40-p7-r5: clock devices of 3.5 um, tracking pair and quad of 14 x 2.86 um each, and loads of a 7 um sg13_lv_pmos (L = 0.13 um) beside an rppd of w 0.5 um and l 5 um. The study drew the clock devices as 2 x 1.75 um and the PMOS as 3 x 2.33 um, and the layout splits them into four fingers each (section 3.2) at the same width. At schematic level it meets every level figure but the bottom of the swing band, which it misses by 19.4 mV at slow -40 C with the clock high 60 mV below VDD, and its on clock device runs at 0.352 mA/um at typical 27 C, above the 0.30 mA/um of section 5.2 but on the flat top of fT. A divider of it does not divide at 8 GHz, so row div2_high is expected to miss with this latch and this clock driver. Section 3.3 gives the figures of the drawn latch after extraction.
+The latch was redrawn as ck3.5-d40-q40-p7-r5: clock devices of 3.5 um, tracking pair and quad of 14 x 2.86 um each, and loads of a 7 um sg13_lv_pmos (L = 0.13 um) beside an rppd of w 0.5 um and l 5 um. The study drew the clock devices as 2 x 1.75 um and the PMOS as 3 x 2.33 um, and the layout splits them into four fingers each (section 3.2) at the same width, which lowers the clock devices' current by 6.3 percent. At schematic level it meets every level figure but the bottom of the swing band, which it misses by 19.4 mV at slow -40 C with the clock high 60 mV below VDD, and its on clock device runs at 0.352 mA/um at typical 27 C, above the 0.30 mA/um of section 5.2 but on the flat top of fT. A divider of it does not divide at 8 GHz, so row div2_high is expected to miss with this latch and this clock driver. Section 3.3 gives the figures of the drawn latch after extraction.

@@ -22,7 +22,7 @@ The findings of both review rounds and their cover are given below, numbered as 
      - With one level standard, the bottom pair of a tail-less cell is never switched off. At a 250 mV clock the off clock device of a latch carried about half the on current at both corners, the output high sat 61 to 95 mV below VDD, and a divider ran free at 2.0 to 2.5 GHz for a 1 GHz input.
      - high
      - Two level classes. Clock, select and B inputs of tail-less cells are clock class, with a single-ended swing of 650 to 800 mV and the high within 60 mV of VDD, and are driven only by the clock drivers cml_buf_x1 and cml_buf_x2. A class check on every block netlist and a cml_buf_x1 before every divider of cml_div8 are planned and not built yet.
-     - bench/decks/cml_lat_x1.sp prints the off clock device's share (ck_off_share_pct) at both corners, but it drives the clock at 450 and 600 mV, the earlier class, so no bench covers the current clock class yet (pending: plan:cell:cml_lat_x1, vulpine:spec:lat_hold). The divider rows div2_low and div2_high through cml_buf_x1 and the class check are not built yet (pending: plan:cell:cml_div2_x1, plan:cell:cml_buf_x1, plan:block:class_check, plan:cell:cml_div8).
+     - bench/decks/cml_lat_x1.sp drives the clock through cml_buf_x1 and at the class's extremes (650 and 800 mV, high at VDD and at VDD - 60 mV) and prints the off clock device's share (ck_off_share_pct). On the redrawn latch after extraction the off device keeps at most 7.8 percent of the current (typical 125 C) and row lat_hold is met at 24.3 mV or less (datasheet, section 3.3). The divider rows div2_low and div2_high through cml_buf_x1 and the class check are not built yet (pending: plan:cell:cml_div2_x1, plan:cell:cml_buf_x1, plan:block:class_check, plan:cell:cml_div8).
    * - 2
      - cml_bias has no headroom at the slow corner. A diode at 0.3 mA/um needs 1.24 V, above the 1.08 V supply, and at 0.15 mA/um the tails copy 21 to 37 percent low. Halving the reference left the buffer swing inside the old band, so the bias fault was not caught.
      - high
@@ -32,7 +32,7 @@ The findings of both review rounds and their cover are given below, numbered as 
      - A 250 mV input does not switch a data pair sized at the density of peak fT. About a fifth of the current stays on the off side, so each stage shrinks the swing further.
      - high
      - Data pairs are drawn wide enough that 250 mV moves 95 percent of the current at the slow corner. The density of peak fT sizes the clock devices only, and the clock drivers carry the larger clock-class swing.
-     - Rows swing_cml_lat_x1 and voh_cml_lat_x1, with the latch's data inputs at 250 and 500 mV, and bench/sweep_ft.tcl for the density of peak fT. Row buf_input_share on bench/decks/cml_buf_x1.sp: a 250 mV input moves at least 95.6 percent of the driver's first tail after extraction. Row lat_drives_buf on bench/decks/cml_lat_x1_drives_buf.sp: cml_lat_x1 at its weakest condition (clock and data highs 60 mV below VDD, 250 mV data) drives cml_buf_x1, which moves at least 96.8 percent of its first tail after extraction. The present latch's smallest swing there is 255 mV, so the bench is run again when the latch is redrawn (pending: plan:cell:cml_lat_x1).
+     - Rows swing_cml_lat_x1 and voh_cml_lat_x1, with the latch's data inputs at 250 and 500 mV, and bench/sweep_ft.tcl for the density of peak fT. Row buf_input_share on bench/decks/cml_buf_x1.sp: a 250 mV input moves at least 95.6 percent of the driver's first tail after extraction. Row lat_drives_buf on bench/decks/cml_lat_x1_drives_buf.sp: cml_lat_x1 at its weakest condition (clock and data highs 60 mV below VDD, 250 mV data) drives cml_buf_x1, which moves 97.9 to 99.8 percent of its first tail at typical and 93.7 to 98.1 percent at slow after extraction (datasheet, section 7.6). It misses at slow 125 C, where the redrawn latch gives only 218 mV there, below the 250 mV floor, for the reason of finding P3 (pending: vulpine:spec:lat_drives_buf).
    * - 4
      - Liberty arcs timed at the differential zero differ by about 35 percent from the single-ended re-simulation of the sign-off arcs check. An output of 255 mV never reaches a slew point 300 mV below VDD.
      - high
@@ -62,7 +62,7 @@ The findings of both review rounds and their cover are given below, numbered as 
      - A clock low at VDD - 450 to 600 mV does not turn the off clock device off, and rppd loads let the swing follow the corner. The extracted cml_lat_x1, with rppd loads and its clock at 450 and 600 mV, measured a swing of 240.1 to 665.1 mV against 250 to 500, a held high 92.2 to 140.4 mV below VDD at typical against 60, and the off clock device at 14.4 to 23.2 percent of the current at typical and 4.5 to 13.1 percent at slow (datasheet, section 3.3). Its current is set by the clock device at a gate voltage of VDD and falls 1.9 times from typical -40 C to slow 125 C. The off clock device adds its current in transparent states and takes it away in hold, so the largest and the smallest swing differ by about 2.8 times against the band's 2.0. Sizing rounds found that clock lengths of 0.18 to 0.35 um made the off share larger and that quads under 24 um lost their state at slow 125 C. No deck or record of those rounds was kept. At schematic level, a latch with PMOS loads clocked 700 mV below VDD held its hold droop at 4 to 42 mV over six corner and temperature points (600 mV gave up to 75 mV), and PMOS loads held the swing within 480 to 620 mV where rppd loads gave 290 to 730 mV.
      - high
      - A clock class of 650 to 800 mV with the high within 60 mV of VDD, and loads that track the corner in tail-less cells (sg13_lv_pmos with its gate on VSS, alone or beside an rppd). The clock drivers' band moves from 450 to 600 mV to 650 to 800 mV. The latch is redrawn with these loads.
-     - Rows swing_cml_lat_x1, voh_cml_lat_x1 and lat_hold on bench/decks/cml_lat_x1.sp, which now drives the clock through cml_bias and cml_buf_x1 and at the class's extremes. On the present latch with its rppd loads, hold drop and VOH drop are met at both corners (at most 36.7 and 59.2 mV), and the largest swing still misses at typical (547 to 597 mV, datasheet section 3.3). The loads that track the corner come with the redrawn latch (pending: plan:cell:cml_lat_x1, vulpine:spec:swing_cml_lat_x1). The logic check drives the clock 650 mV below VDD (architecture, section 6.3), and the latch's held outputs then meet their levels at both corners, where the earlier 450 mV drive failed them at typical.
+     - Rows swing_cml_lat_x1, voh_cml_lat_x1 and lat_hold on bench/decks/cml_lat_x1.sp, which now drives the clock through cml_bias and cml_buf_x1 and at the class's extremes. The latch is redrawn with PMOS loads beside rppd (datasheet, sections 3.2 and 8). After extraction, VOH drop and hold drop are met at both corners (at most 23.3 and 24.3 mV), and the swing is 287.8 to 441.7 mV at typical and at least 265.0 mV at slow with the clock from cml_buf_x1. The largest swing is 2.22 times the smallest, against 2.35 with the rppd loads at the same clock class. The swing still misses at slow with the clock high 60 mV below VDD (198.9 mV at -40 C, datasheet section 3.3), which finding P3 takes up (pending: vulpine:spec:swing_cml_lat_x1). The logic check drives the clock 650 mV below VDD (architecture, section 6.3), and the latch's held outputs then meet their levels at both corners, where the earlier 450 mV drive failed them at typical.
    * - 10
      - One pair cannot turn the data class into a large-swing clock. With its drains far below its inputs, the on device is in triode and the tail node drops to 0.2 to 0.4 V. A 250 mV input then left the off device 13 to 31 percent of the current, and the tail copied 0.70 to 0.87 of N x IREF.
      - high
@@ -72,7 +72,7 @@ The findings of both review rounds and their cover are given below, numbered as 
      - A small clock swing bounds the clock device's density through the off share. With one clock device 30 mV above a diode's level and the other 450 mV lower, the off share at 125 C was 2.2 to 2.3 percent at 0.10 mA/um, 5.2 to 6.2 at 0.15 and 8.7 to 11 at 0.20.
      - high
      - A clock swing of 650 to 800 mV. The hold droop that the off share causes is bounded by lat_hold.
-     - Row lat_hold on bench/decks/cml_lat_x1.sp at the class's extremes, met on the present latch with the off clock device at most 6.8 percent and the hold drop at most 36.7 mV (typical 125 C).
+     - Row lat_hold on bench/decks/cml_lat_x1.sp at the class's extremes, met on the redrawn latch after extraction with the off clock device at most 7.8 percent and the hold drop at most 24.3 mV (typical 125 C).
    * - 12
      - A node clamped by a diode that takes the difference of two mirrored currents misses its level. The tail carried 0.75 to 0.88 mA of 1.0 mA and the diode 0.32 to 0.45 mA instead of 0.2, so the node sat 104 to 231 mV above its target.
      - high
@@ -112,12 +112,12 @@ The findings of both review rounds and their cover are given below, numbered as 
      - Latches inside the data-class band may not divide at 8 GHz at the slow corner. Of 140 latch sizings with PMOS loads and an ideal rail clock, none of the 8 that met the band and the droop limit divided at 8 GHz at ss 125 C. Loads one step wider lost the state, from the low small-signal resistance of a triode PMOS.
      - medium
      - The quad's small-signal gain with the chosen load is held above one with margin, a PMOS load may sit beside an rppd, and the latch's work opens with a study of the band against division at 8 GHz.
-     - The latch study bench/lat_study.tcl (datasheet, section 8) at schematic level. It confirms the case: no sizing inside the band divides at 8 GHz at ss 125 C with an ideal clock or with cml_buf_x1, only small sizings far out of the band divide with an ideal clock, and the chosen ck3.5-d40-q40-p7-r5 keeps a loop gain of at least 1.39. Row div2_high needs cml_div2_x1 and is expected to miss (pending: plan:cell:cml_lat_x1, plan:cell:cml_div2_x1, vulpine:spec:div2_high).
+     - The latch study bench/lat_study.tcl (datasheet, section 8) at schematic level. It confirms the case: no sizing inside the band divides at 8 GHz at ss 125 C with an ideal clock or with cml_buf_x1, only small sizings far out of the band divide with an ideal clock, and the chosen ck3.5-d40-q40-p7-r5 keeps a loop gain of at least 1.39. Row div2_high needs cml_div2_x1 and is expected to miss (pending: plan:cell:cml_div2_x1, vulpine:spec:div2_high).
 
 2 Findings of the project's runs
 ================================
 
-The benches of cml_lat_x1 gave the two further findings below.
+The benches of cml_lat_x1 gave the three further findings below.
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +138,8 @@ The benches of cml_lat_x1 gave the two further findings below.
      - high
      - The spec benches of the tail-less cells drive their clock-class inputs at the class's extremes, each with its high at VDD and at VDD - 60 mV, and the data inputs at 250 and 500 mV with the same two high levels, and report the worst value.
      - bench/decks/cml_lat_x1.sp drives the clock at 650 and 800 mV with the two high levels in four worst-case runs, beside a run clocked by cml_buf_x1, and prints the on clock device's density (ck_density_ma_um) from that run. The benches of cml_div2_x1, cml_dff_x1, cml_mux2_x1 and cml_xor2_x1 are not built yet (pending: as in row P1).
+   * - P3
+     - The clock class lets the clock high sit 60 mV below VDD, and the tail-less latch's current follows that high. On the redrawn latch after extraction at the slow corner, a clock high 60 mV down cut the current by 15 to 18 percent and the smallest swing by 24 to 29 percent, to 198.9 mV at -40 C, while the largest swing at typical 27 C is 441.7 mV. Their ratio of 2.22 exceeds the data band's 2.0, so no load value meets both ends. With the clock from cml_buf_x1, whose high stays within 0.9 mV of VDD at the latch, the smallest swing is 265.0 mV.
+     - high
+     - Proposed, not in the plan: the clock class's high within 20 mV of VDD. At schematic level the chosen latch then gives 280.8 to 492.1 mV (datasheet, section 8.2). Until the plan changes, the latch keeps its sizing and the row stays open.
+     - Runs 1 and 4 of bench/decks/cml_lat_x1.sp (clock high at VDD - 60 mV) against runs 2 and 3 (at VDD), in row swing_cml_lat_x1, and row lat_drives_buf, which misses for the same cause at slow 125 C (pending: vulpine:spec:swing_cml_lat_x1, vulpine:spec:lat_drives_buf).

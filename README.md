@@ -8,7 +8,7 @@ The cells below exist so far. signoff/pending lists, a row each, every cell, vie
 | Cell | State |
 |---|---|
 | cml_tap | row end with substrate and well ties, clean in DRC and LVS |
-| cml_lat_x1 | clean in DRC and LVS, drawn with rppd loads. Its bench drives the clock class through cml_buf_x1 and at the class's extremes: voh, lat_hold and current are met, and the largest swing misses at typical (swing_cml_lat_x1). Its logic check passes with the clock driven 650 mV below VDD. The redraw with PMOS loads is chosen (doc/datasheet.rst, section 8) and pending. |
+| cml_lat_x1 | clean in DRC, LVS and abutment, drawn with PMOS loads beside rppd as chosen by the latch study (doc/datasheet.rst, section 8). After extraction its voh, lat_hold and current rows are met at both corners. Its swing is met at typical and, at slow, with the clock from cml_buf_x1, and misses at slow with the clock high 60 mV below VDD (swing_cml_lat_x1), which also leaves lat_drives_buf at 93.7 % at slow 125 C. Its logic check passes with the clock driven 650 mV below VDD. |
 | cml_bias | bias mirror, IREF in and VBIAS out, with its bench bench/decks/cml_bias.sp |
 | cml_buf_x1 | two-stage clock driver, data class in and clock class out, clean in DRC, LVS and abutment. Its swing, voh, current, bias_copy and input-share rows are met after extraction; at its rated 8 GHz it swings only 193 to 290 mV (doc/datasheet.rst, section 7.5). Its logic check runs with cml_bias and a 100 uA reference as fixture. |
 
