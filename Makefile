@@ -11,7 +11,7 @@ NETGEN_SETUP := $(KIT)/libs.tech/netgen/ihp-sg13g2_setup.tcl
 PYTHON     ?= $(or $(PYTHON_EXE),python3)
 BUILD      := build
 
-CELLS      := cml_tap cml_bias cml_buf_x1 cml_lat_x1
+CELLS      := cml_tap cml_bias cml_buf_x1 cml_lat_x1 cml_div2_x1
 C          ?=
 
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)

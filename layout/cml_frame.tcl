@@ -16,7 +16,13 @@ set nwell_bottom  7.56
 # lie 0.62 um apart (NW.b) and never meet at a corner (NW.a)
 set nwell_top     11.03
 
+# Shapes are drawn x_shift um to the right, so that a cell can draw the
+# same block twice
+set x_shift 0
+
 proc rect {layer x1 y1 x2 y2} {
+    set x1 [expr {$x1 + $::x_shift}]
+    set x2 [expr {$x2 + $::x_shift}]
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
@@ -161,7 +167,8 @@ proc diff_row {x0 y0 width gates {length 0.13} {diffusion ndiff} {contact ndc}} 
 # runs under a rail that it must not touch.  Erasing the contact takes the
 # rail's Metal1 with it, so the rail is painted back from rail_y1 to rail_y2.
 proc contact_cut {x y1 y2 rail_y1 rail_y2 {diffusion ndiff} {contact ndc}} {
-    box [expr {$x - 0.13}]um ${y1}um [expr {$x + 0.13}]um ${y2}um
+    set left [expr {$x - 0.13 + $::x_shift}]
+    box ${left}um ${y1}um [expr {$left + 0.26}]um ${y2}um
     erase $contact
     erase m1
     rect $diffusion [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
