@@ -432,3 +432,32 @@ No candidate inside the band divides at 8 GHz with any clock. The wide devices t
 ----------
 
 The latch was redrawn as ck3.5-d40-q40-p7-r5: clock devices of 3.5 um, tracking pair and quad of 14 x 2.86 um each, and loads of a 7 um sg13_lv_pmos (L = 0.13 um) beside an rppd of w 0.5 um and l 5 um. The study drew the clock devices as 2 x 1.75 um and the PMOS as 3 x 2.33 um, and the layout splits them into four fingers each (section 3.2) at the same width, which lowers the clock devices' current by 6.3 percent. At schematic level it meets every level figure but the bottom of the swing band, which it misses by 19.4 mV at slow -40 C with the clock high 60 mV below VDD, and its on clock device runs at 0.352 mA/um at typical 27 C, above the 0.30 mA/um of section 5.2 but on the flat top of fT. A divider of it does not divide at 8 GHz, so row div2_high is expected to miss with this latch and this clock driver. Section 3.3 gives the figures of the drawn latch after extraction.
+
+9 cml_div2_x1
+=============
+
+9.1 Function
+------------
+
+cml_div2_x1 is a static divide-by-2 built from two tail-less latches at the sizing and loads of cml_lat_x1 (sections 3.2 and 8.4). The master is transparent while CKN is high and the slave while CKP is high, and the slave's output is fed back inverted to the master's data input, so QP toggles on every rising edge of CKP. The cell has no reset, and the logic check starts it with QP low.
+
+The ports are listed below.
+
+=====  ======  =====  ======================================
+Pin    Dir     Class  Function
+=====  ======  =====  ======================================
+CKP    in      clock  clock, QP toggles as it rises
+CKN    in      clock  clock, complement
+QP     out     data   output at half the clock rate, true
+QN     out     data   output, complement
+VDD    supply         1.2 V supply
+VSS    supply         ground
+VBIAS  inout          bias rail, passes through unconnected
+=====  ======  =====  ======================================
+
+9.2 Devices and layout
+----------------------
+
+Each latch has the devices of cml_lat_x1 (cdl/cml_div2_x1.cdl): clock devices of 4 x 0.875 um, tracking pair and quad of 14 x 2.86 um each, all with L = 0.13 um, and loads of a 4 x 1.75 um sg13_lv_pmos beside an rppd of w 0.5 um and l 5 um on each output. The master's outputs are MP and MN. The cell is 65.28 x 11.34 um (740.28 um2, figure cml_div2_x1.area_um2 of ``signoff run signoff/vulpine.toml``).
+
+The layout draws the latch of section 3.2 twice, side by side, from the same script (layout/latch/), with the tracking pair and the quad of each latch merged into one diffusion each. The slave's clock gate pins face the master, so CKP and CKN run between the two clock pairs on Metal2 under the latches. The slave's QP reaches the master's DN on a third track there, and MP, MN and the slave's QN reach the other latch on three Metal2 tracks above the loads. The plan asks for the two quads to be merged into one interdigitated group, and this layout does not do that: each quad stays merged within its own latch, as listed in signoff/pending.
