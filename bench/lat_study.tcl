@@ -69,6 +69,11 @@ namespace eval lat_study {
     }
 
     variable jobs 3
+
+    # Parent folder of the run folders, and the last run's number, which
+    # goes on across calls so that no call reuses a kept folder
+    variable runs [file join $root build lat_study]
+    variable serial 0
 }
 
 # ----------------------------------------------------------------------
@@ -828,11 +833,13 @@ proc lat_study::clock_levels {times ckp ckn start vdd} {
 # ----------------------------------------------------------------------
 
 # Each job is {key deck_text}.  At most jobs ngspice runs at once, each
-# in its own folder under build/lat_study, removed after a clean run and
-# kept after a failure.  The result is key -> {status output folder}.
+# in its own folder under runs, which the caller removes after a clean
+# run and keeps after a failure.  The result is key -> {status output
+# folder}.
 proc lat_study::run_all {jobs_list} {
-    variable root
+    variable runs
     variable jobs
+    variable serial
     variable pending
     variable running 0
     variable results [dict create]
@@ -841,11 +848,10 @@ proc lat_study::run_all {jobs_list} {
     }
     set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     set ::env(PDK) ihp-sg13g2
-    set base [file join $root build lat_study]
+    set base $runs
     file mkdir $base
 
     set pending {}
-    set serial 0
     foreach job $jobs_list {
         lassign $job key deck
         set folder [file join $base run-[pid]-[incr serial]]

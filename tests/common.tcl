@@ -41,3 +41,17 @@ proc clock_width {text} {
     }
     expr {$width * $multiplier}
 }
+
+# Exit code and output of a Tcl script run in its own process
+proc run_script {path args} {
+    set code 0
+    if {[catch {exec [info nameofexecutable] $path {*}$args 2>@1} output details]} {
+        set error [dict get $details -errorcode]
+        if {[lindex $error 0] ne "CHILDSTATUS"} {
+            error "[file tail $path]: script did not run: $output"
+        }
+        set code [lindex $error 2]
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    list $code $output
+}
