@@ -242,13 +242,8 @@ proc char::spec_result {text} {
 # grid is then bisected in steps, both edges in one batch.  order up or
 # down is the order in which the grid goes to the runner.
 proc char::search {runner judge start low high ratio steps {order up}} {
-    set records {}
-    set outputs [{*}$runner [list $start]]
-    if {[llength $outputs] != 1} {
-        error "char: runner gave [llength $outputs] outputs for 1 rate"
-    }
-    set first [record $judge [lindex $outputs 0] $start]
-    lappend records $first
+    set first [lindex [batch $runner $judge [list $start]] 0]
+    set records [list $first]
     if {![dict get $first divides]} {
         error [format "char: the start rate %.4g GHz does not divide" [expr {$start / 1e9}]]
     }
@@ -268,12 +263,7 @@ proc char::search {runner judge start low high ratio steps {order up}} {
     }
     set rates [lmap k $exponents {expr {$start * pow($ratio, $k)}}]
     if {[llength $rates] > 0} {
-        set outputs [{*}$runner $rates]
-        if {[llength $outputs] != [llength $rates]} {
-            error "char: runner gave [llength $outputs] outputs for [llength $rates] rates"
-        }
-        foreach k $exponents rate $rates output $outputs {
-            set result [record $judge $output $rate]
+        foreach k $exponents result [batch $runner $judge $rates] {
             lappend records $result
             dict set points $k [dict get $result divides]
         }
@@ -321,12 +311,7 @@ proc char::search {runner judge start low high ratio steps {order up}} {
         set middles [lmap side $open {
             expr {sqrt([dict get $edges $side inside] * [dict get $edges $side outside])}
         }]
-        set outputs [{*}$runner $middles]
-        if {[llength $outputs] != [llength $middles]} {
-            error "char: runner gave [llength $outputs] outputs for [llength $middles] rates"
-        }
-        foreach side $open middle $middles output $outputs {
-            set result [record $judge $output $middle]
+        foreach side $open middle $middles result [batch $runner $judge $middles] {
             lappend records $result
             if {[dict get $result divides]} {
                 dict set edges $side inside $middle
@@ -340,9 +325,16 @@ proc char::search {runner judge start low high ratio steps {order up}} {
         records [lsort -real -index 1 $records]
 }
 
-# A judged run, led by its rate so that records sort on index 1
-proc char::record {judge output rate} {
-    dict merge [dict create rate $rate] [{*}$judge $output $rate]
+# Judged runs of a batch of rates, each led by its rate so that records
+# sort on index 1
+proc char::batch {runner judge rates} {
+    set outputs [{*}$runner $rates]
+    if {[llength $outputs] != [llength $rates]} {
+        error "char: runner gave [llength $outputs] outputs, expected [llength $rates]"
+    }
+    lmap rate $rates output $outputs {
+        dict merge [dict create rate $rate] [{*}$judge $output $rate]
+    }
 }
 
 # Resolution of the bisection as a ratio of the bracket
@@ -479,6 +471,7 @@ proc char::characterise {settings} {
     # specification runs and self-oscillation, one batch
     set modes {}
     set parsers {}
+    set outcomes {}
     if {[dict get $entry spec]} {
         lappend modes 0
         lappend parsers char::spec_result

@@ -192,7 +192,7 @@ test search-short {a runner with too few outputs fails} -body {
         lrange [lmap rate $rates {fake_output {{1.5e9 6e9}} $rate}] 1 end
     }
     char::search short_runner fake_judge 4e9 -8 2 $ratio 5
-} -returnCodes error -result {char: runner gave 0 outputs for 1 rate}
+} -returnCodes error -result {char: runner gave 0 outputs, expected 1}
 
 test search-error-line {an ngspice error in a grid run fails the search} -body {
     proc error_runner {rates} {
@@ -506,6 +506,26 @@ test stub-garbled {a garbled divides exits 1 and keeps its run folder} -body {
     file delete -force $folder
     list $code $matched $kept
 } -result {1 1 1}
+
+test stub-grid-end {a band past the grid's lowest rate is a bound and a missed sweep} -body {
+    lassign [stub_run [stub_copy {^\.param stub_low   = 1\.5e9$} ".param stub_low = 0.1e9"]] code output
+    list $code [report_figure $output "Lowest dividing input rate"] \
+        [regexp -line {^  - lowest dividing rate: the band reaches the grid's lowest rate, 0\.3125 GHz, so\
+            the edge lies outside the grid$} $output]
+} -result {0 {{at most 0.3125} GHz} 1}
+
+test stub-static {a static divider from its stated start, currents at the start and the edge} -body {
+    lassign [script kit_div2 -corner typical -temp 27 -schematic -deck \
+        [stub_copy {^\.param stub_low   = 1\.5e9$} ".param stub_low = 0.5e9" \
+        {^\.param stub_swing = 300$} ".param stub_swing = 1150"]] code output
+    list $code [report_figure $output "Lowest dividing input rate"] \
+        [report_figure $output "Highest dividing input rate"] \
+        [report_figure $output "Supply current, divider at 1 GHz"] \
+        [report_figure $output "Supply current, clock driver at 6.169 GHz"] \
+        [report_figure $output "Area"] \
+        [regexp {started at 1 GHz \(the cell's stated start, as a static divider} $output] \
+        [regexp -line {^missed targets: none$} $output]
+} -result {0 {{at most 1} GHz} {6.169 GHz} {0.0500 mA} {0.0617 mA} {59.88 um2} 1 1}
 
 test stub-hook-missing {a deck without its hooks exits 1} -body {
     stub_run [stub_copy {^\.param char_mode = 0$} ""]

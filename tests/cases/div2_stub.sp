@@ -5,12 +5,14 @@
 * ----------------------------------------------------------------------
 
 * The deck prints without simulating.  A rate divides inside the band
-* from stub_low to stub_high, and inside the second band from
-* stub_low2 to stub_high2, with a swing of 300 mV and twice the input
-* period.  Outside it the output runs at stub_free Hz with 120 mV.  The
-* held clock gives stub_sof Hz.  The specification runs print swing 320
-* and 410 mV, VOH drop 12 mV, 1.25 mA, delays 21 and 23 ps, and divide
-* at 1 and 8 GHz as the band says.
+* from stub_low to stub_high, and inside the second band from stub_low2
+* to stub_high2, with a swing of stub_swing mV and twice the input
+* period.  Outside them the output runs at stub_free Hz with 120 mV.  The
+* held clock gives stub_sof Hz.  Each rate run also prints the supply
+* currents of a kit divider, 0.05 mA per GHz and 0.01 mA per GHz for its
+* driver.  The specification runs print swing 320 and 410 mV, VOH drop
+* 12 mV, 1.25 mA, delays 21 and 23 ps, and divide at 1 and 8 GHz as the
+* band says.
 
 .param char_rate = 0
 .param char_mode = 0
@@ -21,6 +23,7 @@
 .param stub_high2 = 0
 .param stub_free  = 2.2e9
 .param stub_sof   = 2.5e9
+.param stub_swing = 300
 
 .csparam rate  = {char_rate}
 .csparam mode  = {char_mode}
@@ -30,6 +33,7 @@
 .csparam high2 = {stub_high2}
 .csparam free  = {stub_free}
 .csparam sof   = {stub_sof}
+.csparam swing = {stub_swing}
 
 Vsupply VDD 0 {vdd}
 Rload   VDD 0 1k
@@ -44,7 +48,7 @@ if mode = 1
   let divides = (rate ge low) * (rate le high) + (rate ge low2) * (rate le high2)
   if divides > 0
     let out_period_ps = 2e12 / rate
-    let out_swing_mv = 300
+    let out_swing_mv = swing
   else
     let out_period_ps = 1e12 / free
     let out_swing_mv = 120
@@ -52,6 +56,10 @@ if mode = 1
   echo "divides = $&divides"
   echo "out_swing_mv = $&out_swing_mv"
   echo "out_period_ps = $&out_period_ps"
+  let idd_ma = rate / 1e9 * 0.05
+  let driver_idd_ma = rate / 1e9 * 0.01
+  echo "idd_ma = $&idd_ma"
+  echo "driver_idd_ma = $&driver_idd_ma"
 end
 if mode = 0
   let divides_1ghz = (1e9 ge low) * (1e9 le high)

@@ -58,7 +58,8 @@ setplot const
 let failures = 0
 
 if mode = 2
-  * Held clock
+  * Held clock.  The second half of the run must show at least 8 rising
+  * crossings and 100 mV of differential swing.
   tran $&const.hold_step $&const.hold 0 $&const.hold_step
   let vd = v(qp) - v(qn)
   let last = length(vd) - 1
@@ -71,7 +72,6 @@ if mode = 2
   let rise = (a lt 0) * (b ge 0) * (ta ge start)
   let tc = ta + (tb - ta) * (0 - a) / (b - a + (1 - rise))
   let count = mean(rise) * length(rise)
-  let late = vd[$&prev,$&last] * 0
   let inside = time ge start
   let span = vecmax(vd * inside - 1e3 * (1 - inside)) - vecmin(vd * inside + 1e3 * (1 - inside))
   if count < 8 | span < 0.1

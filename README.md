@@ -67,9 +67,33 @@ The repository holds the folders below. Everything that a build writes goes unde
 | lef/ | cell LEF and the CmlSite site |
 | verilog/ | behavioural models |
 | lib/ | Liberty files (not yet present) |
-| bench/ | ngspice decks (bench/decks/), the figure parser, the fT sweep, the latch sizing study and the clock driver's tail meters |
+| bench/ | ngspice decks (bench/decks/), the figure parser, the fT sweep, the latch sizing study, the clock driver's tail meters and the divider characterisation |
 | flow/ | build scripts for Magic, Netgen and KLayout |
 | signoff/ | sign-off configuration, limits and the pending list |
 | doc/ | cell architecture, design review table, datasheet |
 | tests/ | tcltest files, inputs written by the project (tests/cases/), files from elsewhere (tests/fixtures/, not yet present) and fault patches (tests/faults/) |
 | .ci/ | the CI job |
+
+## 4 Divider characterisation
+
+`tclsh bench/char.tcl CELL -corner typical|slow -temp T` characterises a divider on the netlists that `signoff extract signoff/vulpine.toml` writes, which it makes afresh, with the kit's models at that corner. The cells are cml_div2_x1 (with cml_buf_x1 and cml_bias, which its deck uses) and kit_div2, a divide-by-2 from the kit's sg13g2_dfrbp_1 clocked through sg13g2_buf_1. It prints the figures and the range search, writes a reStructuredText table to build/char/, and ends with a list of every sweep that missed its target. A wrong or missing option stops it with exit code 1.
+
+Each cell's deck holds the two hook lines `.param char_rate = 0` and `.param char_mode = 0`, and the script runs copies with them changed. The modes are listed below.
+
+| char_mode | Run | Printed |
+|---|---|---|
+| 0 | the specification runs | swing_mv (least and largest), voh_drop_mv, idd_ma, delay_ps, divides_* |
+| 1 | one run with the clock from cml_buf_x1 at char_rate Hz | divides (0 or 1), out_swing_mv, out_period_ps |
+| 2 | the clock held at its mid level | sof_ghz |
+
+The dividing range is searched from twice the self-oscillation frequency (SOF), which must divide. A grid of rates from a sixteenth to twice that start, in steps of the square root of 2, must show one band through the start, and each edge inside the grid is then bisected in 5 steps, to 1.1 percent. A split band or a start that does not divide stops the run. An edge outside the grid is printed as a bound and listed as a missed sweep. kit_div2 has no SOF and starts at 1 GHz, with a grid from 1 to 16 GHz.
+
+The options below serve development.
+
+| Option | Effect |
+|---|---|
+| -j N | at most N ngspice runs at once (default 2) |
+| -schematic | the CDL of the library's cells and the kit's netlist of kit cells instead of extracted netlists |
+| -deck PATH | another deck with the same hooks, such as tests/cases/div2_x1_char.sp |
+| -start RATE | the search starts at RATE Hz instead of twice the SOF |
+| -steps N | bisection steps per edge |
