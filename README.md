@@ -76,7 +76,7 @@ The repository holds the folders below. Everything that a build writes goes unde
 
 ## 4 Divider characterisation
 
-`tclsh bench/char.tcl CELL -corner typical|slow -temp T` characterises a divider on the netlists that `signoff extract signoff/vulpine.toml` writes, which it makes afresh, with the kit's models at that corner. The cells are cml_div2_x1 (with cml_buf_x1 and cml_bias, which its deck uses) and kit_div2, a divide-by-2 from the kit's sg13g2_dfrbp_1 clocked through sg13g2_buf_1. It prints the figures and the range search, writes a reStructuredText table to build/char/, and ends with a list of every sweep that missed its target. A wrong or missing option stops it with exit code 1.
+`tclsh bench/char.tcl CELL -corner typical|slow -temp T` characterises a divider on the netlists that `signoff extract signoff/vulpine.toml` writes, which it makes afresh from the GDS that `make` leaves in build/gds/, with the kit's models at that corner. The cells are cml_div2_x1 (with cml_buf_x1 and cml_bias, which its deck uses) and kit_div2, a divide-by-2 from the kit's sg13g2_dfrbp_1 clocked through sg13g2_buf_1. It prints the figures and the range search, writes a reStructuredText table to build/char/, and ends with a list of every sweep that missed its target. A wrong or missing option stops it with exit code 1.
 
 Each cell's deck holds the two hook lines `.param char_rate = 0` and `.param char_mode = 0`, and the script runs copies with them changed. The modes are listed below.
 
