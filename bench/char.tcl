@@ -196,6 +196,12 @@ proc char::rate_result {text rate floor {extra {}}} {
 
 # Self-oscillation frequency in GHz from a mode 2 run
 proc char::sof_result {text} {
+    # a free run that settles is a measured result: the deck says so in
+    # this one error line and prints nothing else of its own
+    set lines [regexp -all -line -inline {^Error:.*$} $text]
+    if {[llength $lines] == 1 && [regexp {free run does not oscillate} [lindex $lines 0]]} {
+        return none
+    }
     lat_study::refuse_errors $text
     set sof [single [figures::parse $text sof_ghz] sof_ghz]
     if {$sof <= 0} {
@@ -412,7 +418,12 @@ proc char::run_modes {settings modes parsers} {
     foreach pair [run_jobs $job_list] mode $modes parser $parsers {
         lassign $pair output folder
         if {[catch {{*}$parser $output} result]} {
-            error "$result, output of mode $mode in $folder"
+            set message "$result, output of mode $mode in $folder"
+            if {$mode == 2} {
+                append message "; without a self-oscillation frequency the range search\
+                    has no start, which -start can state"
+            }
+            error $message
         }
         file delete -force $folder
         lappend results $result
@@ -480,15 +491,13 @@ proc char::characterise {settings} {
         lappend modes 2
         lappend parsers char::sof_result
     }
-    if {[llength $modes] > 0 && [catch {run_modes $settings $modes $parsers} outcomes]} {
-        if {[regexp {mode ?2\M} $outcomes]} {
-            append outcomes "; without a self-oscillation frequency the range search\
-                has no start, which -start can state"
-        }
-        error $outcomes
-    }
+    set outcomes [run_modes $settings $modes $parsers]
     foreach mode $modes outcome $outcomes {
         dict set result [expr {$mode == 0 ? "spec" : "sof"}] $outcome
+    }
+    if {[dict exists $result sof] && [dict get $result sof] eq "none"} {
+        dict lappend result misses "self-oscillation frequency: the divider does not\
+            oscillate with both clock inputs at the clock class's mid level"
     }
     if {[dict exists $result spec]} {
         dict for {name value} [dict get $result spec divides] {
@@ -496,6 +505,16 @@ proc char::characterise {settings} {
                 dict lappend result misses "$name: the specification runs' rate does not divide"
             }
         }
+    }
+    if {$start eq "" && [dict exists $result sof] && [dict get $result sof] eq "none"} {
+        dict lappend result misses "range search: not run, because it starts at twice the\
+            self-oscillation frequency, which this divider lacks; -start can state a start"
+        dict set result search {}
+        dict set result grid {}
+        dict set result start_from none
+        dict set result area ""
+        dict set result failed 1
+        return $result
     }
     if {$start ne ""} {
         dict set result start_from stated
@@ -559,7 +578,12 @@ proc char::rows {result} {
         lappend rows [list "Delay at the differential zero" [format %.1f $delay] ps]
     }
     if {[dict exists $result sof]} {
-        lappend rows [list "Self-oscillation frequency" [format %.4g [dict get $result sof]] GHz]
+        set sof [dict get $result sof]
+        lappend rows [list "Self-oscillation frequency" \
+            [expr {$sof eq "none" ? "none" : [format %.4g $sof]}] GHz]
+    }
+    if {$search eq ""} {
+        return $rows
     }
     foreach {side words} {lower "Lowest dividing input rate" upper "Highest dividing input rate"} {
         set edge [dict get $search edges $side]
@@ -630,6 +654,10 @@ proc char::condition {settings} {
 }
 
 proc char::search_words {result} {
+    if {[dict get $result search] eq ""} {
+        return "The range search did not run: it starts at twice the self-oscillation\
+            frequency, and the divider has none."
+    }
     lassign [dict get $result grid] low high ratio steps
     set start [dict get $result search start]
     switch -- [dict get $result start_from] {
@@ -690,8 +718,12 @@ proc char::report {result path} {
     puts ""
     puts [search_words $result]
     puts ""
-    puts [format "  %10s %8s %10s %11s" "rate GHz" divides "swing mV" "period ps"]
-    foreach record [dict get $result search records] {
+    set records {}
+    if {[dict get $result search] ne ""} {
+        set records [dict get $result search records]
+        puts [format "  %10s %8s %10s %11s" "rate GHz" divides "swing mV" "period ps"]
+    }
+    foreach record $records {
         puts [format "  %10s %8d %10.1f %11.1f" [ghz [dict get $record rate]] \
             [dict get $record divides] [dict get $record out_swing_mv] \
             [dict get $record out_period_ps]]
@@ -854,6 +886,10 @@ proc char::main {arguments} {
         report $result [file join build char $name.rst]
     } message]} {
         puts stderr $message
+        exit 1
+    }
+    if {[dict exists $result failed]} {
+        puts stderr "char: the range search has no start"
         exit 1
     }
 }

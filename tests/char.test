@@ -658,4 +658,32 @@ test edge-second-simulation {the upper edge against a finer, longer simulation} 
 
 file delete -force [file dirname $lat_study::runs] {*}$scratch_folders
 
+# A free run that settles is reported, and the run stops without a start
+test stub-settled {a divider that does not self-oscillate prints its figures and misses, exits 1} -body {
+    set deck [stub_copy {^  echo "sof_ghz = \$&sof_ghz"$} \
+        {  echo "Error: cml_div2_x1 bench, free run does not oscillate, 3 mV of swing at the end"}]
+    lassign [stub_run $deck] code output
+    list $code [report_figure $output "Self-oscillation frequency"] \
+        [report_figure $output "Output swing, least"] \
+        [regexp {self-oscillation frequency: the divider does not oscillate} $output] \
+        [regexp {range search: not run,[^\n]*-start can state a start} $output] \
+        [regexp {Lowest dividing input rate} $output]
+} -result {1 {none GHz} {320.0 mV} 1 1 0}
+
+test stub-settled-start {a stated start searches a divider that does not self-oscillate} -body {
+    set deck [stub_copy {^  echo "sof_ghz = \$&sof_ghz"$} \
+        {  echo "Error: cml_div2_x1 bench, free run does not oscillate, 3 mV of swing at the end"}]
+    lassign [stub_run $deck -start 4e9] code output
+    lassign [report_figure $output "Highest dividing input rate"] edge unit
+    # the stub divides up to 6.2 GHz, and five steps leave 1.09 percent
+    list $code $unit [expr {$edge <= 6.2 && $edge > 6.2 / 1.0109}]
+} -result {0 GHz 1}
+
+test stub-settled-other-error {a second error line beside a settled free run fails} -body {
+    set deck [stub_copy {^  echo "sof_ghz = \$&sof_ghz"$} \
+        "  echo \"Error: cml_div2_x1 bench, free run does not oscillate\"\n  echo \"Error: other\""]
+    lassign [stub_run $deck] code output
+    list $code [regexp {output of mode 2} $output]
+} -result {1 1}
+
 cleanupTests
