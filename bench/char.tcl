@@ -165,12 +165,37 @@ proc char::flag {name value} {
     expr {int($value)}
 }
 
+# Deck output without the operating points that ngspice recovered: a
+# singular-matrix warning followed at once by dynamic gmin stepping that
+# completed.  The extracted bias cell gives one such warning at its first
+# operating point.  Any other singular matrix still fails the run.
+proc char::recovered {text} {
+    set lines [split $text \n]
+    set kept {}
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        if {[regexp {^Warning: singular matrix:} $line]} {
+            set next {}
+            for {set j [expr {$i + 1}]} {$j < [llength $lines] && [llength $next] < 2} {incr j} {
+                if {[string trim [lindex $lines $j]] ne ""} {
+                    lappend next [string trim [lindex $lines $j]]
+                }
+            }
+            if {$next eq {{Note: Starting dynamic gmin stepping} {Note: Dynamic gmin stepping completed}}} {
+                continue
+            }
+        }
+        lappend kept $line
+    }
+    join $kept \n
+}
+
 # One mode 1 run at rate in Hz: divides, swing in mV, period in ps and
 # the extra figures.  A run that the deck calls divided must have twice
 # the input period and the swing floor, or the deck's output is wrong.
 proc char::rate_result {text rate floor {extra {}}} {
     variable period_limit
-    lat_study::refuse_errors $text
+    lat_study::refuse_errors [recovered $text]
     set names [list divides out_swing_mv out_period_ps {*}$extra]
     set figures [figures::parse $text $names]
     set result [dict create rate $rate]
@@ -202,7 +227,7 @@ proc char::sof_result {text} {
     if {[llength $lines] == 1 && [regexp {free run does not oscillate} [lindex $lines 0]]} {
         return none
     }
-    lat_study::refuse_errors $text
+    lat_study::refuse_errors [recovered $text]
     set sof [single [figures::parse $text sof_ghz] sof_ghz]
     if {$sof <= 0} {
         error "char: self-oscillation frequency $sof GHz is not positive"
@@ -213,7 +238,7 @@ proc char::sof_result {text} {
 # Specification runs: least and largest swing, greatest VOH drop, supply
 # current and delay, and every divides_ figure
 proc char::spec_result {text} {
-    lat_study::refuse_errors $text
+    lat_study::refuse_errors [recovered $text]
     set figures [figures::parse $text {swing_mv voh_drop_mv idd_ma delay_ps}]
     set swings [dict get $figures swing_mv]
     if {[llength $swings] != 2} {

@@ -461,3 +461,26 @@ VBIAS  inout          bias rail, passes through unconnected
 Each latch has the devices of cml_lat_x1 (cdl/cml_div2_x1.cdl): clock devices of 4 x 0.875 um, tracking pair and quad of 14 x 2.86 um each, all with L = 0.13 um, and loads of a 4 x 1.75 um sg13_lv_pmos beside an rppd of w 0.5 um and l 5 um on each output. The master's outputs are MP and MN. The cell is 65.28 x 11.34 um (740.28 um2, figure cml_div2_x1.area_um2 of ``signoff run signoff/vulpine.toml``).
 
 The layout draws the latch of section 3.2 twice, side by side, from the same script (layout/latch/), with the tracking pair and the quad of each latch merged into one diffusion each. The slave's clock gate pins face the master, so CKP and CKN run between the two clock pairs on Metal2 under the latches. The slave's QP reaches the master's DN on a third track there, and MP, MN and the slave's QN reach the other latch on three Metal2 tracks above the loads. The plan asks for the two quads to be merged into one interdigitated group, and this layout does not do that: each quad stays merged within its own latch, as listed in signoff/pending.
+
+9.3 Levels, current and division
+---------------------------------
+
+The figures below come from ``signoff sim signoff/vulpine.toml cml_div2_x1 --corner typical --at temp=-40,27,125`` and ``--corner slow``, which run bench/decks/cml_div2_x1.sp on the extracted cell with cml_bias and cml_buf_x1 in the bench. The levels are taken with the clock at 125 MHz, where the outputs settle within 0.2 mV in each half period. At 1 GHz the outputs of the slow corner still move 10 to 50 mV at the end of each half period, so the 1 GHz runs give the swing of each period instead (column 1 GHz swing). Three level runs are made: the clock from cml_buf_x1, driven by a 250 mV trapezoid with its high 60 mV below VDD, and an ideal 650 mV clock with its high at VDD and at VDD - 60 mV. The driver is driven by a trapezoid here, because a 125 MHz sine makes the divider toggle two or three times on each slow clock edge at typical 27 C. A copy of the bench with all four ideal combinations of the clock class (650 and 800 mV, high at VDD and at VDD - 60 mV), run once on the schematic at both corners and three temperatures, gave the same worst swing, VOH drop and current as the two ideal runs kept. That copy is not kept in the repository. Division is judged with the clock from cml_buf_x1, driven by a 250 mV sine with its high 60 mV below VDD, the weakest drive of the data class. A rate counts as divided when each of the last 16 output periods lies within 2 percent of twice the input period, with one rising and one falling output crossing in each, and at least 250 mV of swing. Values outside the specification are marked with an asterisk.
+
+=======  =====  ==========  ==========  ========  =======  =========  =========  ==============  ==========
+Corner   Temp   Swing min   Swing max   VOH drop  IDD      1 GHz      1 GHz      8 GHz           Delay
+                                                           divides    swing      divides, swing
+=======  =====  ==========  ==========  ========  =======  =========  =========  ==============  ==========
+typical  -40 C  304.9 mV    406.3 mV    7.1 mV    2.35 mA  yes        417.3 mV   no, 19.1 mV     77.0 ps
+typical  27 C   325.9 mV    437.2 mV    12.1 mV   2.33 mA  yes        423.9 mV   no, 17.1 mV     79.8 ps
+typical  125 C  297.9 mV    422.7 mV    24.8 mV   2.20 mA  yes        364.0 mV   no, 13.4 mV     78.0 ps
+slow     -40 C  202.3 mV *  289.6 mV    3.2 mV    1.28 mA  yes        318.0 mV   no, 12.9 mV     110.0 ps
+slow     27 C   226.0 mV *  314.8 mV    3.8 mV    1.29 mA  yes        327.4 mV   no, 12.2 mV     112.8 ps
+slow     125 C  217.2 mV *  305.1 mV    9.9 mV    1.25 mA  yes        276.4 mV   no, 10.1 mV *   112.0 ps
+=======  =====  ==========  ==========  ========  =======  =========  =========  ==============  ==========
+
+The limits are 250 to 500 mV of swing, at most 60 mV of VOH drop, at most 3.0 mA of supply current (the divider's own), and division at 1 GHz (row div2_low) and at 8 GHz (row div2_high) at slow 125 C. The delay runs from the clock's differential zero to the output's, the later of the two output edges, at 1 GHz. The stretch rows, 12 GHz at slow 125 C and 20 GHz at typical 27 C, do not divide either, with 4.7 and 3.8 mV of output swing left.
+
+As in the latch (section 3.3), the swing misses only where the ideal clock's high sits 60 mV below VDD. With the clock from cml_buf_x1 the least swing at slow is 279.8, 304.2 and 288.6 mV at -40, 27 and 125 C, and with the ideal clock high at VDD 280.3, 304.6 and 288.9 mV. A clock high 60 mV down cuts the divider's current by 15 to 18 percent at slow and its least swing to 202.3 to 226.0 mV (finding P3 of the design review).
+
+Row div2_high misses. At 8 GHz the clock that cml_buf_x1 delivers to the divider's four clock devices swings only 139 to 165 mV at slow, with its high 226 to 252 mV below VDD, less than the 192 to 222 mV that the driver gives into its rated load (section 7.5), and the divider's outputs keep 10 to 19 mV. The latch study found the same for every latch sizing inside the swing band (section 8.3, design review finding 19).

@@ -686,4 +686,19 @@ test stub-settled-other-error {a second error line beside a settled free run fai
     list $code [regexp {output of mode 2} $output]
 } -result {1 1}
 
+# Operating points that ngspice recovered
+test recovered-gmin {a singular matrix that gmin stepping recovers is dropped} -body {
+    char::recovered "a\nWarning: singular matrix:  check node x.n1\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nb"
+} -result "a\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nb"
+
+test recovered-failed {a singular matrix whose gmin stepping fails is kept} -body {
+    set text "Warning: singular matrix:  check node x.n1\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed"
+    catch {lat_study::refuse_errors [char::recovered $text]} message
+    set message
+} -result {lat_study: ngspice reports 'Warning: singular matrix:  check node x.n1'}
+
+test recovered-alone {a singular matrix with no gmin stepping after it is kept} -body {
+    string match {*singular*} [char::recovered "Warning: singular matrix:  check node x.n1\nswing_mv = 300"]
+} -result 1
+
 cleanupTests
