@@ -222,9 +222,11 @@ proc char::rate_result {text rate floor {extra {}}} {
 # Self-oscillation frequency in GHz from a mode 2 run
 proc char::sof_result {text} {
     # a free run that settles is a measured result: the deck says so in
-    # this one error line and prints nothing else of its own
+    # one error line, with at most its count of one failed measurement
     set lines [regexp -all -line -inline {^Error:.*$} $text]
-    if {[llength $lines] == 1 && [regexp {free run does not oscillate} [lindex $lines 0]]} {
+    set settled [lsearch -all -regexp $lines {free run does not oscillate}]
+    set count [lsearch -all -regexp $lines { 1 failed measurements, no figures printed$}]
+    if {[llength $settled] == 1 && [llength $lines] == 1 + [llength $count] && [llength $count] <= 1} {
         return none
     }
     lat_study::refuse_errors [recovered $text]

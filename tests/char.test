@@ -686,6 +686,20 @@ test stub-settled-other-error {a second error line beside a settled free run fai
     list $code [regexp {output of mode 2} $output]
 } -result {1 1}
 
+test stub-settled-count {the deck's count of one failed measurement beside a settled free run} -body {
+    set deck [stub_copy {^  echo "sof_ghz = \$&sof_ghz"$} \
+        "  echo \"Error: cml_div2_x1 bench, free run does not oscillate\"\n  echo \"Error: cml_div2_x1 bench, 1 failed measurements, no figures printed\""]
+    lassign [stub_run $deck] code output
+    list $code [report_figure $output "Self-oscillation frequency"]
+} -result {1 {none GHz}}
+
+test stub-settled-two-counted {a count of two failed measurements fails the run} -body {
+    set deck [stub_copy {^  echo "sof_ghz = \$&sof_ghz"$} \
+        "  echo \"Error: cml_div2_x1 bench, free run does not oscillate\"\n  echo \"Error: cml_div2_x1 bench, 2 failed measurements, no figures printed\""]
+    lassign [stub_run $deck] code output
+    list $code [regexp {output of mode 2} $output]
+} -result {1 1}
+
 # Operating points that ngspice recovered
 test recovered-gmin {a singular matrix that gmin stepping recovers is dropped} -body {
     char::recovered "a\nWarning: singular matrix:  check node x.n1\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nb"
