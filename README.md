@@ -87,7 +87,7 @@ Each cell's deck holds the two hook lines `.param char_rate = 0` and `.param cha
 | 1 | one run with the clock from cml_buf_x1 at char_rate Hz | divides (0 or 1), out_swing_mv, out_period_ps |
 | 2 | the clock held at its mid level | sof_ghz |
 
-The dividing range is searched from twice the self-oscillation frequency (SOF), which must divide. A grid of rates from a sixteenth to twice that start, in steps of the square root of 2, must show one band through the start, and each edge inside the grid is then bisected in 5 steps, to 1.1 percent. A split band or a start that does not divide stops the run. An edge outside the grid is printed as a bound and listed as a missed sweep. kit_div2 has no SOF and starts at 1 GHz, with a grid from 1 to 16 GHz.
+The dividing range is searched from twice the self-oscillation frequency (SOF), which must divide. A grid of rates from a sixteenth to twice that start, in steps of the square root of 2, must show one band through the start, and each edge inside the grid is then bisected in 5 steps, to 1.1 percent. A split band or a start that does not divide stops the run. A divider whose free run settles has no SOF: its figures and the list of missed sweeps are printed, and the run exits 1 unless -start states a start. The drawn cml_div2_x1 is such a divider (doc/datasheet.rst, section 9.4). An edge outside the grid is printed as a bound and listed as a missed sweep. kit_div2 has no SOF and starts at 1 GHz, with a grid from 1 to 16 GHz.
 
 The options below serve development.
 
