@@ -227,7 +227,9 @@ while run < runs
   let qn     = v(qn)
   let n      = length(time)
   let finish = time[n - 1]
-  if finish < stop * (1 - 1e-6)
+  * tran takes its times as echoed, to a few digits, so a run counts as
+  * whole when it ends within one step of its stop time
+  if finish < stop - step
     echo "Error: cml_div2_x1 bench, run $&const.run stopped at $&finish s"
     let const.failures = const.failures + 1
     let const.run = const.run + 1
