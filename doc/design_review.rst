@@ -46,8 +46,8 @@ The findings of both review rounds and their cover are given below, numbered as 
    * - 6
      - A bisection of the dividing range between 0.5 and 20 GHz has no passing point to start from. One sizing divided only from 2 to 4 GHz, and the first trial at 10.25 GHz failed.
      - medium
-     - The search is to start from twice the self-oscillation frequency, which must divide. A coarse grid must show one band, and each edge is then bisected. The search is part of bench/char.tcl, which is planned and not built yet.
-     - Range search tests on a band that fails at both ends and on a split band, which must fail. Not built yet (pending: plan:study:char).
+     - The search starts from twice the self-oscillation frequency, which must divide, runs a grid of rates in steps of the square root of 2 that must show one band, and bisects each edge in five steps, to 1.1 percent (bench/char.tcl). A divider with no self-oscillation frequency has no start unless -start states one.
+     - tests/char.test: search-both-ends (the band of this finding, failing at 1 and 8 GHz, gives both edges), search-split-above and search-split-below (must fail), search-start-fails (must fail), search-orders (the grid scanned up and down gives the same edges), search-just-past-point and search-resolution, stub-split and stub-start-fails through the whole script, and sof-second-simulation and edge-second-simulation against a longer or finer transient. The drawn cml_div2_x1 has no self-oscillation frequency, so the search from twice it has no start (finding P4).
    * - 7
      - cml2cmos_x1 is a three-device stack. At the slow corner its data device was left in triode with 0.06 V, the first stage rested below the inverter trip and Y never crossed VDD/2 at 1 GHz.
      - medium
@@ -117,7 +117,7 @@ The findings of both review rounds and their cover are given below, numbered as 
 2 Findings of the project's runs
 ================================
 
-The benches of cml_lat_x1 gave the three further findings below.
+The benches of cml_lat_x1 and cml_div2_x1 gave the four further findings below.
 
 .. list-table::
    :header-rows: 1
@@ -143,3 +143,8 @@ The benches of cml_lat_x1 gave the three further findings below.
      - high
      - Proposed, not in the plan: the clock class's high within 20 mV of VDD. At schematic level the chosen latch then gives 280.8 to 492.1 mV (datasheet, section 8.2). Until the plan changes, the latch keeps its sizing and the row stays open.
      - Runs 1 and 4 of bench/decks/cml_lat_x1.sp (clock high at VDD - 60 mV) against runs 2 and 3 (at VDD), in row swing_cml_lat_x1, and row lat_drives_buf, which misses for the same cause at slow 125 C (pending: vulpine:spec:swing_cml_lat_x1, vulpine:spec:lat_drives_buf).
+   * - P4
+     - The drawn divider does not self-oscillate with both clock inputs held at the clock class's mid level (VDD - 0.3625 V). Its free run settles with QP equal to QN on the schematic at both corners and -40, 27 and 125 C, and after extraction at slow 125 C, so the range search has no start at twice its self-oscillation frequency. At schematic level it free-runs at 1.5 to 2.3 GHz at typical 27 C only with both clock inputs at VDD - 0.25 V or above, and at slow 125 C at VDD - 0.15 V.
+     - medium
+     - None in the plan. ``tclsh bench/char.tcl cml_div2_x1`` prints the divider's figures and the miss and exits 1, and the range is searched from a start stated with -start (datasheet, section 9.4).
+     - tests/char.test: stub-settled, stub-settled-start, stub-settled-count and stub-settled-two-counted. The run without -start is listed in signoff/pending (plan:study:char).
