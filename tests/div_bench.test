@@ -503,4 +503,46 @@ test free-schematic {the deck's SOF agrees with a count over a longer run within
     file delete -force [file dirname $copy] $folder
 } -result {1 1}
 
+# The stub at another supply and temperature, in spec mode
+proc run_at {vdd temp} {
+    set folder [scratch]
+    set wrapper [file join $folder wrapper.sp]
+    set handle [open $wrapper w]
+    puts $handle "* div_bench wrapper"
+    puts $handle ".param vdd = $vdd"
+    puts $handle ".temp $temp"
+    dict for {name value} $::base {
+        puts $handle ".param $name = $value"
+    }
+    puts $handle ".include $::stub"
+    puts -nonewline $handle [deck_body 0 0]
+    close $handle
+    run_ngspice $folder $wrapper
+}
+
+proc printed_rates {output} {
+    lmap rate {1 8 12 20} {regexp -line "^divides_${rate}ghz = " $output}
+}
+
+test rates-slow-hot {slow 125 C prints every rate} -body {
+    printed_rates [run_at 1.08 125]
+} -result {1 1 1 1}
+
+test rates-slow-room {slow 27 C prints 1 GHz only} -body {
+    set output [run_at 1.08 27]
+    list [printed_rates $output] [regexp -line {^swing_mv = } $output]
+} -result {{1 0 0 0} 1}
+
+test rates-typical-cold {typical -40 C prints 1 GHz only} -body {
+    printed_rates [run_at 1.2 -40]
+} -result {1 0 0 0}
+
+test rates-typical-room {typical 27 C prints every rate} -body {
+    printed_rates [run_at 1.2 27]
+} -result {1 1 1 1}
+
+test rates-just-past {126 C at the slow supply leaves the fast rates out} -body {
+    printed_rates [run_at 1.08 126]
+} -result {1 0 0 0}
+
 cleanupTests

@@ -31,6 +31,7 @@
 .param rideal   = {buffered > 0.5 ? 1e9 : 1}
 .csparam char_rate = {char_rate}
 .csparam char_mode = {char_mode}
+.csparam supply    = {vdd}
 
 * Supplies.  The divider has VDD to itself, so idd_ma leaves out the
 * clock driver and the bias cell on VDDK.
@@ -68,6 +69,9 @@ CWP   CKP VSS 4f
 CWN   CKN VSS 4f
 
 Xdut CKP CKN QP QN VDD VSS VBIAS cml_div2_x1
+
+* Temperature of the run, read once by an operating point
+Btemper TEMPER 0 V = temper
 
 * Start state, QP high.  The operating point holds QP and QN here, so the
 * master settles to the opposite state and the first CKP edge toggles a
@@ -190,8 +194,28 @@ let char_period     = -1
 let free_ghz        = -1
 let ran             = 0
 
+* The 8, 12 and 20 GHz runs serve rows at slow 125 C and typical 27 C
+* only, where all three run.  Elsewhere they are left out to save time,
+* and their figures are not printed.
+let all_rates  = 1
+let temper_now = 0
+if char_mode = 0 & runs > 0
+  op
+  let const.temper_now = v(temper)
+  setplot const
+  let slow_hot = (supply lt 1.14) * (temper_now gt 124.5) * (temper_now lt 125.5)
+  let typical_room = (supply gt 1.14) * (temper_now gt 26.5) * (temper_now lt 27.5)
+  let all_rates = slow_hot + typical_room
+  destroy all
+end
+
 let run = 0
 while run < runs
+  if kinds[run] = 1 & rates[run] > 2e9 & all_rates < 0.5
+    let division = division + 1
+    let run = run + 1
+    continue
+  end
   let level = const.sources[run]
   alterparam buffered = $&level
   let level = const.squares[run]
@@ -616,12 +640,14 @@ else
     echo "idd_ma = $&worst_idd"
     echo "divides_1ghz = $&divides_1ghz"
     echo "swing_1ghz_mv = $&swing_1ghz"
-    echo "divides_8ghz = $&divides_8ghz"
-    echo "swing_8ghz_mv = $&swing_8ghz"
-    echo "divides_12ghz = $&divides_12ghz"
-    echo "swing_12ghz_mv = $&swing_12ghz"
-    echo "divides_20ghz = $&divides_20ghz"
-    echo "swing_20ghz_mv = $&swing_20ghz"
+    if all_rates > 0.5
+      echo "divides_8ghz = $&divides_8ghz"
+      echo "swing_8ghz_mv = $&swing_8ghz"
+      echo "divides_12ghz = $&divides_12ghz"
+      echo "swing_12ghz_mv = $&swing_12ghz"
+      echo "divides_20ghz = $&divides_20ghz"
+      echo "swing_20ghz_mv = $&swing_20ghz"
+    end
     echo "delay_ps = $&worst_delay"
   end
   if char_mode = 1
