@@ -471,16 +471,16 @@ The figures below come from ``signoff sim signoff/vulpine.toml cml_div2_x1 --cor
 Corner   Temp   Swing min   Swing max   VOH drop  IDD      1 GHz      1 GHz      8 GHz           Delay
                                                            divides    swing      divides, swing
 =======  =====  ==========  ==========  ========  =======  =========  =========  ==============  ==========
-typical  -40 C  304.9 mV    406.3 mV    7.1 mV    2.35 mA  yes        417.3 mV   no, 19.1 mV     77.0 ps
+typical  -40 C  304.9 mV    406.3 mV    7.1 mV    2.35 mA  yes        417.3 mV   not run         77.0 ps
 typical  27 C   325.9 mV    437.2 mV    12.1 mV   2.33 mA  yes        423.9 mV   no, 17.1 mV     79.8 ps
-typical  125 C  297.9 mV    422.7 mV    24.8 mV   2.20 mA  yes        364.0 mV   no, 13.4 mV     78.0 ps
-slow     -40 C  202.3 mV *  289.6 mV    3.2 mV    1.28 mA  yes        318.0 mV   no, 12.9 mV     110.0 ps
-slow     27 C   226.0 mV *  314.8 mV    3.8 mV    1.29 mA  yes        327.4 mV   no, 12.2 mV     112.8 ps
+typical  125 C  297.9 mV    422.7 mV    24.8 mV   2.20 mA  yes        364.0 mV   not run         78.0 ps
+slow     -40 C  202.3 mV *  289.6 mV    3.2 mV    1.28 mA  yes        318.0 mV   not run         110.0 ps
+slow     27 C   226.0 mV *  314.8 mV    3.8 mV    1.29 mA  yes        327.4 mV   not run         112.8 ps
 slow     125 C  217.2 mV *  305.1 mV    9.9 mV    1.25 mA  yes        276.4 mV   no, 10.1 mV *   112.0 ps
 =======  =====  ==========  ==========  ========  =======  =========  =========  ==============  ==========
 
-The limits are 250 to 500 mV of swing, at most 60 mV of VOH drop, at most 3.0 mA of supply current (the divider's own), and division at 1 GHz (row div2_low) and at 8 GHz (row div2_high) at slow 125 C. The delay runs from the clock's differential zero to the output's, the later of the two output edges, at 1 GHz. The stretch rows, 12 GHz at slow 125 C and 20 GHz at typical 27 C, do not divide either, with 4.7 and 3.8 mV of output swing left.
+The limits are 250 to 500 mV of swing, at most 60 mV of VOH drop, at most 3.0 mA of supply current (the divider's own), and division at 1 GHz (row div2_low) and at 8 GHz (row div2_high) at slow 125 C. The delay runs from the clock's differential zero to the output's, the later of the two output edges, at 1 GHz. The 8, 12 and 20 GHz runs are made only at slow 125 C and typical 27 C, where their rows are judged, to save run time. The stretch rows, 12 GHz at slow 125 C and 20 GHz at typical 27 C, do not divide either, with 4.7 and 3.8 mV of output swing left.
 
 As in the latch (section 3.3), the swing misses only where the ideal clock's high sits 60 mV below VDD. With the clock from cml_buf_x1 the least swing at slow is 279.8, 304.2 and 288.6 mV at -40, 27 and 125 C, and with the ideal clock high at VDD 280.3, 304.6 and 288.9 mV. A clock high 60 mV down cuts the divider's current by 15 to 18 percent at slow and its least swing to 202.3 to 226.0 mV (finding P3 of the design review).
 
-Row div2_high misses. At 8 GHz the clock that cml_buf_x1 delivers to the divider's four clock devices swings only 139 to 165 mV at slow, with its high 226 to 252 mV below VDD, less than the 192 to 222 mV that the driver gives into its rated load (section 7.5), and the divider's outputs keep 10 to 19 mV. The latch study found the same for every latch sizing inside the swing band (section 8.3, design review finding 19).
+Row div2_high misses. At 8 GHz the clock that cml_buf_x1 delivers to the divider's four clock devices swings only 139 mV at slow 125 C, with its high 252 mV below VDD, less than the 192 mV that the driver gives into its rated load there (section 7.5), and the divider's outputs keep 10.1 mV (17.1 mV at typical 27 C). The latch study found the same for every latch sizing inside the swing band (section 8.3, design review finding 19).
