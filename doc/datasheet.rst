@@ -484,3 +484,39 @@ The limits are 250 to 500 mV of swing, at most 60 mV of VOH drop, at most 3.0 mA
 As in the latch (section 3.3), the swing misses only where the ideal clock's high sits 60 mV below VDD. With the clock from cml_buf_x1 the least swing at slow is 279.8, 304.2 and 288.6 mV at -40, 27 and 125 C, and with the ideal clock high at VDD 280.3, 304.6 and 288.9 mV. A clock high 60 mV down cuts the divider's current by 15 to 18 percent at slow and its least swing to 202.3 to 226.0 mV (finding P3 of the design review).
 
 Row div2_high misses. At 8 GHz the clock that cml_buf_x1 delivers to the divider's four clock devices swings only 139 mV at slow 125 C, with its high 252 mV below VDD, less than the 192 mV that the driver gives into its rated load there (section 7.5), and the divider's outputs keep 10.1 mV (17.1 mV at typical 27 C). The latch study found the same for every latch sizing inside the swing band (section 8.3, design review finding 19).
+
+9.4 Characterisation
+--------------------
+
+bench/char.tcl runs the divider's deck on the netlists that ``signoff extract`` writes and searches its dividing range (README, section 4). The divider has no self-oscillation frequency: with both clock inputs held at the clock class's mid level, VDD - 0.3625 V, its free run settles with QP equal to QN (design review, finding P4). ``tclsh bench/char.tcl cml_div2_x1 -corner slow -temp 125`` therefore prints the figures of the specification runs, lists the missing self-oscillation and the search that could not start, and exits 1. The range below was searched from a stated start, 1 GHz at slow and 2 GHz at typical, with ``tclsh bench/char.tcl cml_div2_x1 -corner slow -temp 125 -start 1e9`` and ``-corner typical -temp 27 -start 2e9``. The grid runs from a sixteenth to twice the start in steps of the square root of 2, and each edge is bisected to 1.1 percent.
+
+=================================  ==================  ==================
+Figure                             typical, 27 C       slow, 125 C
+=================================  ==================  ==================
+Self-oscillation frequency         none                none
+Lowest dividing input rate         0.166 GHz           0.139 GHz
+Highest dividing input rate        2.83 GHz            1.19 GHz
+Output swing at the highest rate   251.0 mV            251.4 mV
+Supply current                     2.33 mA             1.25 mA
+Delay at the differential zero     79.8 ps             112.0 ps
+=================================  ==================  ==================
+
+Both edges are set by the output, not by a lost count. Above the highest rate the output still runs at half the input, but its swing falls under the 250 mV floor of the data class (248.8 mV at 2.86 GHz at typical and 249.6 mV at 1.20 GHz at slow). Below the lowest rate the slow edges of the sine that drives cml_buf_x1 let the divider toggle more than once on an edge, so the output runs at the input rate (0.162 GHz at typical, 0.138 GHz at slow).
+
+9.5 Comparison with the kit's flip-flop divider
+-----------------------------------------------
+
+The kit's divider (kit_div2, bench/decks/kit_div2.sp) is sg13g2_dfrbp_1 with Q_N fed to D and RESET_B high, clocked by sg13g2_buf_1 from a rail-to-rail sine, extracted with ``signoff extract signoff/vulpine.toml sg13g2_dfrbp_1`` and searched by the same range search from 1 GHz, with ``tclsh bench/char.tcl kit_div2 -corner typical -temp 27`` and ``-corner slow -temp 125``. A rate counts as divided there with at least 90 percent of VDD of output swing. The kit's netlist holds capacitances only, where the library's cells are extracted with resistances and capacitances. The table sets it beside cml_div2_x1 with the clock driver that each needs, and gives the ratio with no pass mark.
+
+====================================  ==============  ==============  ==============  ==============
+Figure                                cml_div2_x1,    kit divider,    cml_div2_x1,    kit divider,
+                                      typical 27 C    typical 27 C    slow 125 C      slow 125 C
+====================================  ==============  ==============  ==============  ==============
+Highest dividing rate                 2.83 GHz        3.22 GHz        1.19 GHz        1.94 GHz
+Ratio of highest rates, CML to kit    0.88                            0.61
+Divider current                       2.33 mA         0.047 mA        1.25 mA         0.042 mA
+Clock driver current                  1.32 mA         0.013 mA        1.21 mA         0.011 mA
+Area, divider and clock driver        1039.66 um2     59.88 um2       1039.66 um2     59.88 um2
+====================================  ==============  ==============  ==============  ==============
+
+The kit's currents are taken at 1 GHz, and at its highest rate they rise to 0.143 and 0.041 mA at typical and 0.078 and 0.022 mA at slow. The currents of cml_div2_x1 and cml_buf_x1 hardly change with the rate, and come from section 9.3 and section 7.4 (typical 27 C and slow 125 C). The CML areas are those of cml_div2_x1 and cml_buf_x1 (740.28 and 299.38 um2) without cml_bias, and the kit's are those of sg13g2_dfrbp_1 and sg13g2_buf_1 (52.62 and 7.26 um2). The drawn CML divider neither divides faster than the kit's flip-flop divider nor comes near its current, because its latches were sized for the swing band (section 8), which makes them too slow to divide at 8 GHz.
