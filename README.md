@@ -11,7 +11,7 @@ The cells below exist so far. signoff/pending lists, a row each, every cell, vie
 | cml_lat_x1 | clean in DRC, LVS and abutment, drawn with PMOS loads beside rppd as chosen by the latch study (doc/datasheet.rst, section 8). After extraction its voh, lat_hold and current rows are met at both corners. Its swing is met at typical and, at slow, with the clock from cml_buf_x1, and misses at slow with the clock high 60 mV below VDD (swing_cml_lat_x1), which also leaves lat_drives_buf at 93.7 % at slow 125 C. Its logic check passes with the clock driven 650 mV below VDD. |
 | cml_bias | bias mirror, IREF in and VBIAS out, with its bench bench/decks/cml_bias.sp |
 | cml_buf_x1 | two-stage clock driver, data class in and clock class out, clean in DRC, LVS and abutment. Its swing, voh, current, bias_copy and input-share rows are met after extraction; at its rated 8 GHz it swings only 193 to 290 mV (doc/datasheet.rst, section 7.5). Its logic check runs with cml_bias and a 100 uA reference as fixture. |
-| cml_div2_x1 | static divide-by-2 of two latches at cml_lat_x1's sizing, clean in DRC, LVS, abutment and logic (started with QP low). Its spec bench and characterisation come with bench/decks/cml_div2_x1.sp and bench/char.tcl. |
+| cml_div2_x1 | static divide-by-2 of two latches at cml_lat_x1's sizing, clean in DRC, LVS, abutment and logic (started with QP low). After extraction its voh and current rows and div2_low are met. Its swing is met at typical and, at slow, with the clock from cml_buf_x1, and misses at slow with the clock high 60 mV below VDD (swing_cml_div2_x1). It divides from 0.14 to 1.19 GHz at slow 125 C and from 0.17 to 2.83 GHz at typical 27 C, so div2_high misses, and it does not self-oscillate with its clock at the class's mid level (doc/datasheet.rst, section 9). |
 
 Each cell is a row cell on the CmlSite site (0.48 x 11.34 um) and abuts any other cell in either orientation. Layouts are drawn by Magic Tcl scripts, schematics are written directly as CDL, and every cell is checked in the kit's DRC and LVS and simulated after extraction at the typical (tt, 1.20 V, 27 C) and slow (ss, 1.08 V, 125 C) corners. The cell architecture is given in doc/cell_architecture.rst.
 
