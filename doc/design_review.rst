@@ -144,7 +144,7 @@ The benches of cml_lat_x1 and cml_div2_x1 gave the four further findings below.
      - Proposed, not in the plan: the clock class's high within 20 mV of VDD. At schematic level the chosen latch then gives 280.8 to 492.1 mV (datasheet, section 8.2). Until the plan changes, the latch keeps its sizing and the row stays open.
      - Runs 1 and 4 of bench/decks/cml_lat_x1.sp (clock high at VDD - 60 mV) against runs 2 and 3 (at VDD), in row swing_cml_lat_x1, and row lat_drives_buf, which misses for the same cause at slow 125 C (pending: vulpine:spec:swing_cml_lat_x1, vulpine:spec:lat_drives_buf).
    * - P4
-     - The drawn divider does not self-oscillate with both clock inputs held at the clock class's mid level (VDD - 0.3625 V). Its free run settles with QP equal to QN on the schematic at both corners and -40, 27 and 125 C, and after extraction at slow 125 C, so the range search has no start at twice its self-oscillation frequency. At schematic level it free-runs at 1.5 to 2.3 GHz at typical 27 C only with both clock inputs at VDD - 0.25 V or above, and at slow 125 C at VDD - 0.15 V.
+     - The drawn divider does not self-oscillate with both clock inputs held at the clock class's mid level (VDD - 0.3625 V). Its free run settles with QP equal to QN on the schematic at both corners and -40, 27 and 125 C, and after extraction at slow 125 C and typical 27 C, so the range search has no start at twice its self-oscillation frequency. At schematic level it free-runs at 1.5 to 2.3 GHz at typical 27 C only with both clock inputs at VDD - 0.25 V or above, and at slow 125 C at VDD - 0.15 V.
      - medium
      - None in the plan. ``tclsh bench/char.tcl cml_div2_x1`` prints the divider's figures and the miss and exits 1, and the range is searched from a start stated with -start (datasheet, section 9.4).
      - tests/char.test: stub-settled, stub-settled-start, stub-settled-count and stub-settled-two-counted. The run without -start is listed in signoff/pending (plan:study:char).
