@@ -13,16 +13,7 @@ source [file join $root tests common.tcl]
 
 # Exit code and output of the script in its own process
 proc script {args} {
-    set code 0
-    if {[catch {exec [info nameofexecutable] $::study {*}$args 2>@1} output details]} {
-        set error [dict get $details -errorcode]
-        if {[lindex $error 0] ne "CHILDSTATUS"} {
-            error "lat_study.test: script did not run: $output"
-        }
-        set code [lindex $error 2]
-        regsub {\nchild process exited abnormally$} $output "" output
-    }
-    list $code $output
+    run_script $::study {*}$args
 }
 
 proc near {value expected tolerance} {

@@ -20,16 +20,7 @@ set hand_limit 0.05
 
 # Exit code and output of the script in its own process
 proc script {args} {
-    set code 0
-    if {[catch {exec [info nameofexecutable] $::sweep {*}$args 2>@1} output details]} {
-        set error [dict get $details -errorcode]
-        if {[lindex $error 0] ne "CHILDSTATUS"} {
-            error "sweep_ft.test: script did not run: $output"
-        }
-        set code [lindex $error 2]
-        regsub {\nchild process exited abnormally$} $output "" output
-    }
-    list $code $output
+    run_script $::sweep {*}$args
 }
 
 proc relative_miss {name value reference limit} {

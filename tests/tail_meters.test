@@ -69,7 +69,7 @@ proc meter_output {{change {}}} {
 
 # The post script in a scratch folder holding the given files, its exit
 # status, standard output and standard error
-proc run_script {files} {
+proc run_post {files} {
     set folder [scratch]
     dict for {name text} $files {
         set handle [open [file join $folder $name] w]
@@ -216,24 +216,24 @@ test no-file {a missing file fails} -body {
 } -returnCodes error -result "no file [file join $cases no_such_cells.spice]"
 
 test script-no-cells {the script fails on a folder without cells.spice, printing no figures} -body {
-    lassign [run_script {}] status output errors
+    lassign [run_post {}] status output errors
     list $status $output [regexp {^Error: tail_meters: no file .*cells\.spice$} $errors]
 } -result {1 {} 1}
 
 test script-no-subckt {the script fails on a netlist without cml_buf_x1, printing no figures} -body {
     set text [regsub {\.subckt cml_buf_x1 .*\.ends cml_buf_x1} [read_text $cells] ""]
-    lassign [run_script [dict create cells.spice $text run.sp [read_text $run]]] status output errors
+    lassign [run_post [dict create cells.spice $text run.sp [read_text $run]]] status output errors
     list $status $output [regexp {^Error: tail_meters: no \.subckt cml_buf_x1 in .*cells\.spice$} $errors]
 } -result {1 {} 1}
 
 test script-garbled {the script fails on a garbled device line, printing no figures} -body {
     set text [regsub -line {^(X5 s1p AN T1) VSS } [read_text $cells] {\1 }]
-    lassign [run_script [dict create cells.spice $text run.sp [read_text $run]]] status output errors
+    lassign [run_post [dict create cells.spice $text run.sp [read_text $run]]] status output errors
     list $status $output $errors
 } -result {1 {} {Error: tail_meters: garbled device line 'X5 s1p AN T1 sg13_lv_nmos w=2u l=0.13u', sg13_lv_nmos with 3 nodes}}
 
 test script-small-cells {the script fails on the small netlist, whose counts are not the cell's} -body {
-    lassign [run_script [dict create cells.spice [read_text $cells] run.sp [read_text $run]]] status output errors
+    lassign [run_post [dict create cells.spice [read_text $cells] run.sp [read_text $run]]] status output errors
     list $status $output [regexp {^Error: tail_meters: meters of .*cells\.spice unlike the schematic: S1N with gate AP has 3 fingers, the schematic 24;} $errors]
 } -result {1 {} 1}
 
