@@ -37,8 +37,11 @@ set x_shift 0
 set low_tracks  {qp 0.62 ckp 1.04 ckn 1.46}
 set high_tracks {mp 9.00 mn 9.42 qn 9.84}
 
+set track_width 0.20
+
 proc m2_track {x1 x2 y} {
-    rect m2 [expr {min($x1, $x2) - 0.10}] $y [expr {max($x1, $x2) + 0.10}] [expr {$y + 0.20}]
+    rect m2 [expr {min($x1, $x2) - 0.10}] $y [expr {max($x1, $x2) + 0.10}] \
+        [expr {$y + $::track_width}]
 }
 
 proc m2_column {x y1 y2} {
@@ -60,7 +63,6 @@ set slave_qp  [expr {$slave_x + $qp_x}]
 
 dict with low_tracks {}
 dict with high_tracks {}
-set top 0.20
 
 # QP of the slave to DN of the master
 m2_track $slave_qp $master_dn $qp
@@ -69,14 +71,14 @@ m2_column $master_dn $qp [expr {$near_pad + 0.30}]
 
 # MP to DP of the slave, MN to DN of the slave, QN to DP of the master
 m2_track $master_mp $slave_dp $mp
-m2_column $master_mp $far_pad [expr {$mp + $top}]
-m2_column $slave_dp $far_pad [expr {$mp + $top}]
+m2_column $master_mp $far_pad [expr {$mp + $track_width}]
+m2_column $slave_dp $far_pad [expr {$mp + $track_width}]
 m2_track $master_mn $slave_dn $mn
-m2_column $master_mn $near_pad [expr {$mn + $top}]
-m2_column $slave_dn $near_pad [expr {$mn + $top}]
+m2_column $master_mn $near_pad [expr {$mn + $track_width}]
+m2_column $slave_dn $near_pad [expr {$mn + $track_width}]
 m2_track $slave_qn $master_dp $qn
-m2_column $slave_qn $near_pad [expr {$qn + $top}]
-m2_column $master_dp $far_pad [expr {$qn + $top}]
+m2_column $slave_qn $near_pad [expr {$qn + $track_width}]
+m2_column $master_dp $far_pad [expr {$qn + $track_width}]
 
 # Clock nets: CKP holds the master and opens the slave, CKN the reverse
 set near_clock [expr {$clock_top + 0.18 + $strap_width / 2}]
@@ -100,7 +102,7 @@ foreach {name x bottom top class} [list \
         CKP $ckn_x    $ckp           $pin_top                input \
         CKN $ckp_x    $ckn           $pin_top                input \
         QP  $slave_qp $qp            [expr {$lead_y + 0.28}] output \
-        QN  $slave_qn $near_pad      [expr {$qn + $top}]     output] {
+        QN  $slave_qn $near_pad      [expr {$qn + $track_width}]     output] {
     pin_label $name m2 [expr {$x - 0.10}] $bottom [expr {$x + 0.10}] $top $index $class signal
     incr index
 }
