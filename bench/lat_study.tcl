@@ -34,6 +34,9 @@ namespace eval lat_study {
         share     95
     }
 
+    # data swing in V at which the data pair's share is taken
+    variable share_swing 0.25
+
     # Devices: widest finger, NMOS length, default PMOS length and rppd
     # width in um
     variable finger      3.0
@@ -562,7 +565,7 @@ proc lat_study::level_figures {conditions clock_width} {
         set value(idd) [expr {1e3 * [tcl::mathfunc::max {*}[lmap state {0 1 2} {
             dict get $states $state idd}]]}]
         set value(gain) [dict get $condition loop]
-        if {[data_swing $index] <= 0.25} {
+        if {[data_swing $index] <= $lat_study::share_swing} {
             set transparent [dict get $states 0]
             set value(share) [expr {100 * [dict get $transparent idp] / \
                 ([dict get $transparent idp] + [dict get $transparent idn])}]
