@@ -13,8 +13,8 @@ set second_fingers 10
 set second_width   3.00
 set tail1_fingers  10
 set tail2_fingers  16
-set tail_width     1.00
-set tail_length    0.26
+set tail_width     2.00
+set tail_length    0.50
 set load1_width    0.50
 set load1_length   1.60
 set load2_width    1.00
@@ -51,12 +51,18 @@ set second_end [region_x $second_x $pair_gates]
 set yp_x [snap5 [expr {$centre - 0.24}]]
 set yn_x [snap5 [expr {$centre + 0.24}]]
 
-set width [snap5 [expr {0.48 * ceil(($second_end + 0.15 + 0.30 - 1e-6) / 0.48)}]]
-
-# tails centred under their pairs
+# The first tail is centred under its pair.  The second is longer than
+# its pair, so it starts where its bus clears the first stage's tail bus
+# by 0.18 um, and the cell ends at least 0.15 um past it.
+set row_left  [expr {[region_x $first_x 0] - 0.13}]
+set row_right [expr {$first_end + 0.13}]
 set tail_pitch [gate_pitch $tail_length]
 set tail1_x [snap5 [expr {$first_centre - 0.15 - $tail_pitch * $tail1_fingers / 2.0}]]
-set tail2_x [snap5 [expr {$centre - 0.15 - $tail_pitch * $tail2_fingers / 2.0}]]
+set tail2_x [snap5 [expr {$row_right + 0.18 + 0.13 - 0.15 - $tail_pitch}]]
+set tail2_end [expr {$tail2_x + [row_length $tail2_fingers $tail_length]}]
+
+set width [snap5 [expr {0.48 * ceil((max($second_end + 0.15 + 0.30, $tail2_end + 0.15) \
+    - 1e-6) / 0.48)}]]
 
 # VBIAS contact right of the first tail
 set tail1_end [region_x $tail1_x $tail1_fingers $tail_length]
@@ -112,11 +118,17 @@ set y_bus_top  [expr {$y_bus + 0.50}]
 set bus2_mid   [expr {($bus2_y + $bus2_top) / 2.0}]
 set y_mid      [expr {($y_bus + $y_bus_top) / 2.0}]
 
-# second loads along y.  Magic draws pSD 0.18 um around them, which
-# must stay 0.30 um from the pair's gates (pSD.j).
-set load2_head [expr {$pair_top + 0.30 + 0.18}]
-set load2_y    [expr {$load2_head + $head_length}]
+# second loads along x above the output buses, their heads' Metal1
+# 0.18 um clear
+set load2_y    [expr {$y_bus_top + 0.18 - 0.07}]
 set pin_top    9.90
+
+# The first loads lie under the VDD rail, whose inner edge is notched
+# over the first stage.  The notch keeps 0.22 um from the tail bus above
+# row B, which runs along the wide rail (M1.e), and 0.18 um from the
+# bus's via pads and the loads' feed heads.
+set notch_bus  [expr {max($bus1b_top + 0.22, $bus1b_mid + 0.18 + 0.18)}]
+set notch_feed [expr {$load1_y + $load1_width / 2.0 + 0.18 + 0.18}]
 
 cml_frame cml_buf_x1 $width
 
@@ -177,6 +189,15 @@ proc pair_straps {x0 y0 width fingers source_y left_y right_y} {
     }
 }
 
+# VDD rail cut back from x1 to x2 up to y
+proc notch {x1 x2 y} {
+    global cell_height rail_width
+    set x1 [expr {$x1 + $::x_shift}]
+    set x2 [expr {$x2 + $::x_shift}]
+    box ${x1}um [expr {$cell_height - $rail_width}]um ${x2}um ${y}um
+    erase m1
+}
+
 # Two via1 side by side for a load current, joined on both metals
 proc via1_pair {x1 x2 y} {
     via1 $x1 $y
@@ -218,10 +239,9 @@ pair_straps $first_x $row_b_y $first_width $row_fingers $bus1b_mid $l2_mid $l2_m
 
 # tail buses, joined through two Metal2 links that stay clear of the
 # VBIAS riser at the right end of the first tail
-set row_left  [expr {[region_x $first_x 0] - 0.13}]
-set row_right [expr {$first_end + 0.13}]
 rect m1 $row_left $bus1_y $row_right $bus1_top
 rect m1 $row_left $bus1b_y $row_right $bus1b_top
+notch [expr {$row_left - 0.18}] [expr {$row_right + 0.18}] $notch_bus
 foreach j [list 6 [expr {$row_gates - 6}]] {
     set x [region_x $first_x $j]
     via1 $x $bus1_mid
@@ -244,23 +264,28 @@ rect m2 [expr {$inner - 0.20}] [expr {$l1_mid - 0.15}] [expr {$inner + 0.20}] [e
 rect m2 [expr {$outer - 0.10}] [expr {$l2_mid - 0.20}] [expr {$inner + 0.20}] [expr {$l2_mid + 0.20}]
 
 # ----------------------------------------------------------------------
-# First loads above row B, S1P's on the left, S1N's mirrored
+# First loads above row B under the rail, S1P's on the left, S1N's
+# mirrored
 # ----------------------------------------------------------------------
 
+# The rail is cut back before the feed head is drawn, since erasing
+# Metal1 would take the head's with it
 set load1_mid [expr {$load1_y + $load1_width / 2.0}]
 foreach {contact side} [list $load1_feed 1 [snap5 [expr {2 * $first_centre - $load1_feed}]] -1] {
+    set second [expr {$contact - $side * $via_step}]
+    notch [expr {min($contact, $second) - 0.13 - 0.18}] \
+        [expr {max($contact, $second) + 0.13 + 0.18}] $notch_feed
     set body [expr {$side > 0 ? $contact + $head : $contact - $head - $load1_length}]
     rppd_x $body $load1_y $load1_width $load1_length
 
     # feed head on two via1 down to L2, supply head strapped to VDD
-    set second [expr {$contact - $side * $via_step}]
     via1_pair $contact $second $load1_mid
     via1_pair $contact $second $l2_mid
     rect m2 [expr {min($contact, $second) - 0.10}] $l2_mid \
         [expr {max($contact, $second) + 0.10}] $load1_mid
     set supply [expr {$contact + $side * ($load1_length + 2 * $head)}]
     rect m1 [expr {$supply - 0.25}] [expr {$load1_y + 0.07}] \
-        [expr {$supply + 0.25}] [expr {$cell_height - $rail_width}]
+        [expr {$supply + 0.25}] $cell_height
 }
 
 # ----------------------------------------------------------------------
@@ -285,21 +310,34 @@ via1 $s1p_x $l1_mid
 rect m2 [expr {$s1n_x - 0.10}] $near_mid [expr {$s1n_x + 0.10}] $l2_mid
 via1 $s1n_x $l2_mid
 
-# second tail bus and output buses
-rect m1 [expr {$second_x + 0.15 - 0.13}] $bus2_y [expr {$second_end + 0.13}] $bus2_top
+# second tail bus over every drain of its tail, and output buses
+set tail2_first [region_x $tail2_x 1 $tail_length]
+set tail2_last  [region_x $tail2_x [expr {$tail2_fingers - 1}] $tail_length]
+rect m1 [expr {min($second_x + 0.15, $tail2_first) - 0.13}] $bus2_y \
+    [expr {max($second_end, $tail2_last) + 0.13}] $bus2_top
 rect m1 [expr {[region_x $second_x 1] - 0.13}] $y_bus [expr {$yp_x + 0.13}] $y_bus_top
 rect m1 [expr {$yn_x - 0.13}] $y_bus [expr {[region_x $second_x [expr {$pair_gates - 1}]] + 0.13}] \
     $y_bus_top
 via1 $yp_x $y_mid
 via1 $yn_x $y_mid
 
-# loads along y over each half, mirrored about the centre
-set load2_left [snap5 [expr {($second_x + $centre) / 2.0 - $load2_width / 2.0}]]
-set load2_right [snap5 [expr {2 * $centre - $load2_left - $load2_width}]]
-foreach x [list $load2_left $load2_right] {
-    rppd_y $x $load2_y $load2_width $load2_length
-    rect m1 [expr {$x + 0.07}] $y_bus_top [expr {$x + $load2_width - 0.07}] \
-        [expr {$load2_y - $head + 0.13}]
+# loads along x over each half, mirrored about the centre, feed heads
+# inward.  Each head reaches its wire through a Metal1 strap 0.86 um
+# wide, the length of its contact row, drawn away from the body.
+set load2_body [snap5 [expr {($second_x + $centre) / 2.0 - $load2_length / 2.0}]]
+set load2_top  [expr {$load2_y + $load2_width - 0.07}]
+set strap2     [expr {$load2_width - 0.14}]
+foreach side {1 -1} {
+    set body [expr {$side > 0 ? $load2_body : 2 * $centre - $load2_body - $load2_length}]
+    rppd_x $body $load2_y $load2_width $load2_length
+    set feed [expr {$side > 0 ? $body + $load2_length + $head : $body - $head}]
+    set supply [expr {$side > 0 ? $body - $head : $body + $load2_length + $head}]
+    set feed_far [expr {$feed + $side * ($strap2 - 0.13)}]
+    rect m1 [expr {min($feed - $side * 0.13, $feed_far)}] $y_bus \
+        [expr {max($feed - $side * 0.13, $feed_far)}] $load2_top
+    set supply_far [expr {$supply - $side * ($strap2 - 0.13)}]
+    rect m1 [expr {min($supply + $side * 0.13, $supply_far)}] [expr {$load2_y + 0.07}] \
+        [expr {max($supply + $side * 0.13, $supply_far)}] $cell_height
 }
 
 # ----------------------------------------------------------------------

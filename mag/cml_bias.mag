@@ -1,26 +1,26 @@
 magic
 tech ihp-sg13g2
-timestamp 1797736299
+timestamp 1797779782
 << checkpaint >>
 rect -1000 -1000 1720 2134
 << nmos >>
-rect 47 490 73 590
-rect 111 490 137 590
+rect 535 490 585 690
+rect 623 490 673 690
 rect 66 100 286 420
 rect 324 100 544 420
 << ndiff >>
-rect 13 583 47 590
-rect 13 497 20 583
-rect 36 497 47 583
-rect 13 490 47 497
-rect 73 583 111 590
-rect 73 497 84 583
-rect 100 497 111 583
-rect 73 490 111 497
-rect 137 583 171 590
-rect 137 497 148 583
-rect 164 497 171 583
-rect 137 490 171 497
+rect 501 683 535 690
+rect 501 497 508 683
+rect 524 497 535 683
+rect 501 490 535 497
+rect 585 683 623 690
+rect 585 497 596 683
+rect 612 497 623 683
+rect 585 490 623 497
+rect 673 683 707 690
+rect 673 497 684 683
+rect 700 497 707 683
+rect 673 490 707 497
 rect 32 413 66 420
 rect 32 107 39 413
 rect 55 107 66 413
@@ -34,9 +34,9 @@ rect 544 107 555 413
 rect 571 107 578 413
 rect 544 100 578 107
 << ndiffc >>
-rect 20 497 36 583
-rect 84 497 100 583
-rect 148 497 164 583
+rect 508 497 524 683
+rect 596 497 612 683
+rect 684 497 700 683
 rect 39 107 55 413
 rect 297 107 313 413
 rect 555 107 571 413
@@ -46,117 +46,140 @@ rect 711 18 720 48
 << ptapdiffcont >>
 rect 9 18 711 48
 << poly >>
-rect 137 985 180 992
-rect 137 949 144 985
-rect 160 949 180 985
-rect 137 942 180 949
-rect 620 985 663 992
-rect 620 949 640 985
-rect 656 949 663 985
-rect 620 942 663 949
-rect 137 895 180 902
-rect 137 859 144 895
-rect 160 859 180 895
-rect 137 852 180 859
-rect 620 895 663 902
-rect 620 859 640 895
-rect 656 859 663 895
-rect 620 852 663 859
-rect 137 805 180 812
-rect 137 769 144 805
-rect 160 769 180 805
-rect 137 762 180 769
-rect 620 805 663 812
-rect 620 769 640 805
-rect 656 769 663 805
-rect 620 762 663 769
-rect 77 715 120 722
-rect 77 679 84 715
-rect 100 679 120 715
-rect 77 672 120 679
-rect 620 715 663 722
-rect 620 679 640 715
-rect 656 679 663 715
-rect 620 672 663 679
-rect 633 624 663 631
-rect 47 608 640 624
-rect 656 608 663 624
-rect 47 590 73 608
-rect 111 590 137 608
-rect 633 601 663 608
-rect 47 472 73 490
-rect 111 472 137 490
-rect 393 454 423 461
-rect 66 438 400 454
-rect 416 438 544 454
+rect 37 987 80 994
+rect 37 951 44 987
+rect 60 951 80 987
+rect 37 944 80 951
+rect 520 987 563 994
+rect 520 951 540 987
+rect 556 951 563 987
+rect 520 944 563 951
+rect 37 897 80 904
+rect 37 861 44 897
+rect 60 861 80 897
+rect 37 854 80 861
+rect 520 897 563 904
+rect 520 861 540 897
+rect 556 861 563 897
+rect 520 854 563 861
+rect 37 807 80 814
+rect 37 771 44 807
+rect 60 771 80 807
+rect 37 764 80 771
+rect 520 807 563 814
+rect 520 771 540 807
+rect 556 771 563 807
+rect 520 764 563 771
+rect 633 724 663 731
+rect 535 708 640 724
+rect 656 708 673 724
+rect 535 690 585 708
+rect 623 690 673 708
+rect 37 635 80 642
+rect 37 599 44 635
+rect 60 599 80 635
+rect 37 592 80 599
+rect 379 635 422 642
+rect 379 599 399 635
+rect 415 599 422 635
+rect 379 592 422 599
+rect 37 545 80 552
+rect 37 509 44 545
+rect 60 509 80 545
+rect 37 502 80 509
+rect 379 545 422 552
+rect 379 509 399 545
+rect 415 509 422 545
+rect 379 502 422 509
+rect 535 472 585 490
+rect 623 472 673 490
+rect 201 454 231 461
+rect 66 438 208 454
+rect 224 438 544 454
 rect 66 420 286 438
 rect 324 420 544 438
 rect 66 82 286 100
 rect 324 82 544 100
 << polycont >>
-rect 144 949 160 985
-rect 640 949 656 985
-rect 144 859 160 895
-rect 640 859 656 895
-rect 144 769 160 805
-rect 640 769 656 805
-rect 84 679 100 715
-rect 640 679 656 715
-rect 640 608 656 624
-rect 400 438 416 454
+rect 44 951 60 987
+rect 540 951 556 987
+rect 44 861 60 897
+rect 540 861 556 897
+rect 44 771 60 807
+rect 540 771 556 807
+rect 640 708 656 724
+rect 44 599 60 635
+rect 399 599 415 635
+rect 44 509 60 545
+rect 399 509 415 545
+rect 208 438 224 454
 << ppolyres >>
-rect 180 942 620 992
-rect 180 852 620 902
-rect 180 762 620 812
-rect 120 672 620 722
+rect 80 944 520 994
+rect 80 854 520 904
+rect 80 764 520 814
+rect 80 592 379 642
+rect 80 502 379 552
 << metal1 >>
 rect 0 1008 720 1134
-rect 139 977 144 985
-rect 160 977 165 985
-rect 139 957 142 977
-rect 162 957 165 977
-rect 139 949 144 957
-rect 160 949 165 957
-rect 635 949 640 985
-rect 656 949 661 985
-rect 635 895 661 949
-rect 139 859 144 895
-rect 160 859 165 895
-rect 635 859 640 895
-rect 656 859 661 895
-rect 139 805 165 859
-rect 139 769 144 805
-rect 160 769 165 805
-rect 635 769 640 805
-rect 656 769 661 805
-rect 635 715 661 769
-rect 79 679 84 715
-rect 100 679 105 715
-rect 635 707 640 715
-rect 656 707 661 715
-rect 635 687 638 707
-rect 658 687 661 707
-rect 635 679 640 687
-rect 656 679 661 687
-rect 79 583 105 679
-rect 635 626 661 634
-rect 635 606 638 626
-rect 658 606 661 626
-rect 635 598 661 606
-rect 15 497 20 583
-rect 36 497 41 583
-rect 79 497 84 583
-rect 100 497 105 583
-rect 143 497 148 583
-rect 164 497 169 583
-rect 15 476 41 497
-rect 143 476 169 497
-rect 15 450 169 476
-rect 395 456 421 464
-rect 34 413 60 450
-rect 395 436 398 456
-rect 418 436 421 456
-rect 395 428 421 436
+rect 39 979 44 987
+rect 60 979 65 987
+rect 39 959 42 979
+rect 62 959 65 979
+rect 39 951 44 959
+rect 60 951 65 959
+rect 535 951 540 987
+rect 556 951 561 987
+rect 535 897 561 951
+rect 39 861 44 897
+rect 60 861 65 897
+rect 535 861 540 897
+rect 556 861 561 897
+rect 39 807 65 861
+rect 39 771 44 807
+rect 60 771 65 807
+rect 535 771 540 807
+rect 556 799 661 807
+rect 556 779 638 799
+rect 658 779 661 799
+rect 556 771 661 779
+rect 635 729 661 734
+rect 394 726 661 729
+rect 394 706 638 726
+rect 658 706 661 726
+rect 394 703 661 706
+rect 394 635 420 703
+rect 635 698 661 703
+rect 39 599 44 635
+rect 60 599 65 635
+rect 394 599 399 635
+rect 415 599 420 635
+rect 39 545 65 599
+rect 39 509 44 545
+rect 60 509 65 545
+rect 394 537 399 545
+rect 415 537 420 545
+rect 394 517 397 537
+rect 417 517 420 537
+rect 394 509 399 517
+rect 415 509 420 517
+rect 503 497 508 683
+rect 524 497 529 683
+rect 591 537 596 683
+rect 612 537 617 683
+rect 591 517 594 537
+rect 614 517 617 537
+rect 591 497 596 517
+rect 612 497 617 517
+rect 679 497 684 683
+rect 700 497 705 683
+rect 503 476 529 497
+rect 679 476 705 497
+rect 203 456 229 464
+rect 203 436 206 456
+rect 226 436 229 456
+rect 503 450 705 476
+rect 203 428 229 436
+rect 550 413 576 450
 rect 34 126 39 413
 rect 0 107 39 126
 rect 55 126 60 413
@@ -172,43 +195,50 @@ rect 0 18 9 48
 rect 711 18 720 48
 rect 0 0 720 18
 << via1 >>
-rect 142 957 144 977
-rect 144 957 160 977
-rect 160 957 162 977
-rect 638 687 640 707
-rect 640 687 656 707
-rect 656 687 658 707
-rect 638 624 658 626
-rect 638 608 640 624
-rect 640 608 656 624
-rect 656 608 658 624
-rect 638 606 658 608
-rect 398 454 418 456
-rect 398 438 400 454
-rect 400 438 416 454
-rect 416 438 418 454
-rect 398 436 418 438
+rect 42 959 44 979
+rect 44 959 60 979
+rect 60 959 62 979
+rect 638 779 658 799
+rect 638 724 658 726
+rect 638 708 640 724
+rect 640 708 656 724
+rect 656 708 658 724
+rect 638 706 658 708
+rect 397 517 399 537
+rect 399 517 415 537
+rect 415 517 417 537
+rect 594 517 596 537
+rect 596 517 612 537
+rect 612 517 614 537
+rect 206 454 226 456
+rect 206 438 208 454
+rect 208 438 224 454
+rect 224 438 226 454
+rect 206 436 226 438
 << metal2 >>
-rect 142 977 162 982
-rect 142 577 162 957
-rect 638 707 658 990
-rect 638 626 658 687
-rect 638 601 658 606
-rect 142 552 162 557
-rect 398 577 418 582
-rect 398 456 418 557
-rect 398 431 418 436
+rect 42 979 62 984
+rect 42 577 62 959
+rect 638 799 658 990
+rect 638 726 658 779
+rect 638 701 658 706
+rect 42 552 62 557
+rect 206 577 226 582
+rect 206 456 226 557
+rect 397 537 614 542
+rect 417 517 594 537
+rect 397 512 614 517
+rect 206 431 226 436
 << via2 >>
-rect 142 557 162 577
-rect 398 557 418 577
+rect 42 557 62 577
+rect 206 557 226 577
 << metal3 >>
 rect 0 577 720 588
-rect 0 557 142 577
-rect 162 557 398 577
-rect 418 557 720 577
+rect 0 557 42 577
+rect 62 557 206 577
+rect 226 557 720 577
 rect 0 546 720 557
 << labels >>
-flabel metal2 638 601 658 990 0 FreeSans 80 0 0 0 IREF
+flabel metal2 638 701 658 990 0 FreeSans 80 0 0 0 IREF
 port 1 nsew signal input
 flabel metal1 0 1008 720 1134 0 FreeSans 80 0 0 0 VDD
 port 2 nsew power bidirectional

@@ -18,8 +18,8 @@ set tail_stub [file join $cases bias_tail_stub.sp]
 set no_op     [file join $cases bias_no_op_stub.sp]
 
 set spec_figures {headroom_mv idd_ma vbias_mv iref_ua}
-set copy_figures {copy_err_pct_300mV copy_err_pct_400mV copy_err_pct_500mV
-    copy_err_pct_600mV vbias_mv}
+set copy_figures {copy_err_pct_200mV copy_err_pct_250mV copy_err_pct_300mV copy_err_pct_400mV
+    copy_err_pct_500mV copy_err_pct_600mV vbias_mv}
 
 # Wrapper deck run in batch, with the deck's title line dropped
 proc run_bench {deck includes drop offset idd} {
@@ -109,7 +109,7 @@ test spec-no-op {a cell with no operating point prints no figures} -body {
 # volt, whatever IREF is
 proc copy_expected {iref_ua vbias_mv} {
     set expected [dict create vbias_mv $vbias_mv]
-    foreach drain {300 400 500 600} {
+    foreach drain {200 250 300 400 500 600} {
         set tail [expr {1000.0 * (1 + 0.2 * ($drain / 1000.0 - 0.5))}]
         dict set expected copy_err_pct_${drain}mV [expr {100.0 * ($tail / (10 * $iref_ua) - 1)}]
     }
@@ -129,6 +129,6 @@ test copy-short {tails against 10 x the 80 uA that a short source delivers} -bod
 test copy-no-cell {a study without the cell prints no figures} -body {
     set output [run_bench $copy_deck [list $tail_stub] 0.50 0 0]
     figures::parse $output $copy_figures
-} -returnCodes error -result {figures: missing figure copy_err_pct_300mV}
+} -returnCodes error -result {figures: missing figure copy_err_pct_200mV}
 
 cleanupTests

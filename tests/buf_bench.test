@@ -363,7 +363,7 @@ test settle-fast-within {1.9 mV of drift over the 8 GHz peaks passes the 8 GHz r
 # YP is high at the floor from 42.2 ps to 90.3 ps after each period starts.
 test fast-periods {the lowest 8 GHz high comes from the first or the last period} -body {
     set result {}
-    foreach drift {1.7e6 -1.7e6} peak {1090.3e-12 1417.2e-12} {
+    foreach drift {1.7e6 -1.7e6} peak {2590.3e-12 2917.2e-12} {
         set figures [figures::parse [run_bench [list stub_drift $drift]] $names]
         set q [weight $base $floor]
         set high [expr {[lindex [levels $base $q] 0] + $drift * $peak}]
@@ -430,7 +430,7 @@ test no-crossing {outputs that never cross print no delay and no figures} -setup
 } -body {
     set output [run_bench {} $variant]
     list [regexp -line {^Error: cml_buf_x1 bench, no delay in run 2$} $output] \
-        [regexp -line {^Error: cml_buf_x1 bench, no crossing after period 8 of run 4$} $output] \
+        [regexp -line {^Error: cml_buf_x1 bench, no crossing after period 20 of run 4$} $output] \
         [catch {figures::parse $output $names} message] $message
 } -cleanup {
     file delete -force [file dirname $variant]

@@ -30,7 +30,7 @@ set corner {mos mos_tt res res_typ vdd 1.2 temp 27}
 # Limits in percentage points.  The post script and the direct meters
 # read the same drain currents at the same operating points, so they agree
 # to the printed digits (1e-4 points) at this corner.  A swapped sign of
-# the smallest error here (the second tail, about +1.7 %) misses by 3.4
+# the smallest error here (the second tail, about +8.1 %) misses by 16
 # points, a factor of 2 on either tail current by more than 50, and the
 # off side's share read as the on side's by more than 90.
 set tail_limit  0.5
@@ -319,7 +319,7 @@ test sizes-cell {the cell's tails are 5 and 8 x IREF, as the post script reads t
 } -result {{tail1_n 5 tail2_n 8} 1}
 
 test sizes-unlike-reference {a tail drawn unlike the reference fails} -body {
-    set text [regsub -line {^(XT2\s.*\sl=)0\.26u} [read_text $cdl] {\10.3u}]
+    set text [regsub -line {^(XT2\s.*\sl=)0\.5u} [read_text $cdl] {\10.3u}]
     cdl_sizes $text [read_text $bias_cdl]
 } -returnCodes error -result {buf_figures: XT2 is not drawn like the reference XMREF}
 

@@ -111,7 +111,7 @@ test ratios-small {the small schematic's tails are 2 and 3 x IREF} -body {
 } -result {T1 2.0 T2 3.0}
 
 test ratios-unlike-reference {a tail drawn unlike the reference fails} -body {
-    set text [regsub -line {^(XT2\s.*\sl=)0\.26u} [read_text $cdl] {\10.3u}]
+    set text [regsub -line {^(XT2\s.*\sl=)0\.5u} [read_text $cdl] {\10.3u}]
     tail_meters::tail_ratios $text [read_text $bias_cdl] $cdl $bias_cdl
 } -returnCodes error -result {tail XT2 is not drawn like the reference XMREF}
 

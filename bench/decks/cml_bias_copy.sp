@@ -34,14 +34,18 @@ Xj050_l026 VDD VSS G4 candidate w=1u l=0.26u m=2
 Xj050_l050 VDD VSS G5 candidate w=1u l=0.5u  m=2
 
 * Tails of cml_bias, the reference's finger and length, N = 10
+Vd200 D200 0 0.2
+Vd250 D250 0 0.25
 Vd300 D300 0 0.3
 Vd400 D400 0 0.4
 Vd500 D500 0 0.5
 Vd600 D600 0 0.6
-Xt300 D300 VBIAS VSS VSS sg13_lv_nmos w=1.0u l=0.26u m=20
-Xt400 D400 VBIAS VSS VSS sg13_lv_nmos w=1.0u l=0.26u m=20
-Xt500 D500 VBIAS VSS VSS sg13_lv_nmos w=1.0u l=0.26u m=20
-Xt600 D600 VBIAS VSS VSS sg13_lv_nmos w=1.0u l=0.26u m=20
+Xt200 D200 VBIAS VSS VSS sg13_lv_nmos w=2.0u l=0.5u m=20
+Xt250 D250 VBIAS VSS VSS sg13_lv_nmos w=2.0u l=0.5u m=20
+Xt300 D300 VBIAS VSS VSS sg13_lv_nmos w=2.0u l=0.5u m=20
+Xt400 D400 VBIAS VSS VSS sg13_lv_nmos w=2.0u l=0.5u m=20
+Xt500 D500 VBIAS VSS VSS sg13_lv_nmos w=2.0u l=0.5u m=20
+Xt600 D600 VBIAS VSS VSS sg13_lv_nmos w=2.0u l=0.5u m=20
 
 .control
 set num_threads=1
@@ -51,11 +55,15 @@ op
 if length(v(vbias)) = 1
   let copies = 10
   let target = i(viref) * copies
+  let error_200 = (-i(vd200) / target - 1) * 100
+  let error_250 = (-i(vd250) / target - 1) * 100
   let error_300 = (-i(vd300) / target - 1) * 100
   let error_400 = (-i(vd400) / target - 1) * 100
   let error_500 = (-i(vd500) / target - 1) * 100
   let error_600 = (-i(vd600) / target - 1) * 100
   let vbias_mv  = v(vbias) * 1e3
+  echo "copy_err_pct_200mV = $&error_200"
+  echo "copy_err_pct_250mV = $&error_250"
   echo "copy_err_pct_300mV = $&error_300"
   echo "copy_err_pct_400mV = $&error_400"
   echo "copy_err_pct_500mV = $&error_500"

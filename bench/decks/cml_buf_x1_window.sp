@@ -32,7 +32,7 @@ VD1P  S1P D1P 0
 XR1P  VDD S1N VSS rppd w=0.5u l={l1 * 1e-6}
 XR1N  VDD S1P VSS rppd w=0.5u l={l1 * 1e-6}
 VT1   T1 T1S 0
-XT1   T1S VBIAS VSS VSS sg13_lv_nmos w=1.0u l=0.26u m=10
+XT1   T1S VBIAS VSS VSS sg13_lv_nmos w=2.0u l=0.5u m=10
 
 * Second stage, tail of 8 x IREF, drain of each side metered
 XM2P  Y2N S1P T2 VSS sg13_lv_nmos w=3.0u l=0.13u m=10
@@ -42,7 +42,7 @@ VY2P  YP Y2P 0
 XR2P  VDD YN VSS rppd w=1.0u l={l2 * 1e-6}
 XR2N  VDD YP VSS rppd w=1.0u l={l2 * 1e-6}
 VT2   T2 T2S 0
-XT2   T2S VBIAS VSS VSS sg13_lv_nmos w=1.0u l=0.26u m=16
+XT2   T2S VBIAS VSS VSS sg13_lv_nmos w=2.0u l=0.5u m=16
 
 .control
 set num_threads=1
