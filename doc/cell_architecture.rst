@@ -78,12 +78,12 @@ Every differential signal belongs to one of the two classes below. A bottom pair
 ======  ========================================================  ======================================================================  ================  ====================
 Class   Outputs                                                   Inputs                                                                  Swing per side    Output high
 ======  ========================================================  ======================================================================  ================  ====================
-data    cml_lat_x1, cml_dff_x1, cml_div2_x1, cml_mux2_x1,         DP/DN, AP/AN of every cell, BP/BN of cml_mux2_x1, the inputs of the     250 to 500 mV     within 60 mV of VDD
+data    cml_lat_x1, cml_dff_x1, cml_div2_x1, cml_mux2_x1,         DP/DN, AP/AN of every cell, BP/BN of cml_mux2_x1, the inputs of the     500 to 900 mV     within 60 mV of VDD
         cml_xor2_x1                                               clock drivers and of cml2cmos_x1
-clock   cml_buf_x1, cml_buf_x2                                    CKP/CKN, SP/SN, BP/BN of cml_xor2_x1, and any data input                650 to 800 mV     within 60 mV of VDD
+clock   cml_buf_x1, cml_buf_x2                                    CKP/CKN, SP/SN, BP/BN of cml_xor2_x1, and any data input                650 to 800 mV     within 20 mV of VDD
 ======  ========================================================  ======================================================================  ================  ====================
 
-Both classes go high to VDD, so a clock-class output may drive a data-class input. A data-class output never drives a clock-class input. The clock drivers are the only cells that turn the data class into the clock class.
+Both classes go high to VDD, so a clock-class output may drive a data-class input. The clock class's high stays nearer VDD because the current of a tail-less cell follows it. A data-class output never drives a clock-class input. The clock drivers are the only cells that turn the data class into the clock class.
 
 6 Rail current
 ==============

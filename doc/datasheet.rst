@@ -2,7 +2,7 @@
 vulpine-cml datasheet
 =====================
 
-vulpine-cml cells are current-mode logic cells for IHP SG13G2 on the CmlSite row (doc/cell_architecture.rst). This edition covers cml_tap, cml_lat_x1, cml_bias and cml_buf_x1, the device densities that size the library (section 5) and the study that sizes the latch for the clock class (section 8). cml_lat_x1 is built from sg13_lv_nmos devices and rppd loads and misses its swing, VOH and hold rows (section 3.3). Unless a figure says otherwise, it was measured with ngspice on the netlist that ``signoff extract`` writes, with R and C of the wiring, and names the command that made it. The commands are run from the repository's root after ``make``.
+vulpine-cml cells are current-mode logic cells for IHP SG13G2 on the CmlSite row (doc/cell_architecture.rst). This edition covers cml_tap, cml_lat_x1, cml_bias, cml_buf_x1 and cml_div2_x1, the device densities that size the library (section 5) and the speed study that sizes the latch, the divider and the clock driver together for the data class of 500 to 900 mV (section 8). The drawn cml_lat_x1 and cml_div2_x1 keep the sizing of the earlier data class of 250 to 500 mV and miss their swing rows in the new class (sections 3.3 and 9.3). Unless a figure says otherwise, it was measured with ngspice on the netlist that ``signoff extract`` writes, with R and C of the wiring, and names the command that made it. The commands are run from the repository's root after ``make``.
 
 1 Operating conditions
 ======================
@@ -56,7 +56,7 @@ VBIAS  inout          bias rail, passes through unconnected
 3.2 Devices
 -----------
 
-The devices are sized as below (cdl/cml_lat_x1.cdl), as chosen in section 8.4. Every transistor has L = 0.13 um, and each NMOS pair is drawn as one merged diffusion with a common source.
+The devices are sized as below (cdl/cml_lat_x1.cdl), as an earlier latch study chose them for the data class of 250 to 500 mV. The speed study of section 8 replaces that study and names the sizing for the new class. Every transistor has L = 0.13 um, and each NMOS pair is drawn as one merged diffusion with a common source.
 
 =========================  ============  =======  =========  =================================
 Device                     Finger width  Fingers  Total W    Note
@@ -78,31 +78,31 @@ The figures below come from ``signoff sim signoff/vulpine.toml cml_lat_x1 --corn
 =======  =====  ==========  ==========  =========  =============  =======  =========  =======
 Corner   Temp   Swing min   Swing max   VOH drop   Hold VOH drop  IDD      Off share  Density
 =======  =====  ==========  ==========  =========  =============  =======  =========  =======
-typical  -40 C  290.5 mV    408.9 mV    9.0 mV     6.5 mV         1.19 mA  2.3 %      0.331
-typical  27 C   306.4 mV    441.7 mV    14.4 mV    11.5 mV        1.18 mA  3.8 %      0.323
-typical  125 C  287.8 mV    435.8 mV    23.3 mV    24.3 mV        1.12 mA  7.8 %      0.294
-slow     -40 C  198.9 mV *  290.4 mV    2.6 mV     2.7 mV         0.65 mA  1.6 %      0.184
-slow     27 C   221.6 mV *  316.2 mV    2.9 mV     3.2 mV         0.65 mA  1.7 %      0.184
-slow     125 C  217.9 mV *  312.7 mV    8.2 mV     9.3 mV         0.63 mA  4.8 %      0.175
+typical  -40 C  290.5 mV *  408.9 mV *  9.0 mV     6.5 mV         1.19 mA  2.3 %      0.330
+typical  27 C   306.4 mV *  441.7 mV *  14.4 mV    11.5 mV        1.18 mA  3.8 %      0.322
+typical  125 C  287.8 mV *  435.8 mV *  23.3 mV    24.3 mV        1.12 mA  7.8 %      0.294
+slow     -40 C  198.9 mV *  290.4 mV *  2.6 mV     2.7 mV         0.65 mA  1.6 %      0.183
+slow     27 C   221.6 mV *  316.2 mV *  2.9 mV     3.2 mV         0.65 mA  1.7 %      0.183
+slow     125 C  217.9 mV *  312.7 mV *  8.2 mV     9.3 mV         0.63 mA  4.8 %      0.174
 =======  =====  ==========  ==========  =========  =============  =======  =========  =======
 
-The specification limits are 250 to 500 mV of swing, at most 60 mV of VOH drop and of hold VOH drop, and at most 1.5 mA of supply current, the latch's own. Off share is the off clock device's share of the latch current in hold against opposing data, and density is the on clock device's current per um of width in mA/um in the run clocked by cml_buf_x1.
+The specification limits are 500 to 900 mV of swing, at most 60 mV of VOH drop and of hold VOH drop, and at most 1.5 mA of supply current, the latch's own. The latch was sized for the earlier data class of 250 to 500 mV, and the bench still drives that class and the earlier clock class, whose high could sit 60 mV below VDD, so every swing lies under the present floor. The latch is to be redrawn from the speed study (section 8.7). Off share is the off clock device's share of the latch current in hold against opposing data, and density is the on clock device's current per um of width in mA/um in the run clocked by cml_buf_x1.
 
 The bench cannot probe the extracted devices, so it takes the off share from the two output drops. Each drop is applied to a replica of one output load in the bench (the PMOS and the resistor, sized as in the schematic), and the share is the high output's load current over the sum of both. A ratio of the drops alone would read low, because the PMOS conducts most at a small drop.
 
 tests/lat_figures.test checks the off share and the density against the clock devices' currents measured directly. It runs the same bench on the schematic (cdl/cml_lat_x1.cdl, no parasitics) at typical, 27 C with the clock from cml_buf_x1, where the bench gives 2.126 percent and 0.330 mA/um and the direct currents 2.057 percent and 0.322 mA/um.
 
-The VOH drop, the hold droop and the current are met at both corners. The swing is met at typical and, at the slow corner, whenever the clock high is at VDD. It misses only where the clock high sits 60 mV below VDD, which the clock class allows. The smallest swing of the runs at slow is given below by the clock's high level, in mV, from the same runs.
+The VOH drop, the hold droop and the current are met at both corners. Against the earlier band of 250 to 500 mV the swing was met at typical and, at the slow corner, whenever the clock high was at VDD, and missed only where the clock high sat 60 mV below VDD, which the earlier clock class allowed. The smallest swing of the runs at slow is given below by the clock's high level, in mV, from the same runs.
 
 =======  =====================  ==============  ==================  =====================
 Temp     Clock from cml_buf_x1  Ideal, at VDD   Ideal, VDD - 60 mV  IDD at VDD, at -60 mV
 =======  =====================  ==============  ==================  =====================
--40 C    265.0                  280.4           198.9 *             0.646, 0.527 mA
-27 C     286.3                  302.3           221.6 *             0.649, 0.541 mA
-125 C    274.4                  287.7           217.9 *             0.628, 0.534 mA
+-40 C    263.0                  280.4           198.9 *             0.646, 0.527 mA
+27 C     284.1                  302.3           221.6 *             0.649, 0.541 mA
+125 C    271.4                  287.7           217.9 *             0.628, 0.534 mA
 =======  =====================  ==============  ==================  =====================
 
-cml_buf_x1 holds the clock high within 0.9 mV of VDD at the latch, and the latch then keeps at least 265.0 mV. A clock high 60 mV down cuts the latch current by 15 to 18 percent, and the PMOS loads turn that into 24 to 29 percent less swing. The largest swing, 441.7 mV at typical 27 C, is 2.22 times the smallest, against the band's 2.0, so no scaling of the loads meets both ends, as the study of section 8 found. Row swing_cml_lat_x1 stays open in signoff/pending, and finding P3 of the design review table (doc/design_review.rst) gives the case and the proposed change to the clock class.
+cml_buf_x1 holds the clock high within 2.5 mV of VDD at the latch at the slow corner, and the latch then keeps at least 263.0 mV. A clock high 60 mV down cuts the latch current by 15 to 18 percent, and the PMOS loads turn that into 24 to 29 percent less swing. The largest swing, 441.7 mV at typical 27 C, is 2.22 times the smallest. Finding P3 of the design review table (doc/design_review.rst) gives the case, which moved the clock class's high within 20 mV of VDD, and row swing_cml_lat_x1 stays open in signoff/pending.
 
 4 Headroom study of cml_lat_x1
 ==============================
@@ -186,20 +186,20 @@ J_tail         L        Least headroom      Copy at 0.3 V          Copy at 0.45 
 
 At 0.1 mA/um and minimum length the headroom falls below 190 mV at slow -40 C. Every plain diode copies 11 to 24 percent low at 0.3 V and 5 to 13 percent low at 0.45 V, because the diode's drain sits at its gate voltage (0.65 to 0.89 V) while the tail's sits lower. A longer device does not help at 125 C.
 
-The library therefore uses J_tail = 0.05 mA/um at L = 0.26 um with 1.0 um fingers, and cml_bias places its reference's drain about 0.27 V below the gate through an rppd resistor (2.7 kohm at res_typ). The reference then sits at the drain voltage of a typical tail, and the copy error of a tail at N = 10 on the extracted cml_bias is given below, from ``signoff sim signoff/vulpine.toml cml_bias_copy --corner typical --at temp=-40,27,125`` and ``--corner slow``.
+The library first used J_tail = 0.05 mA/um at L = 0.26 um with 1.0 um fingers and a reference's drain about 0.27 V under its gate, whose tails at 0.3 to 0.5 V copied within -9.2 and +5.2 percent after extraction. The clock driver of the speed study works its tails from about 0.25 to 0.5 V, and at that density only pairs too wide for speed keep both tails within 10 percent (section 8.4). The library therefore uses J_tail = 0.025 mA/um at L = 0.5 um with 2.0 um fingers, and cml_bias holds its reference's drain about 0.33 V under its gate through 6.25 um of rppd, drawn as two pieces. A lower density lets a tail saturate at a lower drain voltage, and the longer device copies with less slope. The copy error of a tail at N = 10 on the extracted cml_bias is given below, from ``signoff sim signoff/vulpine.toml cml_bias_copy --corner typical --at temp=-40,27,125`` and ``--corner slow``.
 
-=======  =====  ========  ========  ========  ========  ==========
-Corner   Temp   0.3 V     0.4 V     0.5 V     0.6 V     VBIAS
-=======  =====  ========  ========  ========  ========  ==========
-typical  -40 C  -5.9 %    -0.5 %    +3.6 %    +7.2 %    674.8 mV
-typical  27 C   -6.2 %    -0.1 %    +4.3 %    +8.0 %    668.0 mV
-typical  125 C  -7.6 %    +0.1 %    +5.2 %    +9.2 %    669.6 mV
-slow     -40 C  -7.0 %    -1.9 %    +2.0 %    +5.4 %    734.0 mV
-slow     27 C   -7.5 %    -1.7 %    +2.5 %    +6.0 %    728.5 mV
-slow     125 C  -9.2 %    -1.8 %    +3.1 %    +6.8 %    730.6 mV
-=======  =====  ========  ========  ========  ========  ==========
+=======  =====  ========  ========  ========  ========  ========  ========  ==========
+Corner   Temp   0.2 V     0.25 V    0.3 V     0.4 V     0.5 V     0.6 V     VBIAS
+=======  =====  ========  ========  ========  ========  ========  ========  ==========
+typical  -40 C  -3.0 %    +1.2 %    +4.0 %    +8.4 %    +12.2 %   +15.6 %   582.8 mV
+typical  27 C   -5.1 %    +1.0 %    +4.6 %    +9.3 %    +12.9 %   +16.1 %   585.6 mV
+typical  125 C  -10.5 %   -0.9 %    +5.2 %    +11.9 %   +15.9 %   +19.0 %   601.8 mV
+slow     -40 C  -4.2 %    -0.2 %    +2.6 %    +6.9 %    +10.6 %   +13.9 %   635.4 mV
+slow     27 C   -6.7 %    -0.8 %    +2.7 %    +7.3 %    +10.8 %   +13.9 %   638.3 mV
+slow     125 C  -12.7 %   -3.4 %    +2.5 %    +9.0 %    +12.9 %   +15.9 %   653.5 mV
+=======  =====  ========  ========  ========  ========  ========  ========  ==========
 
-A tail between 0.3 and 0.5 V copies within -9.2 and +5.2 percent at every condition, inside the -10 to 10 percent of row bias_copy. That row is judged inside cml_buf_x1, whose tails copy within -8.7 and +8.2 percent (section 7.4).
+A tail between 0.25 and 0.4 V copies within -3.4 and +11.9 percent, and the copy rises about 4 percent for every 0.1 V more on its drain. The extracted cell copies about one point higher than the study's schematic (section 8.4, +1.4 to +4.2 percent at 0.3 V), because its VBIAS sits up to 2 mV higher. Row bias_copy is judged inside cml_buf_x1. The drawn driver keeps the first stage of the earlier driver, whose first tail works near 0.5 V at typical, so it copies up to 17.8 percent high there (section 7.4). The driver that the speed study chose works its tails lower and copies within -9.3 and +7.8 percent at schematic level (section 8.5).
 
 6 cml_bias
 ==========
@@ -207,7 +207,7 @@ A tail between 0.3 and 0.5 V copies within -9.2 and +5.2 percent at every condit
 6.1 Function
 ------------
 
-cml_bias turns the reference current IREF (100 uA from the front end) into the bias rail VBIAS, from which every tail of the library copies its current at the tail density of section 5.3 (Towards a sub-2.5V, 100-Gb/s Serial Transceiver, slide Key design methodology ideas, which biases at constant current density to minimise PVT). IREF flows through a drain-shift resistor into the reference device, whose gate sits at the IREF port. An rppd filter resistor and a MOS capacitor carry that level onto the bias rail and keep the rail quiet at the clock rate (slide Modeling power/bias/GND distribution, local decoupling). No DC current flows in the filter, so VBIAS equals the reference's gate voltage. The cell contains no logic, and its bench stands in for the logic and arcs checks.
+cml_bias turns the reference current IREF (100 uA from the front end) into the bias rail VBIAS, from which every tail of the library copies its current at the tail density of section 5.3 (Towards a sub-2.5V, 100-Gb/s Serial Transceiver, slide Key design methodology ideas, which biases at constant current density to minimise PVT). IREF flows through a drain-shift resistor into the reference device, whose gate sits at the IREF port, so the reference's drain sits at the drain voltage where the tails of the clock driver work (section 5.3). An rppd filter resistor and a MOS capacitor carry that level onto the bias rail and keep the rail quiet at the clock rate (slide Modeling power/bias/GND distribution, local decoupling). No DC current flows in the filter, so VBIAS equals the reference's gate voltage. The cell contains no logic, and its bench stands in for the logic and arcs checks.
 
 The ports are listed below.
 
@@ -228,13 +228,13 @@ The devices are sized as below (cdl/cml_bias.cdl).
 =====================  ==============================  ========================================
 Device                 Size                            Note
 =====================  ==============================  ========================================
-Reference XMREF        2 x 1.0 um, L = 0.26 um         0.05 mA/um at 100 uA
-Drain shift XRSH       rppd, w 0.5 um, l 5.0 um        2.7 kohm at res_typ, 2.9 kohm at res_wcs
+Reference XMREF        2 x 2.0 um, L = 0.5 um          0.025 mA/um at 100 uA
+Drain shift XRSH1/2    two rppd, w 0.5 um, l 2.99 um   3.32 kohm at res_typ, 3.62 kohm at res_wcs
 Filter XRF             rppd, w 0.5 um, l 13.2 um       6.8 kohm at res_typ, drawn in three pieces
 MOS capacitor XMCAP    2 x 3.2 um, L = 2.2 um          162 to 172 fF at the rail's level
 =====================  ==============================  ========================================
 
-A tail of N x IREF is drawn as 2N fingers of 1.0 um at L = 0.26 um. The cell is 7.20 x 11.34 um (81.65 um2). It contains no NWell.
+A tail of N x IREF is drawn as 2N fingers of 2.0 um at L = 0.5 um. The two shift pieces have the resistance of one rppd of l = 6.25 um, the length that the speed study chose (section 8.4), because each piece adds its own heads. The reference lies beside the shift pieces under IREF, and the filter pieces above it. The cell is 7.20 x 11.34 um (81.65 um2). It contains no NWell.
 
 6.3 Figures
 -----------
@@ -244,15 +244,15 @@ The figures below come from ``signoff sim signoff/vulpine.toml cml_bias --corner
 =======  =====  ==========  ========  ========  ======
 Corner   Temp   Headroom    VBIAS     IREF      IDD
 =======  =====  ==========  ========  ========  ======
-typical  -40 C  525.2 mV    674.8 mV  100 uA    0 mA
-typical  27 C   532.0 mV    668.0 mV  100 uA    0 mA
-typical  125 C  530.4 mV    669.6 mV  100 uA    0 mA
-slow     -40 C  346.0 mV    734.0 mV  100 uA    0 mA
-slow     27 C   351.5 mV    728.5 mV  100 uA    0 mA
-slow     125 C  349.4 mV    730.6 mV  100 uA    0 mA
+typical  -40 C  617.2 mV    582.8 mV  100 uA    0 mA
+typical  27 C   614.4 mV    585.6 mV  100 uA    0 mA
+typical  125 C  598.2 mV    601.8 mV  100 uA    0 mA
+slow     -40 C  444.6 mV    635.4 mV  100 uA    0 mA
+slow     27 C   441.7 mV    638.3 mV  100 uA    0 mA
+slow     125 C  426.5 mV    653.5 mV  100 uA    0 mA
 =======  =====  ==========  ========  ========  ======
 
-The limits are at least 190 mV of headroom (row bias_headroom) and at most 0.2 mA of supply current (row current_cml_bias), and both are met at every condition. The supply current is zero because no device of the cell connects to VDD.
+The limits are at least 190 mV of headroom (row bias_headroom) and at most 0.2 mA of supply current (row current_cml_bias), and both are met at every condition. The supply current is zero because no device of the cell connects to VDD. The lower tail density leaves the IREF source 68 to 99 mV more compliance at each condition than the cml_bias of 0.05 mA/um did.
 
 7 cml_buf_x1
 ============
@@ -262,7 +262,7 @@ The limits are at least 190 mV of headroom (row bias_headroom) and at most 0.2 m
 
 cml_buf_x1 turns the data class into the clock class with two DC-coupled stages, each a pair with rppd loads from VDD and a tail from VBIAS. The second stage's on device runs in triode at the low output, so its tail node sits just below that low level, and the off device sees a gate about one first-stage swing below VDD. The window between a high level within 60 mV of VDD, a swing of 650 to 800 mV and a second tail that still copies within 10 percent is narrow (design review, findings 10, 15 and 17).
 
-The window was mapped at schematic level with the devices of cdl/cml_buf_x1.cdl (first pair 24 x 2.0 um, first tail 5 x IREF, second pair 10 x 3.0 um, second tail 8 x IREF) around the extracted cml_bias, by ``signoff sim signoff/vulpine.toml cml_buf_x1_window --corner typical --at temp=-40,27,125`` and ``--corner slow`` (bench/decks/cml_buf_x1_window.sp, DC operating points). The first-stage load (rppd, w 0.5 um, length l1) sets the first-stage swing, and the second-stage load (rppd, w 1.0 um, length l2) sets the clock swing. Each point was run with the input at the floor of the data class (250 mV, high at VDD - 60 mV) and at its top (500 mV, high at VDD). The table gives, over both corners, the three temperatures and both inputs, the range of the first-stage swing, the largest drop of the high output below VDD, the range of the clock swing, the largest share of the second tail in the off device, the least share of the first tail moved by the 250 mV input, and the range of each tail's error against N x IREF.
+The window was mapped before the speed study moved the tail density (section 8.4), with the earlier tails of 1.0 um fingers at L = 0.26 um beside the cml_bias of 0.05 mA/um, and has not been mapped again on the present tails. It was mapped at schematic level with the devices of cdl/cml_buf_x1.cdl (first pair 24 x 2.0 um, first tail 5 x IREF, second pair 10 x 3.0 um, second tail 8 x IREF) around the extracted cml_bias, by ``signoff sim signoff/vulpine.toml cml_buf_x1_window --corner typical --at temp=-40,27,125`` and ``--corner slow`` (bench/decks/cml_buf_x1_window.sp, DC operating points). The first-stage load (rppd, w 0.5 um, length l1) sets the first-stage swing, and the second-stage load (rppd, w 1.0 um, length l2) sets the clock swing. Each point was run with the input at the floor of the data class (250 mV, high at VDD - 60 mV) and at its top (500 mV, high at VDD). The table gives, over both corners, the three temperatures and both inputs, the range of the first-stage swing, the largest drop of the high output below VDD, the range of the clock swing, the largest share of the second tail in the off device, the least share of the first tail moved by the 250 mV input, and the range of each tail's error against N x IREF.
 
 =====  =====  ===========  ========  ==========  =========  ==========  ==============  ==============
 l1     l2     First swing  High      Clock       Off share  First tail  First tail      Second tail
@@ -281,7 +281,7 @@ l1     l2     First swing  High      Clock       Off share  First tail  First ta
 
 A small first-stage swing leaves the second stage's off device conducting, which pulls the high output down and spreads the clock swing over the corners. A large one pushes the first pair toward triode, so a 250 mV input moves less than 95 percent of the first tail at typical 125 C. A long second-stage load raises the swing but lowers the second tail node, which copies low at the slow corner. The driver uses l1 = 1.6 um (0.95 kohm at res_typ) and l2 = 3.0 um (0.84 kohm), the middle of the table. Every figure then lies inside its limit, with the least margin on the first tail at typical 125 C (+8.5 percent against 10) and on the moved share at typical 125 C (95.8 against 95 percent). The reference's drain shift in cml_bias was chosen in the same study, so that both tails fit (section 5.3).
 
-The window closes at 8 GHz. With the rated load the drawn driver gives only 193 to 290 mV of swing there (section 7.5), because each stage's load resistance and the next stage's gate capacitance limit its bandwidth to a few GHz. A swing near the clock class at 8 GHz needs each stage's bandwidth well above 8 GHz, which at these gate loads takes several times the current that the driver's 1.5 mA budget allows. Row div2_high, which needs a divider to divide an 8 GHz clock from this driver, is therefore at risk.
+The window closes at 8 GHz. With the rated load the drawn driver gives only 218 to 324 mV of swing there (section 7.5), because each stage's load resistance and the next stage's gate capacitance limit its bandwidth to a few GHz. A swing near the clock class at 8 GHz needs each stage's bandwidth well above 8 GHz, which at these gate loads takes several times the current that the driver's 1.5 mA budget allows. Row div2_high, which needs a divider to divide an 8 GHz clock from this driver, is therefore at risk.
 
 7.2 Function
 ------------
@@ -312,13 +312,13 @@ Device                      Size                         Note
 ==========================  ===========================  ==========================================
 First pair XM1P, XM1N       24 x 2.0 um, L = 0.13 um     0.010 mA/um with the whole tail
 First loads XR1P, XR1N      rppd, w 0.5 um, l 1.6 um     0.95 kohm at res_typ
-First tail XT1              10 x 1.0 um, L = 0.26 um     5 x IREF
+First tail XT1              10 x 2.0 um, L = 0.5 um      5 x IREF
 Second pair XM2P, XM2N      10 x 3.0 um, L = 0.13 um     on device in triode at the low output
-Second loads XR2P, XR2N     rppd, w 1.0 um, l 3.0 um     0.84 kohm at res_typ, drawn along y
-Second tail XT2             16 x 1.0 um, L = 0.26 um     8 x IREF
+Second loads XR2P, XR2N     rppd, w 1.0 um, l 3.0 um     0.84 kohm at res_typ, drawn along x
+Second tail XT2             16 x 2.0 um, L = 0.5 um      8 x IREF
 ==========================  ===========================  ==========================================
 
-The cell is 26.40 x 11.34 um (299.38 um2). A first sizing, with a 16-finger first pair, a 12-finger second pair and tails of 4 and 9 x IREF, was drawn and simulated at schematic level. Its first stage settled with a time constant near 100 ps, because the second pair's gates loaded it, so at 1 GHz its outputs were still moving at the end of each half period, and its first tail copied up to 10.3 percent high at typical 125 C. The second pair was narrowed to 10 fingers, the first pair widened to 24 and the tails set to 5 and 8 x IREF.
+The cell is 27.36 x 11.34 um (310.26 um2). Its tails follow the reference of cml_bias at the tail density of section 5.3, and the taller tails push the second loads to lie along x above the output buses, the first loads under the VDD rail, whose inner edge is cut back over them. A first sizing, with a 16-finger first pair, a 12-finger second pair and tails of 4 and 9 x IREF, was drawn and simulated at schematic level. Its first stage settled with a time constant near 100 ps, because the second pair's gates loaded it, so at 1 GHz its outputs were still moving at the end of each half period, and its first tail copied up to 10.3 percent high at typical 125 C. The second pair was narrowed to 10 fingers, the first pair widened to 24 and the tails set to 5 and 8 x IREF.
 
 7.4 Levels, current and delay
 -----------------------------
@@ -328,34 +328,34 @@ The figures below come from ``signoff sim signoff/vulpine.toml cml_buf_x1 --corn
 =======  =====  ===============  ========  =======  ===============  ========  ========  ===========  =========
 Corner   Temp   Swing            VOH drop  IDD      Delay rise/fall  Tail 1    Tail 2    Share moved  Off share
 =======  =====  ===============  ========  =======  ===============  ========  ========  ===========  =========
-typical  -40 C  673.6-675.4 mV   1.6 mV    1.30 mA  113 / 112 ps     +4.1 %    +0.2 %    99.4 %       0.004 %
-typical  27 C   679.5-681.2 mV   1.8 mV    1.32 mA  112 / 111 ps     +5.8 %    +1.1 %    98.5 %       0.039 %
-typical  125 C  678.9-685.4 mV   6.2 mV    1.35 mA  111 / 109 ps     +8.2 %    +1.6 %    95.6 %       0.637 %
-slow     -40 C  677.5-679.6 mV   2.0 mV    1.19 mA  121 / 120 ps     -5.5 %    -7.6 %    99.7 %       0.000 %
-slow     27 C   679.7-681.5 mV   2.0 mV    1.20 mA  120 / 119 ps     -4.3 %    -7.6 %    99.2 %       0.008 %
-slow     125 C  675.4-679.4 mV   3.2 mV    1.21 mA  120 / 118 ps     -2.6 %    -8.7 %    97.1 %       0.165 %
+typical  -40 C  724.7-726.3 mV   3.5 mV    1.41 mA  111 / 110 ps     +12.5 % * +7.9 %    99.3 %       0.003 %
+typical  27 C   731.0-732.7 mV   3.7 mV    1.43 mA  110 / 109 ps     +13.9 % * +8.8 %    98.1 %       0.042 %
+typical  125 C  735.5-744.9 mV   10.9 mV   1.48 mA  107 / 107 ps     +17.8 % * +10.8 % * 94.4 % *     0.866 %
+slow     -40 C  736.0-738.3 mV   3.9 mV    1.29 mA  119 / 118 ps     +5.5 %    +0.4 %    99.7 %       0.000 %
+slow     27 C   736.9-738.8 mV   3.9 mV    1.30 mA  118 / 117 ps     +6.7 %    +0.4 %    98.9 %       0.006 %
+slow     125 C  730.5-735.1 mV   4.9 mV    1.32 mA  116 / 115 ps     +9.7 %    -1.3 %    96.2 %       0.154 %
 =======  =====  ===============  ========  =======  ===============  ========  ========  ===========  =========
 
-The limits are 650 to 800 mV of swing (row swing_cml_buf_x1), at most 60 mV of VOH drop (voh_cml_buf_x1), at most 1.5 mA (current_cml_buf_x1), -10 to 10 percent for both tails (bias_copy) and at least 95 percent of the first tail moved (buf_input_share, the target of section 3.1 of the architecture, kept in signoff/vulpine.toml). All are met at every condition, with the least margin on the second tail at slow 125 C and on the share at typical 125 C.
+The limits are 650 to 800 mV of swing (row swing_cml_buf_x1), at most 20 mV of VOH drop (voh_cml_buf_x1), at most 1.5 mA (current_cml_buf_x1), -10 to 10 percent for both tails (bias_copy) and at least 95 percent of the first tail moved (buf_input_share, the target of section 3.1 of the architecture, kept in signoff/vulpine.toml). Values outside them are marked with an asterisk. Swing, VOH drop and current are met at every condition, the current with 24 uA to spare at typical 125 C. On the cml_bias of section 6 the first tail, which works near 0.5 V at typical, copies 12.5 to 17.8 percent high there, and the larger first-stage current leaves the 250 mV input moving only 94.4 percent of it at typical 125 C, so bias_copy and buf_input_share miss at typical. Before the tail density moved, the same driver copied within -8.7 and +8.2 percent and moved at least 95.6 percent. The driver is to be redrawn as the speed study chose (section 8.5).
 
 7.5 Levels at 8 GHz
 -------------------
 
-The same runs drive the input at 8 GHz, once at the floor of the data class (250 mV, high at VDD - 60 mV) and once at its top (500 mV, high at VDD), and report the outputs' peaks over the last four periods. All levels are given below VDD: the high, the low and the level at which YP and YN cross.
+The same runs drive the input at 8 GHz for 24 periods, once at the floor of the data class (250 mV, high at VDD - 60 mV) and once at its top (500 mV, high at VDD), and report the outputs' peaks over the last four periods. All levels are given below VDD: the high, the low and the level at which YP and YN cross.
 
 =======  =====  =================================  =================================
 Corner   Temp   Floor input: swing, high, low,     Top input: swing, high, low,
                 crossing                           crossing
 =======  =====  =================================  =================================
-typical  -40 C  231, 204, 435, 318 mV              290, 179, 469, 315 mV
-typical  27 C   225, 215, 439, 325 mV              285, 190, 474, 323 mV
-typical  125 C  207, 237, 443, 338 mV              270, 210, 479, 336 mV
-slow     -40 C  220, 193, 413, 299 mV              277, 170, 447, 296 mV
-slow     27 C   212, 203, 415, 305 mV              270, 180, 449, 302 mV
-slow     125 C  193, 222, 415, 315 mV              252, 197, 450, 312 mV
+typical  -40 C  259, 220, 479, 347 mV              324, 193, 517, 344 mV
+typical  27 C   252, 233, 485, 357 mV              319, 206, 524, 354 mV
+typical  125 C  234, 261, 495, 376 mV              305, 231, 537, 374 mV
+slow     -40 C  250, 209, 460, 327 mV              314, 185, 499, 324 mV
+slow     27 C   240, 219, 459, 332 mV              305, 194, 499, 329 mV
+slow     125 C  218, 237, 455, 341 mV              286, 211, 497, 338 mV
 =======  =====  =================================  =================================
 
-At 8 GHz the driver gives 193 to 290 mV of swing, a third to a half of the clock class, and its high level sits 170 to 237 mV below VDD. The edges are symmetric: the outputs cross within 13 mV of the middle of their levels, on its high side, so the two phases never sit low together (design review, finding 16). The shortfall is the driver's bandwidth, as section 7.1 describes. Whether a tail-less divider still divides with such a clock is the question of row div2_high, which comes with cml_div2_x1.
+At 8 GHz the driver gives 218 to 324 mV of swing, a third to a half of the clock class, and its high level sits 185 to 261 mV below VDD. The edges are symmetric: the outputs cross within 18 mV of the middle of their levels, on its high side, so the two phases never sit low together (design review, finding 16). The shortfall is the driver's bandwidth, as section 7.1 describes. Whether a tail-less divider still divides with such a clock is the question of row div2_high, which comes with cml_div2_x1.
 
 7.6 Driven by the latch
 -----------------------
@@ -365,73 +365,161 @@ bench/decks/cml_lat_x1_drives_buf.sp drives cml_buf_x1 from the extracted cml_la
 =======  =====  ==============  =============
 Corner   Temp   Share moved     Latch swing
 =======  =====  ==============  =============
-typical  -40 C  99.82 %         293.6 mV
-typical  27 C   99.66 %         313.5 mV
-typical  125 C  97.86 %         298.8 mV
-slow     -40 C  98.15 %         200.9 mV
-slow     27 C   97.85 %         223.3 mV
-slow     125 C  93.69 % *       218.0 mV
+typical  -40 C  99.62 %         293.6 mV
+typical  27 C   99.43 %         313.5 mV
+typical  125 C  96.74 %         298.8 mV
+slow     -40 C  97.50 %         200.9 mV
+slow     27 C   97.12 %         223.3 mV
+slow     125 C  91.94 % *       218.0 mV
 =======  =====  ==============  =============
 
-The limit is 95 percent (row lat_drives_buf, kept in signoff/vulpine.toml like buf_input_share), and the value marked with an asterisk misses it. At the slow corner the latch gives only 201 to 223 mV in this condition, below the 250 mV floor of the data class (section 3.3). At 125 C, where the driver's first pair needs the most input, that moves 93.7 percent of the first tail, while an ideal 250 mV input moves 97.1 percent (section 7.4). The miss is listed in signoff/pending as vulpine:spec:lat_drives_buf and follows from the latch's swing miss.
+The limit is 95 percent (row lat_drives_buf, kept in signoff/vulpine.toml like buf_input_share), and the value marked with an asterisk misses it. At the slow corner the latch gives only 201 to 223 mV in this condition, below the 250 mV floor of the earlier data class (section 3.3). At 125 C, where the driver's first pair needs the most input, that moves 91.9 percent of the first tail, while an ideal 250 mV input moves 96.2 percent (section 7.4). The first tail now copies 9.7 percent high there (section 7.4), which pushes the first pair further toward triode than before the tail density moved, when the share was 93.7 percent. The miss is listed in signoff/pending as vulpine:spec:lat_drives_buf and follows from the latch's swing miss.
 
-8 Latch study for the clock class
-=================================
+8 Speed study
+=============
 
 8.1 Method
 ----------
 
-The tail-less latch was sized again for the clock class of 650 to 800 mV with loads that track the NMOS current: a sg13_lv_pmos with its gate on VSS beside an rppd, or alone. The study ran at schematic level with bench/lat_study.tcl, in two parts:
+The latch, the divider and the clock driver were sized together for the data class of 500 to 900 mV and the clock class of 650 to 800 mV with its high within 20 mV of VDD. The study runs schematic decks with bench/speed_study.tcl (README, section 5) on the kit's tt and ss models. Every MOS device carries junction areas of 0.19 um times its finger width on drain and source and perimeters of the finger width plus 0.38 um, and every net that is no supply carries a grounded wiring capacitance of 4 fF plus 0.2 fF per um of the width of the devices whose gate, drain or source touches it. Each clock phase between driver and divider carries 10 fF more. These values were measured on the extracted cml_div2_x1 of section 9. The divider is clocked through the driver, with cml_bias, from a differential sine of 500 mV with its high 60 mV below VDD, and each divider output carries the input of a second driver of the same sizing, whose outputs carry a divider's clock pair, as in the divide-by-8 demonstrator. A rate counts as divided as in section 9.3, with at least 250 mV of swing in each of the last 16 output periods.
 
-- ``tclsh bench/lat_study.tcl levels -j 3 CANDIDATE ...`` gives the levels at both corners and -40, 27 and 125 C. The clock is ideal, high at VDD or VDD - 60 mV with a swing of 650 or 800 mV, and the data high at VDD or VDD - 60 mV with a swing of 250 or 500 mV, so every figure is the worst of 16 conditions. Levels are taken transparent, in hold and in hold against opposing data.
-- ``tclsh bench/lat_study.tcl divider -j 3 -corner slow -temp 125 CANDIDATE ...`` runs a two-latch divider at 8 GHz at ss, 1.08 V and 125 C, clocked by an ideal 650 mV sine, by a 650 mV trapezoid with 25 ps edges, and by the schematic of cml_buf_x1 with cml_bias, driven by a 250 mV and a 500 mV data-class sine. A rate counts as divided when the last 16 output periods run at exactly half the input with at least 250 mV of swing on both outputs.
+Candidates are named by their sizes. ck7.52-d9-q8-p4.5-r7 is a latch with clock devices of 7.52 um, a tracking pair of 9 um and a quad of 8 um, all of fingers of at most 1 um and L = 0.13 um, and loads of a 4.5 um sg13_lv_pmos beside an rppd of w 1 um and l 7 um. p8-t3.5-r7.45+p16-t9.5-r2.48 is a two-stage driver whose first stage has a pair of 8 um, a tail of 3.5 x IREF and rppd loads of w 1 um and l 7.45 um, and whose second stage has a pair of 16 um, a tail of 9.5 x IREF and loads of l 2.48 um. j0.025-s2.99-n2-l0.5 is a cml_bias whose reference runs at 0.025 mA/um with L = 0.5 um and fingers of 2 um, its drain held down through two rppd pieces of w 0.5 um and l 2.99 um. Every tail has the reference's finger and length.
 
-A candidate is named by its device widths. ck3.5-d40-q40-p7-r5, for example, has clock devices of 3.5 um, tracking and quad devices of 40 um each, and loads of a 7 um PMOS (L = 0.13 um) beside an rppd of w 0.5 um and l 5 um. The loop gain is the gain of the quad around its broken loop in hold at 1 MHz, which equals gm of a quad device over the sum of the load, quad and tracking-device conductances. It must exceed one, or the latch loses its state.
+8.2 Calibration
+---------------
 
-8.2 Candidates
---------------
+The study's deck of the cells of section 9 (bench/speed_calibration.cdl, the schematics that were drawn and extracted there) was searched for its dividing range as bench/char.tcl searches it, with the 250 mV drive and no load on the outputs that the extracted runs had, by ``tclsh bench/speed_study.tcl calibrate``. The table sets its upper edges beside those of the extracted divider (section 9.4).
 
-The table gives the worst figure of each candidate over both corners and the three temperatures. The share is the on side's share of the tracking pair's current with 250 mV data at the slow corner, and the density is that of the on clock device at typical 27 C.
+=================  ===============  ===============  ======
+Condition          Extracted        Study            Error
+=================  ===============  ===============  ======
+slow, 125 C        1.19 GHz         1.079 GHz        -9.3 %
+typical, 27 C      2.83 GHz         2.567 GHz        -9.3 %
+=================  ===============  ===============  ======
 
-=============================  ==============  ========  ========  =======  =====  =======  ===========
-Candidate                      Swing           VOH drop  Hold      IDD      Gain   Share    Density
-                                                         drop
-=============================  ==============  ========  ========  =======  =====  =======  ===========
-ck3.5-d40-q40-p7-r5            230.6-492.1 mV  25.5 mV   23.6 mV   1.30 mA  1.39   96.7 %   0.352 mA/um
-ck3.5-d48-q40-p7.5-r8          230.7-493.9 mV  21.9 mV   23.2 mV   1.31 mA  1.38   97.3 %   0.355 mA/um
-ck4-d40-q32-p8-r4              229.5-488.6 mV  28.2 mV   26.1 mV   1.50 mA  1.25   96.2 %   0.353 mA/um
-ck3.5-d40-q40-p7-r6            238.4-512.6 mV  26.7 mV   23.6 mV   1.30 mA  1.43   96.6 %   0.352 mA/um
-ck3.5-d40-q32-p8               237.5-517.5 mV  25.8 mV   23.4 mV   1.30 mA  1.34   96.5 %   0.351 mA/um
-ck4-d32-q24-p8                 293.4-659.5 mV  44.3 mV   26.2 mV   1.47 mA  1.40   93.9 %   0.342 mA/um
-ck3.5-d16-q16-p7               253.7-580.9 mV  50.4 mV   27.4 mV   1.22 mA  1.25   91.2 %   0.326 mA/um
-ck3.5-d40-q32-p10              97.7-347.0 mV   39.0 mV   48.2 mV   1.31 mA  1.04   97.2 %   0.354 mA/um
-ck4-d12-q8-p6                  381.1-809.8 mV  99.1 mV   37.3 mV   1.32 mA  1.27   84.6 %   0.295 mA/um
-=============================  ==============  ========  ========  =======  =====  =======  ===========
+Both edges lie within the 10 percent asked of the study, on the slow side, so the study's rates are expected to read about 9 percent under those of the drawn cells. tests/speed_study.test (kit-calibration) checks that the calibration's cells divide 10 percent under each extracted edge and fail 10 percent over it.
 
-The limits are 250 to 500 mV of swing, at most 60 mV of VOH drop and of hold drop, at most 1.5 mA and at least 95 percent of share. A PMOS load one step wider than the in-band ones, or a quad of 16 um or less, brings the loop gain to about one, and ck3.5-d40-q32-p10 loses its held state in four conditions (design review, finding 19).
+8.3 Latch
+---------
 
-No candidate fits the swing band at both ends. The smallest and largest swings of every in-band candidate differ by 2.13 to 2.18 times, against the band's 2.0. A clock high 60 mV below VDD cuts the latch current by 13 to 18 percent, and the PMOS, whose resistance grows with its drop, turns that into 23 to 31 percent of swing. The PMOS follows only about 1.3 times of the 1.8 times by which the current changes between typical 27 C and slow -40 C. With the clock high held within 20 mV of VDD, ck3.5-d40-q40-p7-r5 gives 280.8 to 492.1 mV and meets every figure, and cml_buf_x1 holds its high within 6.2 mV of VDD (section 7.4).
+The latch's levels were judged at both corners and -40, 27 and 125 C, with the clock and the data at every extreme of their classes (clock high at VDD or VDD - 20 mV, swing 650 or 800 mV, data high at VDD or VDD - 60 mV, swing 500 or 900 mV), transparent, in hold and in hold against opposing data, by ``tclsh bench/speed_study.tcl levels CANDIDATE``. The loop gain is that of section 4's headroom study, the quad's gain with its load around the broken loop in hold at 1 MHz. The two starting points of the design review (findings 27 to 32) miss, as the table below gives (worst over every condition, misses marked with an asterisk).
 
-8.3 Divider at 8 GHz
---------------------
+=====================  ================  ========  =========  ========  =====
+Candidate              Swing             VOH drop  Hold drop  IDD       Gain
+=====================  ================  ========  =========  ========  =====
+ck8-d12-q8-p2-r2.6     492.3-883.4 mV *  61.4 mV *  80.0 mV *  1.660 mA *  1.33
+ck7-d12-q10-p2-r3      562.3-887.3 mV    57.7 mV   65.4 mV *  1.512 mA *  1.58
+ck7.52-d9-q8-p4.5-r7   567.8-878.7 mV    50.4 mV   56.0 mV    1.448 mA    1.49
+=====================  ================  ========  =========  ========  =====
 
-The divider runs of the best candidates and of the smallest one that divides are given below, at ss, 1.08 V and 125 C, with the least output swing over the last 16 output periods.
+The limits are those of section 3.3 in the new class: 500 to 900 mV of swing, at most 60 mV of VOH drop and of hold drop, and at most 1.5 mA. The hold drop is worst at typical 125 C, where the off clock device carries 10.6 percent of the current, and the current at typical -40 C. The grid ``tclsh bench/speed_study.tcl levels ck6,6.5,7,7.5,8-d8,9,10,11,12-q8,9,10-p3,3.5,4,4.5-r4,5,6,7`` gave 235 of its 1200 sizings that meet every level row at every condition. A wider PMOS beside a longer rppd holds the high nearer VDD at a small drop while keeping the swing at a large one, and so lowers the hold drop.
 
-=====================  ==================  ==================  ==================  ==================
-Candidate              Ideal 650 mV sine   650 mV trapezoid    cml_buf_x1, 250 mV  cml_buf_x1, 500 mV
-=====================  ==================  ==================  ==================  ==================
-ck3.5-d40-q40-p7-r5    no, 43 mV           no, 46 mV           no, 12 mV           no, 17 mV
-ck3.5-d48-q40-p7.5-r8  no, 39 mV           no, 43 mV           no, 11 mV           no, 15 mV
-ck3.5-d40-q32-p8       no, 45 mV           no, 48 mV           no, 13 mV           no, 17 mV
-ck4-d12-q8-p6          yes, 257 mV         yes, 334 mV         no, 23 mV           no, 31 mV
-=====================  ==================  ==================  ==================  ==================
+The 235 were then run as dividers at 7 and 7.5 GHz at slow 125 C with the chosen driver and bias (``tclsh bench/speed_study.tcl divider -rate 7e9,7.5e9 LATCH ... p8-t3.5-r7.45+p16-t9.5-r2.48``). 61 divide at 7 GHz and 6 at 7.5 GHz. Larger clock devices with narrow tracking pairs and quads divide fastest. The best, ck8-d9-q8-p4.5-r7, keeps 335.7 mV at 7 GHz and 278.4 mV at 7.5 GHz, but its hold drop (59.6 mV), largest swing (895.4 mV) and VOH drop (56.9 mV) lie within 5 mV of their limits. ck7.52-d9-q8-p4.5-r7 keeps 307.7 and 252.9 mV with margins of 4.0 mV on the hold drop, 9.6 mV on the VOH drop, 21.3 mV on the largest swing and 52 uA on the current, and was chosen for them. Its levels at each condition are given below.
 
-No candidate inside the band divides at 8 GHz with any clock. The wide devices that the data share and the loop gain need make the outputs too slow, as finding 19 found. Only small sizings far out of the band divide, and only with an ideal clock, because cml_buf_x1 gives a clock of 173 to 251 mV at 8 GHz. ck3.5-d40-q40-p7-r5 divides at 2 GHz with the ideal sine and at 2 and 3 GHz with the trapezoid.
+=======  =====  ================  ========  =========  ========  =====  =========
+Corner   Temp   Swing             VOH drop  Hold drop  IDD       Gain   Off share
+=======  =====  ================  ========  =========  ========  =====  =========
+typical  -40 C  776.0-872.6 mV    19.3 mV   14.6 mV    1.448 mA  1.79   3.2 %
+typical  27 C   771.0-878.7 mV    32.4 mV   27.2 mV    1.430 mA  1.76   5.7 %
+typical  125 C  661.0-848.5 mV    50.4 mV   56.0 mV    1.404 mA  1.53   10.6 %
+slow     -40 C  567.8-709.2 mV    0.4 mV    0.1 mV     0.860 mA  1.69   0.0 %
+slow     27 C   607.9-726.6 mV    2.0 mV    1.0 mV     0.852 mA  1.69   0.3 %
+slow     125 C  578.7-689.3 mV    7.7 mV    6.7 mV     0.832 mA  1.49   1.6 %
+=======  =====  ================  ========  =========  ========  =====  =========
 
-8.4 Choice
+8.4 Bias and tail density
+-------------------------
+
+A tail of 10 x IREF was set beside each candidate cml_bias at drain voltages from 0.1 to 0.6 V by ``tclsh bench/speed_study.tcl copy BIAS ...``. The table gives the range of its copy error over both corners and three temperatures at the drain voltages where the driver's tails work, and the least headroom left to the IREF source. The first row is the cml_bias of section 6 before this study, with 1 um fingers at L = 0.26 um.
+
+=========================  ===============  ===============  ===============  ===============  ========
+Bias                       0.2 V            0.3 V            0.4 V            0.5 V            Headroom
+=========================  ===============  ===============  ===============  ===============  ========
+j0.05-s5-l0.26-f1          -22.7 to -14.9 %  -9.2 to -5.7 %  -1.8 to +0.1 %   +2.1 to +5.2 %   346 mV
+j0.05-s7-l0.26-f1          -18.1 to -10.8 %  -3.2 to -0.7 %  +2.9 to +7.4 %   +7.0 to +13.0 %  334 mV
+j0.025-s6                  -7.7 to -5.1 %    +0.5 to +7.6 %  +6.3 to +15.0 %  +11.2 to +20.5 %  441 mV
+j0.025-s6.25-l0.5          -13.3 to -4.2 %   +1.4 to +4.2 %  +5.6 to +10.8 %  +9.3 to +14.7 %  428 mV
+=========================  ===============  ===============  ===============  ===============  ========
+
+A lower density lets a tail saturate at a lower drain voltage, and a longer tail copies with less slope. The driver's tails sit from about 0.25 V (the second tail at slow 125 C) to 0.5 V (the first tail at typical), so the window of the driver decides. Each bias was run with the driver grid ``tclsh bench/speed_study.tcl driver -bias BIAS p8,10,12-t3.5,4,4.5-v0.65,0.73+p16,20,24-t9,9.5,10-v0.66,0.68``, 324 drivers whose loads give a first-stage swing of 0.65 or 0.73 V and an output swing of 0.66 or 0.68 V, judged at the four extremes of the data class (500 and 900 mV, high at VDD and VDD - 60 mV) for the clock class's levels, both tails within 10 percent, at least 95 percent of the first tail moved and at most 1.5 mA. The drivers that passed were run at 7 GHz at slow 125 C with the chosen latch.
+
+=========================  =================  ====================  =====================
+Bias                       Drivers that pass  Divide 7 GHz          Best swing at 7 GHz
+=========================  =================  ====================  =====================
+j0.05-s5-l0.26-f1          0 of 324           none to run           none
+j0.05-s7-l0.26-f1          74 of 324          5 of 74               264.2 mV
+j0.025-s6                  5 of 324           not run               not run
+j0.025-s6-l0.5             209 of 324         not run               not run
+j0.025-s6.25-l0.5          137 of 324         70 of 137             313.6 mV
+j0.025-s6.5-l0.5           38 of 324          not run               not run
+=========================  =================  ====================  =====================
+
+At 0.05 mA/um only drivers with first pairs of 10 and 12 um and second pairs of 20 and 24 um copy within 10 percent, and they load the divider more. The lower density at L = 0.5 um passes pairs of 8 and 16 um, which divide about 50 mV better at 7 GHz. The library therefore takes J_tail = 0.025 mA/um at L = 0.5 um with 2 um fingers, and cml_bias holds its reference's drain down through 6.25 um of rppd, which centres the chosen driver's copy error (-9.3 to +7.8 percent). It is drawn as two pieces of 2.99 um, whose four heads give the resistance of one 6.25 um piece (3.31 kohm at res_typ). The headroom left to IREF is at least 428 mV, against the 190 mV of row bias_headroom.
+
+8.5 Clock driver
+----------------
+
+A one-stage driver was run at the chosen bias's density with pairs of 6 to 24 um and a 1.3 mA tail, by ``tclsh bench/speed_study.tcl driver -bias j0.025-s6 p6,8,12,16,24-t13-v0.73``. None meets the clock class. With the 500 mV input high 60 mV below VDD its off device conducts at typical 125 C, so the high falls 34 to 55 mV below VDD against 20 mV, and pairs under 24 um copy 12 to 45 percent low at slow. The driver therefore keeps two stages, p8-t3.5-r7.45+p16-t9.5-r2.48. Its DC figures are given below, from ``tclsh bench/speed_study.tcl driver p8-t3.5-r7.45+p16-t9.5-r2.48``, each the worst of the four input extremes.
+
+=======  =====  ==============  ========  ===============  ===========  ========  ========
+Corner   Temp   Swing           VOH drop  Tail error       Share moved  IDD       Headroom
+=======  =====  ==============  ========  ===============  ===========  ========  ========
+typical  -40 C  698.2-698.3 mV  0.0 mV    +3.7 to +5.1 %   100.0 %      1.358 mA  618.9 mV
+typical  27 C   707.2-707.4 mV  0.0 mV    +4.9 to +6.1 %   99.8 %       1.371 mA  616.3 mV
+typical  125 C  719.9-722.3 mV  0.1 mV    +6.1 to +7.8 %   98.1 %       1.388 mA  600.7 mV
+slow     -40 C  691.2-691.3 mV  0.0 mV    -6.6 to -3.5 %   100.0 %      1.237 mA  446.1 mV
+slow     27 C   688.8-689.0 mV  0.0 mV    -7.2 to -4.0 %   100.0 %      1.230 mA  443.5 mV
+slow     125 C  676.6-678.3 mV  0.0 mV    -9.3 to -6.1 %   99.5 %       1.199 mA  428.8 mV
+=======  =====  ==============  ========  ===============  ===========  ========  ========
+
+At speed the clock's high level matters more than its swing. The driver's output sits at VDD minus half its DC swing on average, and at 7 GHz its swing shrinks around that level, so at 7 GHz the clock high falls 157 mV below VDD and the tail-less divider loses current. A DC swing near the class's floor keeps the clock high nearest VDD at speed, which is why the grid's output swings lie at 0.66 and 0.68 V.
+
+8.6 Divider
+-----------
+
+The chosen latch, driver and bias were run as the divider of section 8.1 by ``tclsh bench/speed_study.tcl divider -rate 6e9,7e9,7.5e9,8e9 ck7.52-d9-q8-p4.5-r7 p8-t3.5-r7.45+p16-t9.5-r2.48`` at slow 125 C. The clock is the one that the driver delivers at the divider, and the swing the least output swing over the last 16 output periods.
+
+=======  =======  ============  ===========  ===================  =============
+Rate     Divides  Output swing  Clock swing  Clock high below VDD  Divider IDD
+=======  =======  ============  ===========  ===================  =============
+6 GHz    yes      379.7 mV      222.1 mV     141.5 mV             1.732 mA
+7 GHz    yes      307.7 mV      183.3 mV     156.7 mV             1.719 mA
+7.5 GHz  yes      252.9 mV      166.2 mV     163.8 mV             1.708 mA
+8 GHz    no       98.3 mV       152.1 mV     169.5 mV             1.698 mA
+=======  =======  ============  ===========  ===================  =============
+
+With an ideal 650 mV sine clock, high at VDD, the same loaded divider divides 8 GHz with 262.6 mV (``-ideal``), so the driver's bandwidth, not the latch, stops it at 8 GHz. The starting latch of finding 32 (ck7-d12-q10-p2-r3) divides 8 GHz with an ideal clock only unloaded (310.4 mV, ``-ideal -unloaded``), and loaded by the chosen driver's 8 um input it gives 206.9 mV. Through the review's driver (p12-t4-r6.5+p20-t9.5-r2.45 on j0.05-s7-l0.26-f1) it divides 6 GHz and fails at 7 GHz, as finding 32 found.
+
+The dividing range was searched as bench/char.tcl searches it, by ``tclsh bench/speed_study.tcl range -corner slow -temp 125 -start 4e9`` and ``-corner typical -temp 27 -start 6e9``, and the lower edges from 1 GHz with ``-grid -8,0``. The self-oscillation frequency is the output frequency with both clock pins held at VDD - 0.3625 V (``tclsh bench/speed_study.tcl free``).
+
+===================================  ==============  ==============
+Figure                               typical, 27 C   slow, 125 C
+===================================  ==============  ==============
+Highest dividing input rate          10.31 GHz       7.50 GHz
+Lowest dividing input rate           0.210 GHz       0.201 GHz
+Self-oscillation frequency           5.16 GHz        none
+===================================  ==============  ==============
+
+The free run oscillates at typical at 5.66, 5.16 and 4.93 GHz at -40, 27 and 125 C, and settles at the slow corner at all three temperatures. Twice the typical self-oscillation frequency lies at the upper edge there, so a search from it has no dividing start at typical either. The divider's supply current at slow 125 C is 1.70 to 1.73 mA at 6 to 8 GHz, and the latch's 1.448 mA at typical -40 C (section 8.3) bounds it at about 2.9 mA there, against 3.0 mA.
+
+8.7 Choice
 ----------
 
-The latch was redrawn as ck3.5-d40-q40-p7-r5: clock devices of 3.5 um, tracking pair and quad of 14 x 2.86 um each, and loads of a 7 um sg13_lv_pmos (L = 0.13 um) beside an rppd of w 0.5 um and l 5 um. The study drew the clock devices as 2 x 1.75 um and the PMOS as 3 x 2.33 um, and the layout splits them into four fingers each (section 3.2) at the same width, which lowers the clock devices' current by 6.3 percent. At schematic level it meets every level figure but the bottom of the swing band, which it misses by 19.4 mV at slow -40 C with the clock high 60 mV below VDD, and its on clock device runs at 0.352 mA/um at typical 27 C, above the 0.30 mA/um of section 5.2 but on the flat top of fT. A divider of it does not divide at 8 GHz, so row div2_high is expected to miss with this latch and this clock driver. Section 3.3 gives the figures of the drawn latch after extraction.
+The study names the sizing below for the redrawn cells. No candidate within the current limits divides 8 GHz at slow 125 C through its driver, so row div2_high stays open. The best rate of the chosen set is 7.50 GHz there, 3.9 times the 1.94 GHz of the kit's flip-flop divider (section 9.5), and 10.31 GHz at typical 27 C, 3.2 times its 3.22 GHz. With the calibration's 9 percent the drawn cells may reach about 8 GHz at slow 125 C.
+
+===============  ============================================================  ===========================
+Cell             Sizing                                                         Current, typical -40 C
+===============  ============================================================  ===========================
+cml_lat_x1       ck7.52-d9-q8-p4.5-r7: clock devices 8 x 0.94 um, tracking      1.448 mA
+                 pair 9 x 1 um, quad 8 x 1 um, L = 0.13 um; loads 5 x 0.9 um
+                 sg13_lv_pmos beside rppd w 1 um, l 7 um
+cml_div2_x1      two latches of cml_lat_x1's sizing                             2.90 mA (twice the latch)
+cml_buf_x1       p8-t3.5-r7.45+p16-t9.5-r2.48: pairs 8 x 1 um and 16 x 1 um,    1.358 mA
+                 tails 7 and 19 x 2 um at L = 0.5 um, rppd loads w 1 um,
+                 l 7.45 and 2.48 um
+cml_bias         j0.025-s2.99-n2-l0.5: reference 2 x 2 um at L = 0.5 um,        0 mA (IREF excluded)
+                 drain shift two rppd of w 0.5 um, l 2.99 um
+===============  ============================================================  ===========================
 
 9 cml_div2_x1
 =============
@@ -439,7 +527,7 @@ The latch was redrawn as ck3.5-d40-q40-p7-r5: clock devices of 3.5 um, tracking 
 9.1 Function
 ------------
 
-cml_div2_x1 is a static divide-by-2 built from two tail-less latches at the sizing and loads of cml_lat_x1 (sections 3.2 and 8.4). The master is transparent while CKN is high and the slave while CKP is high, and the slave's output is fed back inverted to the master's data input, so QP toggles on every rising edge of CKP. The cell has no reset, and the logic check starts it with QP low.
+cml_div2_x1 is a static divide-by-2 built from two tail-less latches at the sizing and loads of cml_lat_x1 (section 3.2). The master is transparent while CKN is high and the slave while CKP is high, and the slave's output is fed back inverted to the master's data input, so QP toggles on every rising edge of CKP. The cell has no reset, and the logic check starts it with QP low.
 
 The ports are listed below.
 
@@ -471,19 +559,19 @@ The figures below come from ``signoff sim signoff/vulpine.toml cml_div2_x1 --cor
 Corner   Temp   Swing min   Swing max   VOH drop  IDD      1 GHz      1 GHz      8 GHz           Delay
                                                            divides    swing      divides, swing
 =======  =====  ==========  ==========  ========  =======  =========  =========  ==============  ==========
-typical  -40 C  304.9 mV    406.3 mV    7.1 mV    2.35 mA  yes        417.3 mV   not run         77.0 ps
-typical  27 C   325.9 mV    437.2 mV    12.1 mV   2.33 mA  yes        423.9 mV   no, 17.1 mV     79.8 ps
-typical  125 C  297.9 mV    422.7 mV    24.8 mV   2.20 mA  yes        364.0 mV   not run         78.0 ps
-slow     -40 C  202.3 mV *  289.6 mV    3.2 mV    1.28 mA  yes        318.0 mV   not run         110.0 ps
-slow     27 C   226.0 mV *  314.8 mV    3.8 mV    1.29 mA  yes        327.4 mV   not run         112.8 ps
-slow     125 C  217.2 mV *  305.1 mV    9.9 mV    1.25 mA  yes        276.4 mV   no, 10.1 mV *   112.0 ps
+typical  -40 C  304.9 mV *  406.3 mV *  7.1 mV    2.35 mA  yes        424.6 mV   not run         79.3 ps
+typical  27 C   325.9 mV *  437.2 mV *  12.1 mV   2.33 mA  yes        429.7 mV   no, 18.9 mV *   82.0 ps
+typical  125 C  297.9 mV *  422.7 mV *  24.8 mV   2.20 mA  yes        357.3 mV   not run         81.3 ps
+slow     -40 C  202.3 mV *  289.6 mV *  3.2 mV    1.28 mA  yes        321.4 mV   not run         114.1 ps
+slow     27 C   226.0 mV *  314.8 mV *  3.8 mV    1.29 mA  yes        330.9 mV   not run         116.3 ps
+slow     125 C  217.2 mV *  305.1 mV *  9.9 mV    1.25 mA  yes        276.4 mV   no, 10.7 mV *   115.9 ps
 =======  =====  ==========  ==========  ========  =======  =========  =========  ==============  ==========
 
-The limits are 250 to 500 mV of swing, at most 60 mV of VOH drop, at most 3.0 mA of supply current (the divider's own), and division at 1 GHz (row div2_low) and at 8 GHz (row div2_high) at slow 125 C. The delay runs from the clock's differential zero to the output's, the later of the two output edges, at 1 GHz. The 8, 12 and 20 GHz runs are made only at slow 125 C and typical 27 C, where their rows are judged, to save run time. The stretch rows, 12 GHz at slow 125 C and 20 GHz at typical 27 C, do not divide either, with 4.7 and 3.8 mV of output swing left.
+The limits are 500 to 900 mV of swing, at most 60 mV of VOH drop, at most 3.0 mA of supply current (the divider's own), and division at 1 GHz (row div2_low) and at 8 GHz (row div2_high) at slow 125 C. The delay runs from the clock's differential zero to the output's, the later of the two output edges, at 1 GHz. The 8, 12 and 20 GHz runs are made only at slow 125 C and typical 27 C, where their rows are judged, to save run time. The stretch rows, 12 GHz at slow 125 C and 20 GHz at typical 27 C, do not divide either, with 4.8 and 3.7 mV of output swing left.
 
-As in the latch (section 3.3), the swing misses only where the ideal clock's high sits 60 mV below VDD. With the clock from cml_buf_x1 the least swing at slow is 279.8, 304.2 and 288.6 mV at -40, 27 and 125 C, and with the ideal clock high at VDD 280.3, 304.6 and 288.9 mV. A clock high 60 mV down cuts the divider's current by 15 to 18 percent at slow and its least swing to 202.3 to 226.0 mV (finding P3 of the design review).
+As in the latch (section 3.3), every swing lies under the present floor, because the divider's latches keep the sizing of the earlier data class, and against that class's band of 250 to 500 mV the swing missed only where the ideal clock's high sat 60 mV below VDD. With the clock from cml_buf_x1 the least swing at slow is 277.9, 302.3 and 287.9 mV at -40, 27 and 125 C, and with the ideal clock high at VDD 280.3, 304.6 and 288.9 mV. A clock high 60 mV down cuts the divider's current by 15 to 18 percent at slow and its least swing to 202.3 to 226.0 mV (finding P3 of the design review).
 
-Row div2_high misses. At 8 GHz the clock that cml_buf_x1 delivers to the divider's four clock devices swings only 139 mV at slow 125 C, with its high 252 mV below VDD, less than the 192 mV that the driver gives into its rated load there (section 7.5), and the divider's outputs keep 10.1 mV (17.1 mV at typical 27 C). The latch study found the same for every latch sizing inside the swing band (section 8.3, design review finding 19).
+Row div2_high misses. At 8 GHz the clock that cml_buf_x1 delivers to the divider's four clock devices swings only 158 mV at slow 125 C, with its high 270 mV below VDD, less than the 217 mV that the driver gives into its rated load there (section 7.5), and the divider's outputs keep 10.7 mV (18.9 mV at typical 27 C). The earlier latch study found the same for every latch sizing inside the earlier swing band of 250 to 500 mV (design review finding 19). The speed study of section 8 names the sizing for the new class, which divides up to 7.50 GHz there at schematic level.
 
 9.4 Characterisation
 --------------------
@@ -519,4 +607,4 @@ Clock driver current                  1.32 mA         0.013 mA        1.21 mA   
 Area, divider and clock driver        1039.66 um2     59.88 um2       1039.66 um2     59.88 um2
 ====================================  ==============  ==============  ==============  ==============
 
-The kit's currents are taken at 1 GHz, and at its highest rate they rise to 0.143 and 0.041 mA at typical and 0.078 and 0.022 mA at slow. The currents of cml_div2_x1 and cml_buf_x1 hardly change with the rate, and come from section 9.3 and section 7.4 (typical 27 C and slow 125 C). The CML areas are those of cml_div2_x1 and cml_buf_x1 (740.28 and 299.38 um2) without cml_bias, and the kit's are those of sg13g2_dfrbp_1 and sg13g2_buf_1 (52.62 and 7.26 um2). The drawn CML divider neither divides faster than the kit's flip-flop divider nor comes near its current, because its latches were sized for the swing band (section 8), which makes them too slow to divide at 8 GHz.
+The kit's currents are taken at 1 GHz, and at its highest rate they rise to 0.143 and 0.041 mA at typical and 0.078 and 0.022 mA at slow. The currents of cml_div2_x1 and cml_buf_x1 hardly change with the rate, and come from section 9.3 and section 7.4 (typical 27 C and slow 125 C). The CML areas are those of cml_div2_x1 and cml_buf_x1 (740.28 and 299.38 um2) without cml_bias, and the kit's are those of sg13g2_dfrbp_1 and sg13g2_buf_1 (52.62 and 7.26 um2). The drawn CML divider neither divides faster than the kit's flip-flop divider nor comes near its current, because its latches were sized for the earlier swing band of 250 to 500 mV, which makes them too slow to divide at 8 GHz. The sizing of the speed study is predicted to divide 3.9 times the kit's rate at slow 125 C and 3.2 times at typical 27 C (section 8.7). The runs of this section and of section 9.4 were made with cml_bias and cml_buf_x1 as drawn before the speed study moved the tail density (section 5.3), and were not repeated since, so the clock driver's current and the area in the table are those of that driver.

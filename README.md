@@ -9,8 +9,8 @@ The cells below exist so far. signoff/pending lists, a row each, every cell, vie
 |---|---|
 | cml_tap | row end with substrate and well ties, clean in DRC and LVS |
 | cml_lat_x1 | clean in DRC, LVS and abutment, drawn with PMOS loads beside rppd as chosen by the latch study (doc/datasheet.rst, section 8). After extraction its voh, lat_hold and current rows are met at both corners. Its swing is met at typical and, at slow, with the clock from cml_buf_x1, and misses at slow with the clock high 60 mV below VDD (swing_cml_lat_x1), which also leaves lat_drives_buf at 93.7 % at slow 125 C. Its logic check passes with the clock driven 650 mV below VDD. |
-| cml_bias | bias mirror, IREF in and VBIAS out, with its bench bench/decks/cml_bias.sp |
-| cml_buf_x1 | two-stage clock driver, data class in and clock class out, clean in DRC, LVS and abutment. Its swing, voh, current, bias_copy and input-share rows are met after extraction; at its rated 8 GHz it swings only 193 to 290 mV (doc/datasheet.rst, section 7.5). Its logic check runs with cml_bias and a 100 uA reference as fixture. |
+| cml_bias | bias mirror, IREF in and VBIAS out, at the tail density of 0.025 mA/um (L = 0.5 um) that the speed study chose, with its reference's drain held about 0.33 V under its gate. Clean in DRC, LVS and abutment, and its headroom and current rows are met after extraction (doc/datasheet.rst, section 6). |
+| cml_buf_x1 | two-stage clock driver, data class in and clock class out, clean in DRC, LVS and abutment, with its tails redrawn to the new tail density. Its swing, voh and current rows are met after extraction. On the new cml_bias its first tail copies up to 17.8 percent high at typical, so bias_copy misses there, and buf_input_share misses at typical 125 C (doc/datasheet.rst, section 7.4). At its rated 8 GHz it swings only 218 to 324 mV (section 7.5). It is to be redrawn as the speed study chose (section 8). Its logic check runs with cml_bias and a 100 uA reference as fixture. |
 | cml_div2_x1 | static divide-by-2 of two latches at cml_lat_x1's sizing, clean in DRC, LVS, abutment and logic (started with QP low). After extraction its voh and current rows and div2_low are met. Its swing is met at typical and, at slow, with the clock from cml_buf_x1, and misses at slow with the clock high 60 mV below VDD (swing_cml_div2_x1). It divides from 0.14 to 1.19 GHz at slow 125 C and from 0.17 to 2.83 GHz at typical 27 C, so div2_high misses, and it does not self-oscillate with its clock at the class's mid level (doc/datasheet.rst, section 9). |
 
 Each cell is a row cell on the CmlSite site (0.48 x 11.34 um) and abuts any other cell in either orientation. Layouts are drawn by Magic Tcl scripts, schematics are written directly as CDL, and every cell is checked in the kit's DRC and LVS and simulated after extraction at the typical (tt, 1.20 V, 27 C) and slow (ss, 1.08 V, 125 C) corners. The cell architecture is given in doc/cell_architecture.rst.
@@ -68,7 +68,7 @@ The repository holds the folders below. Everything that a build writes goes unde
 | lef/ | cell LEF and the CmlSite site |
 | verilog/ | behavioural models |
 | lib/ | Liberty files (not yet present) |
-| bench/ | ngspice decks (bench/decks/), the figure parser, the fT sweep, the latch sizing study, the clock driver's tail meters and the divider characterisation |
+| bench/ | ngspice decks (bench/decks/), the figure parser, the fT sweep, the latch sizing study, the speed study, the clock driver's tail meters and the divider characterisation |
 | flow/ | build scripts for Magic, Netgen and KLayout |
 | signoff/ | sign-off configuration, limits and the pending list |
 | doc/ | cell architecture, design review table, datasheet |
@@ -98,3 +98,19 @@ The options below serve development.
 | -deck PATH | another deck with the same hooks, such as tests/cases/div2_x1_char.sp |
 | -start RATE | the search starts at RATE Hz instead of twice the SOF |
 | -steps N | bisection steps per edge |
+
+## 5 Speed study
+
+`tclsh bench/speed_study.tcl MODE ?options? CANDIDATE ...` sizes the latch, the divider and the clock driver together on schematic decks that carry the junction areas and wiring capacitance measured on the extracted cml_div2_x1, with the kit's tt and ss models. Its method, calibration and results are given in doc/datasheet.rst, section 8. Runs go to build/speed_study/, and a failed run keeps its folder.
+
+| Mode | Run |
+|---|---|
+| calibrate | the extracted divider's schematics (bench/speed_calibration.cdl) through the range search, against its extracted upper edges |
+| levels | latch DC levels at both corners, -40, 27 and 125 C and the class extremes, with the hold droop and the quad's loop gain |
+| driver | clock driver DC levels, tail copy, input share and current at the data class's extremes |
+| copy | tails of 10 x IREF at drain voltages from 0.1 to 0.6 V beside each bias |
+| divider | a divider clocked through a driver from a data-class sine, loaded by the next driver's input, at each -rate |
+| range | the dividing range of one latch and driver from -start, searched as bench/char.tcl searches it |
+| free | the divider's free run with both clock pins at the clock class's mid level |
+
+A latch is written as ck7.52-d9-q8-p4.5-r7 (clock, tracking, quad and PMOS widths and the rppd length in um, 1 um fingers), a driver as p8-t3.5-r7.45+p16-t9.5-r2.48 (each stage's pair width, tail in multiples of IREF and rppd load length), and a bias as j0.025-s2.99-n2-l0.5 (tail density in mA/um, drain-shift pieces and tail length). A field may list values separated by commas, and a driver stage may give its swing in V as v in place of r.
