@@ -1479,6 +1479,10 @@ proc speed::main {arguments} {
                     error "speed: free needs one latch"
                 }
                 set latches [latch_candidates [lindex $words 0]]
+                if {[llength $latches] != 1} {
+                    error "speed: free takes one latch, '[lindex $words 0]' gives\
+                        [llength $latches]"
+                }
                 set devices [latch_devices [lindex $latches 0]]
                 set cells [parse_cdl [divider_cdl $devices]]
                 set result [free_run $cells $corner $temp]
@@ -1505,7 +1509,6 @@ proc speed::configure_levels {} {
     set lat_study::share_swing 0.5
     dict set lat_study::limits swing_min 500
     dict set lat_study::limits swing_max 900
-    set lat_study::runs [file join $speed::root build speed_study]
 }
 
 set lat_study::runs [file join $speed::root build speed_study]

@@ -370,10 +370,10 @@ test options-bad {unknown modes, options and values exit 1} -body {
             {calibrate extra} {range ck7.52-d9-q8-p4.5-r7 p10-t4-r6.5}
             {range -grid 1,2 -start 1e9 ck7.52-d9-q8-p4.5-r7 p10-t4-r6.5}
             {range -grid -8 -start 1e9 ck7.52-d9-q8-p4.5-r7 p10-t4-r6.5}
-            {divider ck7.52-d9-q8-p4.5-r7}} {
+            {divider ck7.52-d9-q8-p4.5-r7} {free -corner slow ck7,8-d9-q8-p4.5-r7}} {
         lindex [script {*}$arguments] 0
     }
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # ----------------------------------------------------------------------
 # Kit runs
