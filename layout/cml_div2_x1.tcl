@@ -31,9 +31,9 @@ set x_shift 0
 # ----------------------------------------------------------------------
 
 # Tracks, 0.20 um wide: the slave's QP to the master's DN under the
-# clock nets, and above the loads MP to the slave's DP, MN to its DN and
-# QN to the master's DP, each higher track crossing the columns that end
-# below it
+# clock nets, and over the PMOS loads MP to the slave's DP, MN to its DN
+# and QN to the master's DP, each higher track crossing the columns that
+# end below it
 set low_tracks  {qp 0.62 ckp 1.04 ckn 1.46}
 set high_tracks {mp 9.00 mn 9.42 qn 9.84}
 

@@ -44,16 +44,14 @@ if {$clock_pads eq "right"} {
 gate_contact $track_pad_x [expr {$track_strap + $strap_width / 2}]
 gate_contact $hold_pad_x [expr {$hold_strap + $strap_width / 2}]
 
-# sources into VSS, drains up to SD and SQ.  The row starts below the
-# rail's edge, so drain contacts begin 0.18 um above it.
-set drain_bottom [expr {$rail_width + 0.18}]
+# sources down to VSS, drains up to SD and SQ
 for {set j 0} {$j <= $clock_gates} {incr j} {
     set x [region_x $clock_x $j $clock_length]
     if {$j % 2 == 0} {
-        continue
+        region_strap $x [expr {$clock_y + 0.07}] $rail_width
+    } else {
+        region_strap $x [expr {$clock_top - 0.07}] $bus_y
     }
-    contact_cut $x [expr {$clock_y + 0.07}] $drain_bottom [expr {$clock_y + 0.07}] $rail_width
-    region_strap $x [expr {$clock_top - 0.07}] $bus_y
 }
 
 # ----------------------------------------------------------------------
@@ -133,72 +131,65 @@ via1 $qp_x [expr {$qp_bus_y + 0.13}]
 via1 $qn_x [expr {$qn_bus_y + 0.13}]
 
 # ----------------------------------------------------------------------
-# Loads in the n-well band: resistors beside the pin gap, both PMOS loads
-# in one row past the QP resistor
+# Loads in the n-well band: the PMOS row over the pins, a resistor on
+# either side below it with its output head inward
 # ----------------------------------------------------------------------
 
-set load_gates [expr {2 * $load_fingers}]
-set load_run   [row_length $load_gates $load_length]
-set drain_top  [snap5 [expr {$cell_height - $rail_width - 0.18}]]
-set strap_y    [snap5 [expr {$pmos_y - 0.18 - $strap_width}]]
-set rail_foot  [expr {$cell_height - $rail_width}]
-set head       0.28
+set drain_top [snap5 [expr {$cell_height - $rail_width - 0.18}]]
+set rail_foot [expr {$cell_height - $rail_width}]
 
-# QN resistor left of the gap, QN head inward, strapped down to the QN bus
-set rn_right [snap5 [expr {$dp_x - 0.80}]]
-set rn_left  [expr {$rn_right - $rppd_length}]
+# QN resistor, QN head under the row's first drain, VDD head up to VDD
 rppd_x $rn_left $rppd_y $rppd_width $rppd_length
-region_strap [expr {$rn_right + $head}] [expr {$rppd_y + $rppd_width - 0.07}] $qn_bus_y
-region_strap [expr {$rn_left - $head}] [expr {$rppd_y + 0.07}] $rail_foot
+region_strap [expr {$rn_left - $head}] [expr {$rppd_top - 0.07}] $rail_foot
 
-# QP resistor right of the gap, QP head inward, down to the lead
-set rp_left [snap5 [expr {$qp_x + 0.80}]]
+# QP resistor, QP head under the QP pin
 rppd_x $rp_left $rppd_y $rppd_width $rppd_length
-region_strap [expr {$rp_left - $head}] [expr {$rppd_y + $rppd_width - 0.07}] $lead_y
-region_strap [expr {$rp_left + $rppd_length + $head}] [expr {$rppd_y + 0.07}] $rail_foot
+region_strap [expr {$rp_right + $head}] [expr {$rppd_top - 0.07}] $rail_foot
 
-# PMOS row, QP half first.  Sources go into VDD, drains stop 0.18 um
-# below the rail.
-set lp_x [snap5 [expr {$rp_left + $rppd_length + 0.43 + 0.60}]]
+# PMOS row, QN half first.  Sources go into VDD, drains stop 0.18 um
+# below the rail and reach down to the leads.
 diff_row $lp_x $pmos_y $load_width $load_gates $load_length pdiff pdc
 for {set k 0} {$k < $load_gates} {incr k} {
     finger $lp_x $k $strap_y [expr {$pmos_top + 0.18}] $load_length
 }
+set qn_drains {}
 set qp_drains {}
-for {set j 1} {$j < $load_gates} {incr j 2} {
+for {set j 0} {$j <= $load_gates} {incr j} {
+    if {($j - $load_fingers) % 2 == 0} {
+        continue
+    }
     set x [region_x $lp_x $j $load_length]
     contact_cut $x $drain_top [expr {$pmos_top - 0.07}] $rail_foot [expr {$pmos_top - 0.07}] \
         pdiff pdc
+    region_strap $x $lead_y [expr {$pmos_y + 0.07}]
     if {$j < $load_fingers} {
-        region_strap $x [expr {$pmos_y + 0.07}] $lead_y
-        lappend qp_drains $x
+        lappend qn_drains $x
     } else {
-        region_strap $x [expr {$pmos_y + 0.07}] $qn_bus_y
+        lappend qp_drains $x
     }
 }
 
-# QP lead from the last QP drain to the QP pin
-rect m1 [expr {$qp_x - 0.13}] $lead_y [expr {[lindex $qp_drains end] + 0.13}] $lead_top
+# QN lead down through the QN resistor's head to the QN bus
+set qn_lead_x [lindex $qn_drains 0]
+rect m1 [expr {$qn_lead_x - 0.13}] $lead_y [expr {[lindex $qn_drains end] + 0.13}] $lead_top
+region_strap $qn_lead_x $qn_bus_y $lead_y
+
+# QP lead from the QP resistor's head to the QP pin
+set qp_lead_x [expr {min($qp_x, [lindex $qp_drains 0])}]
+rect m1 [expr {$qp_lead_x - 0.13}] $lead_y [expr {[lindex $qp_drains end] + 0.13}] $lead_top
+region_strap $qp_x [expr {$rppd_top - 0.07}] $lead_y
 via1 $qp_x [expr {$lead_y + 0.13}]
 
-# Gates strapped below the row and tied to VSS along Metal1 past the right
-# end of the quad and its SQ bus.  The tie runs long beside the QN bus and
-# the quad's last strap, so it keeps 0.22 um from both (M1.e).
-set lp_end     [expr {$lp_x + $load_run}]
-set gate_x     [expr {$lp_end + 0.30}]
-set gate_y     [expr {$strap_y + $strap_width / 2}]
-set tie_x      [expr {$width - 0.26 - 0.13}]
-rect poly [gate_x $lp_x 0 $load_length] $strap_y $gate_x [expr {$strap_y + $strap_width}]
-rect poly [expr {$gate_x - 0.15}] [expr {$gate_y - 0.15}] [expr {$gate_x + 0.15}] \
+# Gates strapped below the row to a Metal1 tie down the right edge to
+# VSS.  The strap stays on poly to the tie, so that it passes under the
+# QP resistor's strap to VDD.
+set gate_y [expr {$strap_y + $strap_width / 2}]
+rect poly [gate_x $lp_x 0 $load_length] $strap_y $tie_x [expr {$strap_y + $strap_width}]
+rect poly [expr {$tie_x - 0.15}] [expr {$gate_y - 0.15}] [expr {$tie_x + 0.15}] \
     [expr {$gate_y + 0.15}]
-rect pc [expr {$gate_x - 0.08}] [expr {$gate_y - 0.08}] [expr {$gate_x + 0.08}] \
+rect pc [expr {$tie_x - 0.08}] [expr {$gate_y - 0.08}] [expr {$tie_x + 0.08}] \
     [expr {$gate_y + 0.08}]
-rect m1 [expr {$gate_x - 0.13}] [expr {$gate_y - 0.13}] [expr {$tie_x + 0.13}] \
-    [expr {$gate_y + 0.13}]
 region_strap $tie_x $rail_width [expr {$gate_y + 0.13}]
-if {$tie_x - 0.13 < $sq_right + 0.22} {
-    error "latch: no room for the PMOS gate tie past the SQ bus"
-}
 
 # n-well ties under the VDD rail, clear of the PMOS row's implant
 foreach {left right} [list 0.24 [expr {$lp_x - 0.60}] [expr {$lp_end + 0.60}] \
@@ -206,4 +197,3 @@ foreach {left right} [list 0.24 [expr {$lp_x - 0.60}] [expr {$lp_end + 0.60}] \
     rect nsd $left 10.31 $right 10.75
     rect nsc [expr {$left + 0.07}] 10.38 [expr {$right - 0.07}] 10.68
 }
-
