@@ -12,7 +12,7 @@ namespace eval tail_meters {
 
     # Data conditions of the spec bench's operating points, swing and drop
     # of the high below VDD in V.  Condition 1 is the floor of the data class.
-    variable conditions {{0.25 0} {0.25 0.06} {0.5 0} {0.5 0.06}}
+    variable conditions {{0.5 0} {0.5 0.06} {0.9 0} {0.9 0.06}}
     variable floor 1
 
     # Gate net of a metered device and the nets its metered terminal may be on

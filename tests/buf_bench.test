@@ -115,14 +115,14 @@ proc stub_variant {pattern replacement} {
 set vdd 1.2
 
 # Bench conditions at 1 GHz, then the floor and the top at 8 GHz
-set conditions {{0.25 0} {0.25 0.06} {0.5 0} {0.5 0.06}}
-set floor {0.25 0.06}
-set top   {0.5 0}
+set conditions {{0.5 0} {0.5 0.06} {0.9 0} {0.9 0.06}}
+set floor {0.5 0.06}
+set top   {0.9 0}
 
 proc weight {p condition} {
     lassign $condition swing drop
-    set w [expr {8 * (2 * $drop + $swing) - 2}]
-    expr {1.48 + [dict get $p stub_order] * (1.48 - $w)}
+    set w [expr {8 * (2 * $drop + $swing) - 4}]
+    expr {2.08 + [dict get $p stub_order] * (2.08 - $w)}
 }
 
 # Output levels in V, YP high and low, YN high and low
@@ -152,22 +152,36 @@ proc mean_state {p swing} {
 
 # Output crossing after the input's differential zero, in s, and the level
 # of YP there.  The input difference runs 2 dsw in 30 ps, and each output
-# moves linearly while its delayed difference is within 0.1 V of the offset.
-proc crossing {p q swing edge} {
+# moves linearly while its delayed difference is within 0.2 V of the offset,
+# so each output is a clamped ramp.  With a large swing one output may stop
+# before the other starts, so the crossing is found by bisection.
+proc ramp {p q swing edge time} {
     lassign [levels $p $q] highp lowp highn lown
-    set tdp [dict get $p stub_tdp]
-    set tdn [dict get $p stub_tdn]
     set vos [dict get $p stub_vos]
-    set span_p [expr {$highp - $lowp}]
-    set span_n [expr {$highn - $lown}]
-    set mid_p [expr {($highp + $lowp) / 2}]
-    set mid_n [expr {($highn + $lown) / 2}]
-    set rate [expr {5 * 2 * $swing / 30e-12}]
+    set rate [expr {2.5 * 2 * $swing / 30e-12}]
     set sign [expr {$edge eq "rise" ? 1 : -1}]
-    set time [expr {($sign * ($mid_n - $mid_p + 5 * $vos * ($span_p + $span_n)) \
-        + $rate * ($span_p * $tdp + $span_n * $tdn)) / ($rate * ($span_p + $span_n))}]
-    set fp [expr {0.5 + $sign * $rate * ($time - $tdp) - 5 * $vos}]
-    list $time [expr {$lowp + $span_p * $fp}]
+    set fp [expr {0.5 + $sign * $rate * ($time - [dict get $p stub_tdp]) - 2.5 * $vos}]
+    set fn [expr {0.5 + $sign * $rate * ($time - [dict get $p stub_tdn]) - 2.5 * $vos}]
+    set fp [expr {min(max($fp, 0.0), 1.0)}]
+    set fn [expr {min(max($fn, 0.0), 1.0)}]
+    list [expr {$lowp + ($highp - $lowp) * $fp}] [expr {$highn - ($highn - $lown) * $fn}]
+}
+
+proc crossing {p q swing edge} {
+    set sign [expr {$edge eq "rise" ? 1 : -1}]
+    set early -200e-12
+    set late 400e-12
+    for {set step 0} {$step < 80} {incr step} {
+        set middle [expr {($early + $late) / 2}]
+        lassign [ramp $p $q $swing $edge $middle] yp yn
+        if {$sign * ($yp - $yn) < 0} {
+            set early $middle
+        } else {
+            set late $middle
+        }
+    }
+    set time [expr {($early + $late) / 2}]
+    list $time [lindex [ramp $p $q $swing $edge $time] 0]
 }
 
 proc fast_expected {p condition suffix} {
@@ -201,9 +215,10 @@ proc spec_expected {params} {
         set idd [expr {max($idd, 1e3 * ($i1 + $i2))}]
     }
 
-    set q [weight $p [lindex $::conditions 2]]
-    set rise [lindex [crossing $p $q 0.5 rise] 0]
-    set fall [lindex [crossing $p $q 0.5 fall] 0]
+    set timed [lindex $::conditions 2]
+    set q [weight $p $timed]
+    set rise [lindex [crossing $p $q [lindex $timed 0] rise] 0]
+    set fall [lindex [crossing $p $q [lindex $timed 0] fall] 0]
 
     set expected [dict create \
         swing_mv             [list $least $greatest] \
@@ -285,7 +300,7 @@ test spec-skew {the skew puts the lowest crossing on either edge} -body {
     foreach params [list $early $late] {
         set p [dict merge $base $params]
         set q [weight $p $floor]
-        lappend result [expr {[lindex [crossing $p $q 0.25 rise] 1] < [lindex [crossing $p $q 0.25 fall] 1]}]
+        lappend result [expr {[lindex [crossing $p $q [lindex $floor 0] rise] 1] < [lindex [crossing $p $q [lindex $floor 0] fall] 1]}]
     }
     set result
 } -result {0 1}
@@ -306,18 +321,18 @@ test periodic-past {2.1 mV a period either way prints no figures} -body {
 } -result {{1 1 {figures: missing figure swing_mv}} {1 1 {figures: missing figure swing_mv}}}
 
 # At 1.9 mV a period the runs are periodic.  The lowest high is YP's in
-# the first half of the last period (5 to 5.5 ns) or YN's in its second
-# half (5.5 to 6 ns), at the end of the half for a rising drift and at
+# the first half of the last period (3 to 3.5 ns) or YN's in its second
+# half (3.5 to 4 ns), at the end of the half for a rising drift and at
 # the end of the output's edge for a falling one.  The edges end once the
-# delayed input difference is 0.1 V past the offset.
+# delayed input difference is 0.2 V past the offset.
 test periodic-within {1.9 mV a period either way prints the lowest high of the last period} -body {
     set condition [lindex $conditions 0]
     set swing [lindex $condition 0]
     set q [weight $base $condition]
     lassign [levels $base $q] highp lowp highn lown
     set vos [dict get $base stub_vos]
-    set edge_p [expr {3e-9 + [dict get $base stub_tdp] + 30e-12 * ($swing + $vos + 0.1) / (2 * $swing)}]
-    set edge_n [expr {3.5e-9 + [dict get $base stub_tdn] + 30e-12 * ($swing - $vos + 0.1) / (2 * $swing)}]
+    set edge_p [expr {3e-9 + [dict get $base stub_tdp] + 30e-12 * ($swing + $vos + 0.2) / (2 * $swing)}]
+    set edge_n [expr {3.5e-9 + [dict get $base stub_tdn] + 30e-12 * ($swing - $vos + 0.2) / (2 * $swing)}]
     lmap sign {1 -1} {
         set drift [expr {$sign * 1.9e-3 / 1e-9}]
         if {$sign > 0} {
@@ -336,8 +351,8 @@ test periodic-halves {the rising drift finds the lowest high in the first half, 
     set q [weight $base $condition]
     lassign [levels $base $q] highp lowp highn lown
     set vos [dict get $base stub_vos]
-    set edge_p [expr {3e-9 + [dict get $base stub_tdp] + 30e-12 * ($swing + $vos + 0.1) / (2 * $swing)}]
-    set edge_n [expr {3.5e-9 + [dict get $base stub_tdn] + 30e-12 * ($swing - $vos + 0.1) / (2 * $swing)}]
+    set edge_p [expr {3e-9 + [dict get $base stub_tdp] + 30e-12 * ($swing + $vos + 0.2) / (2 * $swing)}]
+    set edge_n [expr {3.5e-9 + [dict get $base stub_tdn] + 30e-12 * ($swing - $vos + 0.2) / (2 * $swing)}]
     set drift 1.9e6
     set rising [expr {$highp + $drift * 3.5e-9 < $highn + $drift * 4e-9}]
     set drift -1.9e6
@@ -360,10 +375,10 @@ test settle-fast-within {1.9 mV of drift over the 8 GHz peaks passes the 8 GHz r
 
 # Slow drift within both limits, so the lowest peak is in the first of the
 # four periods when rising and in the last when falling.  The side output
-# YP is high at the floor from 42.2 ps to 90.3 ps after each period starts.
+# YP is high at the floor from 41.6 ps to 90.9 ps after each period starts.
 test fast-periods {the lowest 8 GHz high comes from the first or the last period} -body {
     set result {}
-    foreach drift {1.7e6 -1.7e6} peak {2590.3e-12 2917.2e-12} {
+    foreach drift {1.7e6 -1.7e6} peak {2590.9e-12 2916.6e-12} {
         set figures [figures::parse [run_bench [list stub_drift $drift]] $names]
         set q [weight $base $floor]
         set high [expr {[lindex [levels $base $q] 0] + $drift * $peak}]

@@ -631,14 +631,14 @@ test sof-second-simulation {SOF against a transient twice as long within 2 %} -b
     expr {[llength $late] >= 16}
 } -result 1
 
-# Highest dividing rate at the slow corner from 1 GHz on a short grid up,
+# Highest dividing rate at the slow corner from 3 GHz on a short grid up,
 # then a second simulation with three times finer steps and twice the
 # settling: 5 % under the edge found must divide and 5 % over the first
 # failing rate must not, as judged from the waveform here
 test edge-second-simulation {the upper edge against a finer, longer simulation} -body {
     set settings [settings_for cml_div2_x1 $stand_deck slow 125 250]
     set search [char::search [list char::run_rates $settings] [list char::judge_run $settings] \
-        1e9 0 2 $ratio 3]
+        3e9 0 2 $ratio 3]
     set edge [dict get $search edges upper]
     if {![dict get $edge found]} {
         return "no upper edge inside the grid: [dict get $search edges]"
@@ -653,7 +653,7 @@ test edge-second-simulation {the upper edge against a finer, longer simulation} 
         lassign $columns times qp qn
         dict get [lat_study::divides $times $qp $qn $rate] divides
     }]
-    list [expr {[dict get $edge inside] > 1.414e9 && [dict get $edge outside] < 2e9}] $verdicts
+    list [expr {[dict get $edge inside] > 4.242e9 && [dict get $edge outside] < 6e9}] $verdicts
 } -result {1 {1 0}}
 
 file delete -force [file dirname $lat_study::runs] {*}$scratch_folders

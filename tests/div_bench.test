@@ -239,7 +239,7 @@ test spec-run-levels {the runs put the stated clocks on the divider} -body {
     set output [bench_output early {}]
     set lines [regexp -all -line -inline {^  clock at the divider: swing at least (\S+) mV, high at most (\S+) mV below VDD$} $output]
     lmap {line swing drop} $lines {format "%.1f %.1f" $swing $drop}
-} -result {{800.0 45.0} {650.0 60.0} {650.0 0.0}}
+} -result {{800.0 45.0} {650.0 20.0} {650.0 0.0}}
 
 # The slave toggles about 11 ps after the clock crossing, then the stub
 # delays the rising and falling edges by 40 and 25 ps

@@ -241,7 +241,7 @@ proc on_current {q extra} {
 
 # Stub weight of a run's input levels, as the stub's header gives it
 proc stub_weight {ckswing ckdrop dswing ddrop order} {
-    set run [expr {2.375 + 2.5 * $ckswing + 50.0 / 3 * $ckdrop - 4 * $dswing - 56.25 * $ddrop}]
+    set run [expr {-0.625 + 7.5 * $ckswing + 50.0 * $ckdrop - 2.5 * $dswing - 68.75 * $ddrop}]
     expr {7.5 + $order * (7.5 - 3.75 * $run)}
 }
 
@@ -378,8 +378,8 @@ proc headroom_expected {} {
     if {[info exists headroom_cache]} {
         return $headroom_cache
     }
-    lassign [headroom_case [stub_weight 0.65 0 0.25 0 1] 1200.0 1200.0 ""] nominal first
-    lassign [headroom_case [stub_weight 0.65 0 0.5 0.06 1] 1200.0 1140.0 _worst] worst second
+    lassign [headroom_case [stub_weight 0.65 0 0.5 0 1] 1200.0 1200.0 ""] nominal first
+    lassign [headroom_case [stub_weight 0.65 0 0.9 0.06 1] 1200.0 1140.0 _worst] worst second
     set expected [dict merge $nominal $worst]
     set devices {}
     set index 0
@@ -442,8 +442,8 @@ proc deck_variant {deck pattern replacement} {
 }
 
 test spec-weights {the stub gives each run its own weight} -body {
-    lmap levels {{0.72 0.012 0.25 0.06} {0.8 0.06 0.25 0.06} {0.65 0 0.5 0}
-                 {0.65 0 0.25 0} {0.65 0.06 0.25 0}} {
+    lmap levels {{0.72 0.012 0.5 0.06} {0.8 0.02 0.5 0.06} {0.65 0 0.9 0}
+                 {0.65 0 0.5 0} {0.65 0.02 0.5 0}} {
         format %.6g [stub_weight {*}$levels 1]
     }
 } -result {15 11.25 7.5 3.75 0}
@@ -460,7 +460,7 @@ test spec-late {every worst value at run 4 and on QN} -body {
 
 test spec-clock {run 0 logs the clock of the cml_buf_x1 stand-in} -body {
     set output [bench_output early $spec_deck $stub 1 1 1 0]
-    set pattern {^run 0 clock from cml_buf_x1, data 0.25 V drop 0.06 V\n  clock at the latch: swing at least (\S+) mV, high at most (\S+) mV below VDD$}
+    set pattern {^run 0 clock from cml_buf_x1, data 0.5 V drop 0.06 V\n  clock at the latch: swing at least (\S+) mV, high at most (\S+) mV below VDD$}
     if {![regexp -line $pattern $output -> swing drop]} {
         error "no clock line of run 0"
     }

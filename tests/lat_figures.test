@@ -21,7 +21,7 @@ set knee_deck     [file join $cases lat_x1_knee.sp]
 set direct {share_direct_pct density_direct_ma_um sd_direct_mv_tr}
 
 # Inputs of the spec bench's run 0, as it echoes them, and of the current deck
-set run0 {clock cml_buf_x1 data 0.25 data_drop 0.06}
+set run0 {clock cml_buf_x1 data 0.5 data_drop 0.06}
 
 # Typical corner, and the slow corner of the headroom study
 set corner {mos mos_tt res res_typ vdd 1.2 temp 27}
@@ -122,7 +122,7 @@ proc deck_output {key} {
         }
         direct_headroom {
             set output [run_deck $currents_deck $instrumented $corner \
-                [list buffered 0 data_swing 0.25 data_drop 0 ck_width_um $width]]
+                [list buffered 0 data_swing 0.5 data_drop 0 ck_width_um $width]]
         }
         plain {
             set output [run_deck $currents_deck $plain$drivers $corner $library]
@@ -249,7 +249,7 @@ test density {bench density within 10 % of the direct density} -body {
     density_check [deck_output spec] [deck_output direct]
 } -result {}
 
-test headroom-sd {vds_ckp_mv_tr within 2 mV of V(SD) at 250 mV data} -body {
+test headroom-sd {vds_ckp_mv_tr within 2 mV of V(SD) at 500 mV data} -body {
     sd_check [deck_output headroom] [deck_output direct_headroom]
 } -result {}
 

@@ -12,7 +12,7 @@ source [file join $root tests common.tcl]
 
 set deck [file join $root bench decks cml_lat_x1_fingers.sp]
 set cdl  [file join $root cdl cml_lat_x1.cdl]
-set figure_names {idd_four_ma idd_two_ma swing_four_mv swing_two_mv current_loss_pct}
+set figure_names {idd_narrow_ma idd_wide_ma swing_narrow_mv swing_wide_mv current_loss_pct}
 
 # ----------------------------------------------------------------------
 # Netlists
@@ -36,22 +36,27 @@ proc device_lines {text cell} {
 }
 
 # Devices where the copy differs from the schematic, beside the clock pair,
-# whose copy must have two fingers of 1.75 um
+# whose copy must have half the fingers at twice the width
 proc differences {schematic copy} {
     set cell [device_lines $schematic cml_lat_x1]
-    set two  [device_lines $copy lat_two_fingers]
+    set wide [device_lines $copy lat_wide_fingers]
     set found {}
-    foreach name [lsort -unique [concat [dict keys $cell] [dict keys $two]]] {
-        if {![dict exists $cell $name] || ![dict exists $two $name]} {
+    foreach name [lsort -unique [concat [dict keys $cell] [dict keys $wide]]] {
+        if {![dict exists $cell $name] || ![dict exists $wide $name]} {
             lappend found $name
             continue
         }
         if {$name in {XMCKP XMCKN}} {
-            set expected [regsub { w=\S+ l=(\S+) m=\S+} [dict get $cell $name] { w=1.75u l=\1 m=2}]
-            if {[dict get $two $name] ne $expected} {
+            if {![regexp { w=([0-9.]+)u l=(\S+) m=([0-9]+)$} [dict get $cell $name] -> width length count] \
+                    || $count % 2 != 0} {
+                error "lat_fingers: $name of the schematic has no even finger count"
+            }
+            set expected [regsub { w=\S+ l=\S+ m=\S+$} [dict get $cell $name] \
+                [format { w=%gu l=%s m=%d} [expr {2 * $width}] $length [expr {$count / 2}]]]
+            if {[dict get $wide $name] ne $expected} {
                 lappend found $name
             }
-        } elseif {[dict get $two $name] ne [dict get $cell $name]} {
+        } elseif {[dict get $wide $name] ne [dict get $cell $name]} {
             lappend found $name
         }
     }
@@ -109,18 +114,18 @@ proc value {figures name} {
 # Tests
 # ----------------------------------------------------------------------
 
-test copy-matches {the two-finger copy differs from the schematic only in its clock fingers} -body {
+test copy-matches {the wide-finger copy differs from the schematic only in its clock fingers} -body {
     differences [read_text $cdl] [read_text $deck]
 } -result {}
 
 test copy-quad-changed {a copy whose quad differs is reported} -body {
-    set copy [regsub {(XMQP\s+QP QN\s+SQ\s+VSS sg13_lv_nmos w=)2.86u} [read_text $deck] {\12.80u}]
+    set copy [regsub {(XMQP\s+QP QN\s+SQ\s+VSS sg13_lv_nmos w=)1.0u} [read_text $deck] {\10.9u}]
     differences [read_text $cdl] $copy
 } -result XMQP
 
 test copy-clock-unchanged {a copy that keeps the drawn clock fingers is reported} -body {
-    set copy [regsub {(XMCKN SQ CKN VSS VSS sg13_lv_nmos) w=1.75u l=0.13u m=2} [read_text $deck] \
-        {\1 w=0.875u l=0.13u m=4}]
+    set copy [regsub {(XMCKN SQ CKN VSS VSS sg13_lv_nmos) w=1.88u l=0.13u m=4} [read_text $deck] \
+        {\1 w=0.94u l=0.13u m=8}]
     differences [read_text $cdl] $copy
 } -result XMCKN
 
@@ -130,39 +135,39 @@ test copy-device-missing {a copy without a load resistor is reported} -body {
 } -result XRN
 
 test copy-no-subckt {a deck without the copy fails} -body {
-    differences [read_text $cdl] [regsub -all {lat_two_fingers} [read_text $deck] other]
-} -returnCodes error -result {lat_fingers: no subcircuit lat_two_fingers}
+    differences [read_text $cdl] [regsub -all {lat_wide_fingers} [read_text $deck] other]
+} -returnCodes error -result {lat_fingers: no subcircuit lat_wide_fingers}
 
 test figures-all {the deck prints every figure once} -body {
     set figures [deck_figures]
     lmap name $figure_names {llength [dict get $figures $name]}
 } -result {1 1 1 1 1}
 
-test figures-sense {four narrow fingers carry less current and swing than two wide ones} -body {
+test figures-sense {narrow fingers carry less current and swing than wide ones} -body {
     set figures [deck_figures]
-    list [expr {[value $figures idd_four_ma] < [value $figures idd_two_ma]}] \
-        [expr {[value $figures swing_four_mv] < [value $figures swing_two_mv]}]
+    list [expr {[value $figures idd_narrow_ma] < [value $figures idd_wide_ma]}] \
+        [expr {[value $figures swing_narrow_mv] < [value $figures swing_wide_mv]}]
 } -result {1 1}
 
 # The loss is recomputed from the printed currents, which a doubled or
 # inverted ratio in the deck would miss by far more than 0.01 points
 test figures-loss {the current loss follows from the two currents} -body {
     set figures [deck_figures]
-    set expected [expr {(1 - [value $figures idd_four_ma] / [value $figures idd_two_ma]) * 100}]
+    set expected [expr {(1 - [value $figures idd_narrow_ma] / [value $figures idd_wide_ma]) * 100}]
     expr {abs([value $figures current_loss_pct] - $expected) < 0.01}
 } -result 1
 
-# A latch at 1.2 V that conducts well under 1 mA or near 1.5 mA is not
-# the schematic's: the latch bench measures 1.12 to 1.19 mA after
-# extraction at typical
-test figures-range {the four-finger current lies in the latch's typical range} -body {
-    set current [value [deck_figures] idd_four_ma]
-    expr {$current > 1.0 && $current < 1.4}
+# A latch at 1.2 V that conducts well under 1.2 mA or over 1.7 mA is not
+# the schematic's: the latch bench measures 1.40 to 1.45 mA on the
+# schematic at typical
+test figures-range {the drawn latch's current lies in its typical range} -body {
+    set current [value [deck_figures] idd_narrow_ma]
+    expr {$current > 1.2 && $current < 1.7}
 } -result 1
 
 test no-cell {a deck without the latch prints no figures} -body {
     set output [run_deck [read_text $deck] "* no cell"]
-    list [string match {*Error*} $output] [catch {figures::parse $output {idd_four_ma}}]
+    list [string match {*Error*} $output] [catch {figures::parse $output {idd_narrow_ma}}]
 } -result {1 1}
 
 cleanupTests

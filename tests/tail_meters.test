@@ -259,7 +259,7 @@ test deck-control {the meter deck sums each group at every condition and state} 
         [regexp -all -line {^\s*let meter_yp = meter_yp \+ i\(v\.xdut\.vmeter_x1[34]\)$} $deck] \
         [regexp -all -line {^\s*op$} $deck] \
         [regexp -line {^set num_threads=1$} $deck] \
-        [regexp -line {^compose meter_swings values 0.25 0.25 0.5 0.5$} $deck] \
+        [regexp -line {^compose meter_swings values 0.5 0.5 0.9 0.9$} $deck] \
         [regexp -line {^compose meter_drops  values 0 0.06 0 0.06$} $deck] \
         [regexp -line {^\s*foreach state 1 0$} $deck]
 } -result {3 2 1 1 1 1 1}
@@ -307,11 +307,11 @@ test points-missing {a missing point fails} -body {
 
 test points-garbled {a point without a number fails} -body {
     tail_meters::points [meter_output {{1 0} {t2 7.9e-4x}}]
-} -returnCodes error -result {no number for t2 in 'point 1 0 vdd 1.2 ap 0.89 an 1.14 iref 1e-4 t1 5.2e-4 t2 7.9e-4x s1p 5.1e-4 s1n 1.0e-5 yp 7.897e-4 yn 3.0e-7'}
+} -returnCodes error -result {no number for t2 in 'point 1 0 vdd 1.2 ap 0.64 an 1.14 iref 1e-4 t1 5.2e-4 t2 7.9e-4x s1p 5.1e-4 s1n 1.0e-5 yp 7.897e-4 yn 3.0e-7'}
 
 test points-short {a point without its last group fails} -body {
     tail_meters::points [regsub -line {^(point 3 1 .*) yn \S+$} [meter_output] {\1}]
-} -returnCodes error -result {garbled 'point 3 1 vdd 1.2 ap 1.14 an 0.64 iref 1e-4 t1 5.2e-4 t2 7.9e-4 s1p 1.0e-5 s1n 5.1e-4 yp 3.0e-7'}
+} -returnCodes error -result {garbled 'point 3 1 vdd 1.2 ap 1.14 an 0.24 iref 1e-4 t1 5.2e-4 t2 7.9e-4 s1p 1.0e-5 s1n 5.1e-4 yp 3.0e-7'}
 
 test points-error {an ngspice error fails} -body {
     tail_meters::points "[meter_output]\nError: RHS \"meter_t1 + i(v.xdut.vmeter_x18)\" invalid"
@@ -347,7 +347,7 @@ test point-balance {a tail unlike its pair's sum fails} -body {
 test point-inputs {inputs that are not the condition's fail} -body {
     set point [lindex [tail_meters::points [meter_output {{1 0} {ap 0.95}}]] 3]
     tail_meters::point_figures $point {T1 2.0 T2 3.0}
-} -returnCodes error -result {condition 1 with an high: inputs at 0.95 and 1.14 V, the condition's are 0.89 and 1.14 V}
+} -returnCodes error -result {condition 1 with an high: inputs at 0.95 and 1.14 V, the condition's are 0.64 and 1.14 V}
 
 test point-no-reference {a point without reference current fails} -body {
     set point [lindex [tail_meters::points [meter_output {{2 1} {iref 0}}]] 4]

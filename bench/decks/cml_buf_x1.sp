@@ -56,7 +56,7 @@ set num_threads=1
 * the delay, so it runs at the finer step.  The 8 GHz runs last 3 ns,
 * because a driver whose tails start far from their level (a doubled
 * tail at slow -40 C) came within 2 mV after 20 periods and not after 12.
-compose dswings  values 0.25 0.25 0.5 0.5  0.25 0.5
+compose dswings  values 0.5  0.5  0.9 0.9  0.5  0.9
 compose ddrops   values 0    0.06 0   0.06 0.06 0
 compose periods  values 1n   1n   1n  1n   125p 125p
 compose maxsteps values 4p   4p   2p  4p   1.2p 1.2p

@@ -18,7 +18,7 @@
 .param rate     = 1e9
 .param cksw     = 0.65
 .param ckdrop   = 0
-.param dsw      = 0.25
+.param dsw      = 0.5
 .param ddrop    = 0.06
 .param edge     = {min(25e-12, 0.1 / rate)}
 .param dedge    = {min(30e-12, 0.1 / rate)}
@@ -97,9 +97,9 @@ set num_threads=1
 * 27 C.
 *
 * The ideal runs fold the four extremes of the clock class (650 and
-* 800 mV, high at VDD or VDD - 60 mV) into the two that set the worst
+* 800 mV, high at VDD or VDD - 20 mV) into the two that set the worst
 * values.  Every hold of a divider is against opposing data.
-*   1 least swing, and VOH drop at slow.  A clock high 60 mV down gives
+*   1 least swing, and VOH drop at slow.  A clock high 20 mV down gives
 *     the weakest on device, and the 650 mV swing the most off-device
 *     current, which pulls the held high down.
 *   2 greatest swing, VOH drop at typical, and current.  A clock high at
@@ -114,7 +114,7 @@ if char_mode = 0
   compose squares  values 1     0     0     0    0    0     0
   compose rates    values 125e6 125e6 125e6 1e9  8e9  12e9  20e9
   compose ckswings values 0.65  0.65  0.65  0.65 0.65 0.65  0.65
-  compose ckdrops  values 0     0.06  0     0    0    0     0
+  compose ckdrops  values 0     0.02  0     0    0    0     0
   compose lengths  values 6     6     6     48   48   48    48
   compose steps    values 1000  1000  1000  125  125  125   125
 else

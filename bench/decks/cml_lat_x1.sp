@@ -9,7 +9,7 @@
 .param buffered = 1
 .param cksw     = 0.65
 .param ckdrop   = 0
-.param dsw      = 0.25
+.param dsw      = 0.5
 .param ddrop    = 0.06
 .param ckhigh   = {vdd - ckdrop}
 .param cklow    = {vdd - ckdrop - cksw}
@@ -65,8 +65,8 @@ Xdut DP DN CKP CKN QP QN VDDL VSS VBIAS cml_lat_x1
 * currents that this replica carries at the two output drops, each read
 * after an op.  The extracted devices carry Magic's names and cannot be
 * probed themselves.
-Xrlp  RLD   0    RLS  RLS  sg13_lv_pmos w=1.75u l=0.13u m=4
-Xrrp  RLS   RLD  RLS       rppd         w=0.5u  l=5.0u
+Xrlp  RLD   0    RLS  RLS  sg13_lv_pmos w=0.9u  l=0.13u m=5
+Xrrp  RLS   RLD  RLS       rppd         w=1.0u  l=7.0u
 Vrls  RLS   0    0
 Vrld  RLS   RLD  0
 
@@ -96,27 +96,28 @@ compose transparent values 1 0 0 1 0 0 1
 compose opposing    values 0 0 1 0 0 1 0
 
 * Runs: 0 takes the clock from cml_buf_x1, 1 to 4 an ideal clock.  The
-* ideal runs fold the 16 extremes of the classes (clock 650 and 800 mV,
-* data 250 and 500 mV, each high at VDD or VDD - 60 mV) into the four
-* that set the worst values.
-*   1 least swing.  A clock high 60 mV down gives the weakest on device,
+* ideal runs fold the 16 extremes of the classes (clock 650 and 800 mV
+* with its high at VDD or VDD - 20 mV, data 500 and 900 mV with its high
+* at VDD or VDD - 60 mV) into the four that set the worst values.
+*   1 least swing.  A clock high 20 mV down gives the weakest on device,
 *     and the 800 mV swing the least off-device current, which would
-*     otherwise add to the low level while transparent.  250 mV data
+*     otherwise add to the low level while transparent.  500 mV data
 *     60 mV down leaves the off tracking device conducting.
-*   2 greatest swing.  A clock high at VDD and the 650 mV swing give the
-*     strongest on device and the most off-device current on the low
-*     side, and 500 mV data at VDD steers the tracking pair fully.
-*   3 VOH drop, and hold droop and off share at typical.  The same clock
-*     with 250 mV data at VDD, where the tracking pair's overdrive is
-*     highest, so a small input steers it least.
-*   4 off share at slow, where a run of all 16 combinations at schematic
-*     level put it with the clock high 60 mV down and the 650 mV swing.
-* The current and the hold droop fall on 2, 3 or 4, which lie close
-* together in both.  Run 0's ideal clock levels are unused.
+*   2 greatest swing and off share.  A clock high at VDD and the 650 mV
+*     swing give the strongest on device and the most off-device
+*     current, and 900 mV data at VDD steers the tracking pair fully.
+*   3 VOH drop, hold droop and current, and least swing at typical
+*     125 C.  The same clock with 500 mV data at VDD, where the tracking
+*     pair's overdrive is highest, so a small input steers it least.
+*   4 least swing at typical 27 C, the clock of run 3 with its high
+*     20 mV down.
+* A schematic sweep of all 16 combinations at both corners and -40, 27
+* and 125 C put every worst value on one of these.  Run 0's ideal clock
+* levels are unused.
 compose sources  values 1    0    0    0    0
 compose ckswings values 0.65 0.8  0.65 0.65 0.65
-compose ckdrops  values 0    0.06 0    0    0.06
-compose dswings  values 0.25 0.25 0.5  0.25 0.25
+compose ckdrops  values 0    0.02 0    0    0.02
+compose dswings  values 0.5  0.5  0.9  0.5  0.5
 compose ddrops   values 0.06 0.06 0    0    0
 
 * Worst values over runs, min and max written out because a comma makes a complex number

@@ -6,8 +6,8 @@
 
 * Input levels, the latch's weakest condition
 .param cksw   = 0.65
-.param ckdrop = 0.06
-.param dsw    = 0.25
+.param ckdrop = 0.02
+.param dsw    = 0.5
 .param ddrop  = 0.06
 .param ckhigh = {vdd - ckdrop}
 .param cklow  = {vdd - ckdrop - cksw}

@@ -7,7 +7,7 @@
 * Input levels, nominal case first
 .param cksw    = 0.65
 .param ckdrop  = 0
-.param dsw     = 0.25
+.param dsw     = 0.5
 .param ddrop   = 0
 .param ckhigh  = {vdd - ckdrop}
 .param cklow   = {vdd - ckdrop - cksw}
@@ -22,11 +22,14 @@ Vground VSS   0 0
 Rbias   VBIAS VBIASIN 1k
 Vbias   VBIASIN 0 0.85
 
-* Transparent with D = 1, hold from 4 ns, data flipped at 8 ns
-Vckp CKP 0 PWL(0 {ckhigh} 4n {ckhigh} 4.025n {cklow}  12n {cklow})
-Vckn CKN 0 PWL(0 {cklow}  4n {cklow}  4.025n {ckhigh} 12n {ckhigh})
-Vdp  DP  0 PWL(0 {dhigh}  8n {dhigh}  8.025n {dlow}   12n {dlow})
-Vdn  DN  0 PWL(0 {dlow}   8n {dlow}   8.025n {dhigh}  12n {dhigh})
+* Transparent with D = 1, hold from 4 ns, data flipped at 8 ns.  Hold
+* against data lasts 12 ns, because the off tracking pair's common source
+* creeps up below threshold and still moved 2.1 mV in the last ns of a
+* 4 ns hold at slow -40 C.
+Vckp CKP 0 PWL(0 {ckhigh} 4n {ckhigh} 4.025n {cklow}  20n {cklow})
+Vckn CKN 0 PWL(0 {cklow}  4n {cklow}  4.025n {ckhigh} 20n {ckhigh})
+Vdp  DP  0 PWL(0 {dhigh}  8n {dhigh}  8.025n {dlow}   20n {dlow})
+Vdn  DN  0 PWL(0 {dlow}   8n {dlow}   8.025n {dhigh}  20n {dhigh})
 
 Xdut DP DN CKP CKN QP QN VDD VSS VBIAS cml_lat_x1
 
@@ -35,12 +38,12 @@ Xdut DP DN CKP CKN QP QN VDD VSS VBIAS cml_lat_x1
 * cdl/cml_lat_x1.cdl.  The extracted devices carry Magic's names, so the
 * saturation voltage is read from these after an op at the bias that
 * the transient measured.
-Xrckp RCKPD RCKPG 0     0    sg13_lv_nmos w=0.875u l=0.13u
-Xrckn RCKND RCKNG 0     0    sg13_lv_nmos w=0.875u l=0.13u
-Xrdp  RDPD  RDPG  RDPS  0    sg13_lv_nmos w=2.86u  l=0.13u
-Xrqn  RQND  RQNG  RQNS  0    sg13_lv_nmos w=2.86u  l=0.13u
-Xrlp  RLPD  0     RLPS  RLPS sg13_lv_pmos w=1.75u  l=0.13u
-Xrln  RLND  0     RLNS  RLNS sg13_lv_pmos w=1.75u  l=0.13u
+Xrckp RCKPD RCKPG 0     0    sg13_lv_nmos w=0.94u  l=0.13u
+Xrckn RCKND RCKNG 0     0    sg13_lv_nmos w=0.94u  l=0.13u
+Xrdp  RDPD  RDPG  RDPS  0    sg13_lv_nmos w=1.0u   l=0.13u
+Xrqn  RQND  RQNG  RQNS  0    sg13_lv_nmos w=1.0u   l=0.13u
+Xrlp  RLPD  0     RLPS  RLPS sg13_lv_pmos w=0.9u   l=0.13u
+Xrln  RLND  0     RLNS  RLNS sg13_lv_pmos w=0.9u   l=0.13u
 Vrckpd RCKPD 0 0
 Vrckpg RCKPG 0 0
 Vrcknd RCKND 0 0
@@ -60,16 +63,17 @@ Vrlns  RLNS  0 0
 set num_threads=1
 
 * Windows, last ns of transparent D=1 and of hold against data
-compose wstart values 3e-9 11e-9
-compose wend   values 4e-9 12e-9
+compose wstart values 3e-9 19e-9
+compose wend   values 4e-9 20e-9
 
 * Cases, nominal then worst.  The worst case keeps the nominal clock
-* and drives 500 mV data with its high 60 mV below VDD, because of the
-* 16 class extremes at schematic level (ss, 1.08 V, 125 C) it left the
-* least saturation margin, on the clock device while transparent.
+* and drives 900 mV data with its high 60 mV below VDD, because of the
+* class extremes with the 650 mV clock at schematic level (ss, 1.08 V,
+* 125 C) it left the least saturation margin, on the clock device while
+* transparent.
 compose ckswings values 0.65 0.65
 compose ckdrops  values 0    0
-compose dswings  values 0.25 0.5
+compose dswings  values 0.5  0.9
 compose ddrops   values 0    0.06
 
 * Window means in V, index 2 case + state
@@ -99,7 +103,7 @@ foreach case 0 1
   let level = const.ddrops[$case]
   alterparam ddrop = $&level
   reset
-  tran 5p 12n
+  tran 5p 20n
 
   * Inner nets, a missing one leaves the one point vector
   let sd = vector(1)

@@ -43,7 +43,7 @@ Vtail2 NTAIL2 0 {tail2_n}
 
 .control
 set num_threads=1
-compose dswings values 0.25 0.25 0.5 0.5
+compose dswings values 0.5 0.5 0.9 0.9
 compose ddrops  values 0    0.06 0   0.06
 let failures = 0
 let tail1 = vector(8)

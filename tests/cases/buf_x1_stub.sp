@@ -15,9 +15,9 @@
 *   stub_load     first-stage load in ohm
 *
 * The input levels give u = 2 VDD - AP - AN = 2 ddrop + dsw, constant
-* through the edges, and w = 8 u - 2, which is 0, 0.96, 2 and 2.96 for the
-* bench's conditions 0 to 3.  The weight is q = 1.48 + stub_order
-* (1.48 - w).  Output levels below VDD in mV are
+* through the edges, and w = 8 u - 4, which is 0, 0.96, 3.2 and 4.16 for
+* the bench's conditions 0 to 3.  The weight is q = 2.08 + stub_order
+* (2.08 - w).  Output levels below VDD in mV are
 *   high   10 + 2q, 0.5 more on the side output
 *   low   700 + 30q, 0.8 more on the side output
 * The first tail carries 0.5 mA (1 + e1/100) and the second 0.8 mA
@@ -25,12 +25,12 @@
 * is high, in proportion to YP's path (fp) through the edges.  The first
 * tail's share on its on side is 96 + 0.5q percent.  Each output moves
 * linearly between its levels while its delayed input difference runs from
-* stub_vos - 0.1 V to stub_vos + 0.1 V.
+* stub_vos - 0.2 V to stub_vos + 0.2 V.
 
 .subckt cml_buf_x1 AP AN YP YN VDD VSS VBIAS
 
 * Condition weight
-Bweight weight 0 V = 1.48 + stub_order * (1.48 - (8 * (2 * v(VDD) - v(AP) - v(AN)) - 2))
+Bweight weight 0 V = 2.08 + stub_order * (2.08 - (8 * (2 * v(VDD) - v(AP) - v(AN)) - 4))
 
 * Delayed input difference, one matched line for each output
 Bdiff   diff   0 V = v(AP) - v(AN)
@@ -38,8 +38,8 @@ Tdelayp diff   0 diffp 0 Z0=50 TD={stub_tdp}
 Rdelayp diffp  0 50
 Tdelayn diff   0 diffn 0 Z0=50 TD={stub_tdn}
 Rdelayn diffn  0 50
-Bfp     fp     0 V = min(1, max(0, (v(diffp) - stub_vos + 0.1) / 0.2))
-Bfn     fn     0 V = min(1, max(0, (v(diffn) - stub_vos + 0.1) / 0.2))
+Bfp     fp     0 V = min(1, max(0, (v(diffp) - stub_vos + 0.2) / 0.4))
+Bfn     fn     0 V = min(1, max(0, (v(diffn) - stub_vos + 0.2) / 0.4))
 
 * Outputs
 Bhighp  highp  0 V = v(VDD) - 1e-3 * (10 + 2 * v(weight) + 0.5 * stub_side)

@@ -21,11 +21,12 @@
 *                 stub_width, the first cycle starting at stub_phase, all
 *                 in units of stub_base.  Each edge takes 0.05.
 *
-* The clock's sum gives u = 2 VDD - CKP - CKN, twice the drop of its high
-* plus its swing, which stays put through the edges, and s = (0.89 - u) /
-* 0.12, which is the run number of the spec bench's levels, with the
-* clock of the cml_buf_x1 stand-in (800 mV, high 45 mV below VDD) in run
-* 0.  The weight is q = 1 + stub_order (1 - s), held within 0 to 2.
+* The clock's swing a = |CKP - CKN| and the drop of its high d give s =
+* (0.55 - 30 d + a) / 0.6, which is the run number of the spec bench's
+* levels, with the clock of the cml_buf_x1 stand-in (800 mV, high 45 mV
+* below VDD) in run 0.  Written with the clock's sum, 2 VDD - 2 d - a,
+* it changes only through the edges.  The weight is q = 1 + stub_order
+* (1 - s), held within 0 to 2.
 * Output levels below VDD in mV are
 *   high, CKP above CKN    10 + q
 *   high, CKP below CKN    30 + 2q
@@ -39,7 +40,7 @@
 
 * Clock and the weight
 Bck     ck      0 V = v(CKP) - v(CKN)
-Brun    run     0 V = (0.89 - 2 * v(VDD) + v(CKP) + v(CKN)) / 0.12
+Brun    run     0 V = (0.55 - 30 * v(VDD) + 15 * (v(CKP) + v(CKN)) + 16 * abs(v(CKP) - v(CKN))) / 0.6
 Bweight weight  0 V = min(2, max(0, 1 + stub_order * (1 - v(run))))
 
 * Smooth steps of the clock, so that the state equations stay

@@ -9,10 +9,10 @@
 *   stub_hold     1 keeps the state in hold, 0 lets opposing data flip it
 *   stub_ripple   output ripple amplitude in V, at 2 GHz
 *
-* The input levels give s = 2.375 + 2.5 ckswing + 50/3 ckdrop - 4 dswing
-* - 56.25 ddrop, which is the run number of the spec bench, with the
+* The input levels give s = -0.625 + 7.5 ckswing + 50 ckdrop - 2.5 dswing
+* - 68.75 ddrop, which is the run number of the spec bench, with the
 * clock of the cml_buf_x1 stand-in (720 mV, high 12 mV below VDD) in
-* run 0, and 3 and -1.375 for the two cases of the headroom bench.  The
+* run 0, and 3 and -2.125 for the two cases of the headroom bench.  The
 * weight is q = 7.5 + stub_order (7.5 - 3.75 s).  Output levels below
 * VDD in mV are
 *   high, transparent or agreeing    10 + q
@@ -26,8 +26,8 @@
 .subckt cml_lat_x1 DP DN CKP CKN QP QN VDD VSS VBIAS
 
 * Run number s and weight q
-Brun      run      0 V = 2.375 - 35 / 6 * abs(v(CKP) - v(CKN)) + 24.125 * abs(v(DP) - v(DN))
-+                        - 475 / 12 * v(VDD) - 25 / 3 * (v(CKP) + v(CKN)) + 28.125 * (v(DP) + v(DN))
+Brun      run      0 V = -0.625 - 17.5 * abs(v(CKP) - v(CKN)) + 31.875 * abs(v(DP) - v(DN))
++                        - 18.75 * v(VDD) - 25 * (v(CKP) + v(CKN)) + 34.375 * (v(DP) + v(DN))
 Bweight   weight   0 V = 7.5 + stub_order * (7.5 - 3.75 * v(run))
 
 * State, positive while QP is high
