@@ -2,7 +2,7 @@
 vulpine-cml datasheet
 =====================
 
-vulpine-cml cells are current-mode logic cells for IHP SG13G2 on the CmlSite row (doc/cell_architecture.rst). This edition covers cml_tap, cml_lat_x1, cml_bias, cml_buf_x1 and cml_div2_x1, the device densities that size the library (section 5) and the speed study that sizes the latch, the divider and the clock driver together for the data class of 500 to 900 mV (section 8). The drawn cml_lat_x1 and cml_div2_x1 keep the sizing of the earlier data class of 250 to 500 mV and miss their swing rows in the new class (sections 3.3 and 9.3). Unless a figure says otherwise, it was measured with ngspice on the netlist that ``signoff extract`` writes, with R and C of the wiring, and names the command that made it. The commands are run from the repository's root after ``make``.
+vulpine-cml cells are current-mode logic cells for IHP SG13G2 on the CmlSite row (doc/cell_architecture.rst). This edition covers cml_tap, cml_lat_x1, cml_bias, cml_buf_x1 and cml_div2_x1, the device densities that size the library (section 5) and the speed study that sizes the latch, the divider and the clock driver together for the data class of 500 to 900 mV (section 8). cml_lat_x1 and cml_div2_x1 are drawn at the sizing that the study chose and meet their level and current rows after extraction (sections 3.3 and 9.3), and cml_buf_x1 is to be redrawn from the study. Unless a figure says otherwise, it was measured with ngspice on the netlist that ``signoff extract`` writes, with R and C of the wiring, and names the command that made it. The commands are run from the repository's root after ``make``.
 
 1 Operating conditions
 ======================
@@ -56,77 +56,69 @@ VBIAS  inout          bias rail, passes through unconnected
 3.2 Devices
 -----------
 
-The devices are sized as below (cdl/cml_lat_x1.cdl), as an earlier latch study chose them for the data class of 250 to 500 mV. The speed study of section 8 replaces that study and names the sizing for the new class. Every transistor has L = 0.13 um, and each NMOS pair is drawn as one merged diffusion with a common source.
+The devices are sized as below (cdl/cml_lat_x1.cdl), as the speed study chose them for the data class of 500 to 900 mV (sections 8.3 and 8.7). Every transistor has L = 0.13 um, and each NMOS pair is drawn as one merged diffusion with a common source.
 
 =========================  ============  =======  =========  =================================
 Device                     Finger width  Fingers  Total W    Note
 =========================  ============  =======  =========  =================================
-Clock pair MCKP, MCKN      0.875 um      4        3.5 um     sources on VSS
-Tracking pair MDP, MDN     2.86 um       14       40.04 um   sources on SD
-Quad MQP, MQN              2.86 um       14       40.04 um   sources on SQ
-PMOS loads LP, LN          1.75 um       4        7 um       gate on VSS, source and body on VDD
-Resistor loads RP, RN      0.5 um        1        l 5.0 um   rppd, straight body, b = 0
+Clock pair MCKP, MCKN      0.94 um       8        7.52 um    sources on VSS
+Tracking pair MDP, MDN     1.0 um        9        9 um       sources on SD
+Quad MQP, MQN              1.0 um        8        8 um       sources on SQ
+PMOS loads LP, LN          0.9 um        5        4.5 um     gate on VSS, source and body on VDD
+Resistor loads RP, RN      1.0 um        1        l 7.0 um   rppd, straight body, b = 0
 =========================  ============  =======  =========  =================================
 
-The cell is 32.64 x 11.34 um (370.14 um2, figure cml_lat_x1.area_um2 of ``signoff run signoff/vulpine.toml``). The NMOS devices lie below the n-well band of the row frame, and the loads in it, with the cell's own n-well ties under the VDD rail. The resistors lie on the well, so their body terminal is VDD. The clock devices have four fingers of 0.875 um where the study had two of 1.75 um, so that the pairs end 0.31 um below the band. At the same total width the narrower fingers carry less current. ``signoff sim signoff/vulpine.toml cml_lat_x1_fingers --schematic --corner typical`` (bench/decks/cml_lat_x1_fingers.sp) sets the schematic transparent with 250 mV data at 27 C beside a copy with two fingers of 1.75 um, and gives 1.199 against 1.280 mA (6.35 percent less) and 395.6 against 434.3 mV of swing. The drawn latch therefore sits about 10 percent lower in the band than the study's figures of section 8. The clock pins lie past the right end of the clock pair, and the data and output pins in the gap between the tracking pair and the quad. The two PMOS loads share one row right of the QP resistor. The QP load reaches the QP pin along a Metal1 lead, and the PMOS gates reach the VSS rail along Metal1 past the right end of the quad, so the VSS pin stays on Metal1 in the LEF.
+The cell is 21.60 x 11.34 um (244.94 um2, figure cml_lat_x1.area_um2 of ``signoff run signoff/vulpine.toml``), two thirds of the width of the latch of the earlier class. The NMOS devices lie below the n-well band of the row frame, the tracking pair and the quad just under it with the output buses right above them, so that each output node stays short. The loads lie in the band with the cell's own n-well ties under the VDD rail. Each resistor is one straight piece on the well, so its body terminal is VDD. The five-finger PMOS row lies under the VDD rail over the pin gap, its gates tied to VSS through a Metal1 strap down the right edge, which keeps the VSS pin on Metal1 in the LEF. The clock pair is lifted off the VSS rail with its sources strapped down to it, and the clock pins lie past its right end, the data and output pins in the gap between the tracking pair and the quad. Magic extracts 13.9 fF of wiring on QP and 16.6 fF on QN, against 33.0 and 34.3 fF on the latch of the earlier class.
+
+The clock devices have eight fingers of 0.94 um. ``signoff sim signoff/vulpine.toml cml_lat_x1_fingers --schematic --corner typical`` (bench/decks/cml_lat_x1_fingers.sp) sets the schematic transparent with 500 mV data at 27 C beside a copy whose clock devices have four fingers of 1.88 um at the same total width, and gives 1.430 against 1.458 mA (1.9 percent less) and 828.7 against 841.5 mV of swing, so the narrow fingers cost little current at this width.
 
 3.3 Levels and current
 ----------------------
 
-The figures below come from ``signoff sim signoff/vulpine.toml cml_lat_x1 --corner typical --at temp=-40,27,125`` and ``--corner slow``, which run bench/decks/cml_lat_x1.sp on the extracted cell. The bench makes five runs at each condition. In the first the clock comes from cml_buf_x1 with cml_bias, as the library is used, and the data swings 250 mV with its high 60 mV below VDD. The other four drive an ideal clock and data at the extremes of the clock class (high at VDD or VDD - 60 mV, swing 650 or 800 mV) and of the data class (high at VDD or VDD - 60 mV, swing 250 or 500 mV), in the four combinations that give the worst of each figure. A copy of the bench that runs all 16 combinations was run once on the schematic of the redrawn latch at both corners and three temperatures, and its worst swing, VOH drop, hold drop, current and off share equal those of the four runs to 0.01 (mV, mA or percent). That copy is not kept in the repository. Swing is the lowest settled high minus the highest settled low of each run, over transparent states and hold against agreeing and opposing data, and both the smallest and the largest swing are given. Values outside the specification are marked with an asterisk.
+The figures below come from ``signoff sim signoff/vulpine.toml cml_lat_x1 --corner typical --at temp=-40,27,125`` and ``--corner slow``, which run bench/decks/cml_lat_x1.sp on the extracted cell, and the same with ``--schematic`` on cdl/cml_lat_x1.cdl. The bench makes five runs at each condition. In the first the clock comes from cml_buf_x1 with cml_bias, as the library is used, and the data swings 500 mV with its high 60 mV below VDD. The other four drive an ideal clock and data at the extremes of the clock class (high at VDD or VDD - 20 mV, swing 650 or 800 mV) and of the data class (high at VDD or VDD - 60 mV, swing 500 or 900 mV), in the four combinations that give the worst of each figure. On the schematic the four runs give the same worst swing, VOH drop, hold drop and current as the speed study's sweep of all 16 combinations (section 8.3) at both corners and three temperatures, to 0.1 mV and 0.001 mA. Swing is the lowest settled high minus the highest settled low of each run, over transparent states and hold against agreeing and opposing data, and both the smallest and the largest swing are given. The schematic's figures are those of the speed study's chosen latch.
 
-=======  =====  ==========  ==========  =========  =============  =======  =========  =======
-Corner   Temp   Swing min   Swing max   VOH drop   Hold VOH drop  IDD      Off share  Density
-=======  =====  ==========  ==========  =========  =============  =======  =========  =======
-typical  -40 C  290.5 mV *  408.9 mV *  9.0 mV     6.5 mV         1.19 mA  2.3 %      0.330
-typical  27 C   306.4 mV *  441.7 mV *  14.4 mV    11.5 mV        1.18 mA  3.8 %      0.322
-typical  125 C  287.8 mV *  435.8 mV *  23.3 mV    24.3 mV        1.12 mA  7.8 %      0.294
-slow     -40 C  198.9 mV *  290.4 mV *  2.6 mV     2.7 mV         0.65 mA  1.6 %      0.183
-slow     27 C   221.6 mV *  316.2 mV *  2.9 mV     3.2 mV         0.65 mA  1.7 %      0.183
-slow     125 C  217.9 mV *  312.7 mV *  8.2 mV     9.3 mV         0.63 mA  4.8 %      0.174
-=======  =====  ==========  ==========  =========  =============  =======  =========  =======
+=======  =====  ===============  ===============  ===============  ===============  ===============  =========  =======
+Corner   Temp   Swing,           Swing,           VOH drop,        Hold drop,       IDD,             Off share  Density
+                extracted        schematic        ext. (sch.)      ext. (sch.)      ext. (sch.)
+=======  =====  ===============  ===============  ===============  ===============  ===============  =========  =======
+typical  -40 C  757.8-857.1 mV   776.0-872.6 mV   19.1 (19.3) mV   15.5 (14.6) mV   1.421 (1.448)    3.5 %      0.177
+typical  27 C   755.6-865.2 mV   771.0-878.7 mV   32.3 (32.4) mV   28.6 (27.2) mV   1.405 (1.430)    6.0 %      0.170
+typical  125 C  642.3-837.6 mV   661.0-848.5 mV   50.9 (50.4) mV   59.1 (56.0) mV   1.382 (1.404)    11.7 %     0.158
+slow     -40 C  554.8-700.2 mV   567.8-709.2 mV   0.5 (0.4) mV     0.3 (0.1) mV     0.847 (0.860)    0.1 %      0.108
+slow     27 C   595.6-717.8 mV   607.9-726.6 mV   2.0 (2.0) mV     1.1 (1.0) mV     0.840 (0.852)    0.3 %      0.108
+slow     125 C  569.4-682.6 mV   578.7-689.3 mV   7.8 (7.7) mV     7.2 (6.7) mV     0.821 (0.832)    1.9 %      0.103
+=======  =====  ===============  ===============  ===============  ===============  ===============  =========  =======
 
-The specification limits are 500 to 900 mV of swing, at most 60 mV of VOH drop and of hold VOH drop, and at most 1.5 mA of supply current, the latch's own. The latch was sized for the earlier data class of 250 to 500 mV, and the bench still drives that class and the earlier clock class, whose high could sit 60 mV below VDD, so every swing lies under the present floor. The latch is to be redrawn from the speed study (section 8.7). Off share is the off clock device's share of the latch current in hold against opposing data, and density is the on clock device's current per um of width in mA/um in the run clocked by cml_buf_x1.
+The limits are 500 to 900 mV of swing, at most 60 mV of VOH drop and of hold VOH drop, and at most 1.5 mA of supply current (mA in the table), the latch's own, and every figure is met at both corners and three temperatures. The hold drop has the least margin, 0.9 mV at typical 125 C, where the off clock device carries 11.7 percent of the current. Off share is that device's share of the latch current in hold against opposing data, and density is the on clock device's current per um of width in mA/um in the run clocked by cml_buf_x1, both after extraction. Extraction lowers the current by 1.3 to 1.8 percent and the swing by 1 to 3 percent, and raises the hold drop by 3.1 mV at typical 125 C. With the clock from cml_buf_x1, whose high stays within 2.5 mV of VDD at the latch, the least swing at slow is 575.1, 613.3 and 584.3 mV at -40, 27 and 125 C.
 
-The bench cannot probe the extracted devices, so it takes the off share from the two output drops. Each drop is applied to a replica of one output load in the bench (the PMOS and the resistor, sized as in the schematic), and the share is the high output's load current over the sum of both. A ratio of the drops alone would read low, because the PMOS conducts most at a small drop.
-
-tests/lat_figures.test checks the off share and the density against the clock devices' currents measured directly. It runs the same bench on the schematic (cdl/cml_lat_x1.cdl, no parasitics) at typical, 27 C with the clock from cml_buf_x1, where the bench gives 2.126 percent and 0.330 mA/um and the direct currents 2.057 percent and 0.322 mA/um.
-
-The VOH drop, the hold droop and the current are met at both corners. Against the earlier band of 250 to 500 mV the swing was met at typical and, at the slow corner, whenever the clock high was at VDD, and missed only where the clock high sat 60 mV below VDD, which the earlier clock class allowed. The smallest swing of the runs at slow is given below by the clock's high level, in mV, from the same runs.
-
-=======  =====================  ==============  ==================  =====================
-Temp     Clock from cml_buf_x1  Ideal, at VDD   Ideal, VDD - 60 mV  IDD at VDD, at -60 mV
-=======  =====================  ==============  ==================  =====================
--40 C    263.0                  280.4           198.9 *             0.646, 0.527 mA
-27 C     284.1                  302.3           221.6 *             0.649, 0.541 mA
-125 C    271.4                  287.7           217.9 *             0.628, 0.534 mA
-=======  =====================  ==============  ==================  =====================
-
-cml_buf_x1 holds the clock high within 2.5 mV of VDD at the latch at the slow corner, and the latch then keeps at least 263.0 mV. A clock high 60 mV down cuts the latch current by 15 to 18 percent, and the PMOS loads turn that into 24 to 29 percent less swing. The largest swing, 441.7 mV at typical 27 C, is 2.22 times the smallest. Finding P3 of the design review table (doc/design_review.rst) gives the case, which moved the clock class's high within 20 mV of VDD, and row swing_cml_lat_x1 stays open in signoff/pending.
+The bench cannot probe the extracted devices, so it takes the off share from the two output drops. Each drop is applied to a replica of one output load in the bench (the PMOS and the resistor, sized as in the schematic), and the share is the high output's load current over the sum of both. A ratio of the drops alone would read low, because the PMOS conducts most at a small drop. tests/lat_figures.test checks the off share and the density against the clock devices' currents measured directly on the schematic.
 
 4 Headroom study of cml_lat_x1
 ==============================
 
-The 2-MOSFET stack was checked at the slow corner (ss, 1.08 V, 125 C) on the extracted netlist with ``signoff sim signoff/vulpine.toml cml_lat_x1_headroom --corner slow``, which runs bench/decks/cml_lat_x1_headroom.sp. The nominal case drives the clock 650 mV below VDD and the data at 250 mV, both high at VDD. The worst case keeps that clock and drives 500 mV data with its high 60 mV below VDD, which of the 16 class extremes left an on device the least saturation margin at schematic level. The saturation margin is the drain-source voltage minus the model's saturation voltage (vdss of PSP), read from a one-finger replica of each on device biased at the voltages of the settled state. The table gives the DC values in mV for the settled transparent state (D = 1) and for hold against opposing data.
+The 2-MOSFET stack was checked at the slow corner (ss, 1.08 V) at -40 and 125 C on the extracted netlist with ``signoff sim signoff/vulpine.toml cml_lat_x1_headroom --corner slow --at temp=-40,125``, which runs bench/decks/cml_lat_x1_headroom.sp. The nominal case drives a 650 mV clock and 500 mV data, both high at VDD. The worst case keeps that clock and drives 900 mV data with its high 60 mV below VDD, which of the class extremes with the 650 mV clock left the clock device the least saturation margin on the schematic at 125 C. The saturation margin is the drain-source voltage minus the model's saturation voltage (vdss of PSP), read from a one-finger replica of each on device biased at the voltages of the settled state. The table gives the DC values in mV for the settled transparent state (D = 1) and for hold against opposing data, each held 12 ns, and the worst case while transparent.
 
-========================================  ===========  ======  =================  ==========
-Device                                    Transparent  Hold    Transparent worst  Hold worst
-========================================  ===========  ======  =================  ==========
-MCKP, drain-source                        444          694     394                645
-MCKN, drain-source                        660          431     665                431
-MDP, drain-source                         341          91      392                140
-MDN, drain-source                         629          380     685                429
-MQP, drain-source                         413          643     414                643
-MQN, drain-source                         125          354     121                354
-LP, source-drain (QP below VDD)           7.1          5.6     0.4                5.5
-LN, source-drain (QN below VDD)           295          295     293                295
-On clock device, gate-source              1080         1080    1080               1080
-On tracking or quad device, gate-source   636          643     626                643
-On clock device, saturation margin        19           6       -30                6
-On tracking or quad device, margin        141          151     195                151
-========================================  ===========  ======  =================  ==========
+========================================  ===========  ======  ===========  ======  =================
+Device                                    -40 C        -40 C   125 C        125 C   125 C transparent
+                                          transparent  hold    transparent  hold    worst
+========================================  ===========  ======  ===========  ======  =================
+MCKP, drain-source                        129          593     152          591     135
+MCKN, drain-source                        384          122     399          141     464
+MDP, drain-source                         256          -168    255          -137    343
+MDN, drain-source                         950          487     920          482     945
+MQP, drain-source                         695          958     673          931     616
+MQN, drain-source                         0            303     7            313     14
+LP, source-drain (QP below VDD)           1            0       8            7       0
+LN, source-drain (QN below VDD)           695          655     673          626     602
+On clock device, gate-source              1080         1080    1080         1080    1080
+On tracking or quad device, gate-source   951          958     928          931     885
+On clock device, saturation margin        -245         -252    -273         -283    -290
+On tracking or quad device, margin        -52          -8      -95          -40     12
+========================================  ===========  ======  ===========  ======  =================
 
-In the transparent state the on devices are MCKP and MDP, and in hold MCKN and MQN. Every on device keeps at least 341 mV across it. The on tracking and quad devices stay in saturation with 141 to 195 mV of margin. The on clock device, whose gate is at VDD, works at the edge of saturation, 6 to 19 mV inside it, and in the worst transparent case 30 mV into triode, where the 500 mV data pulls SD down. The PMOS loads work in triode (their margins are -521 to -231 mV). The 2-MOSFET stack therefore fits the slow corner with the clock class, and the 1.2 V plan holds for headroom.
+In the transparent state the on devices are MCKP and MDP, and in hold MCKN and MQN. Each on clock device runs deep in triode, 245 to 290 mV below its saturation voltage, as a switch. The on tracking device runs 52 to 95 mV into triode while transparent with 500 mV data and 12 mV inside saturation with 900 mV data, and the on quad device 8 to 40 mV into triode in hold. Every on device keeps at least 122 mV across it, and a negative drain-source voltage is that of an off tracking device whose common source sits above its drain. The PMOS loads work in triode at the high output. The large swing of the data class puts the output low near 0.4 V at the slow corner, so the stack runs in triode by design (architecture, section 3.1), and the latch's levels (section 3.3) show that it still holds its state at every condition.
+
+The quad's small-signal gain with its load, around the broken loop in hold at 1 MHz, cannot be measured on the extracted netlist, which cannot be cut open. On the schematic of the drawn sizing the speed study gives it at both corners (section 8.3): 1.79, 1.76 and 1.53 at typical -40, 27 and 125 C, and 1.69, 1.69 and 1.49 at slow.
 
 5 Device densities
 ==================
@@ -165,7 +157,7 @@ slow     125 C  0.258 mA/um   1.20 V      46.4 GHz  0.195 mA/um
 5.2 Clock devices of the tail-less cells
 ----------------------------------------
 
-The clock devices of cml_lat_x1, cml_dff_x1, cml_div2_x1 and the bottom pairs of cml_mux2_x1 and cml_xor2_x1 are sized for 0.30 mA/um at the typical corner with the gate at VDD. This density lies on the flat top of the fT curve at typical 27 C, inside the 0.15 to 0.45 mA/um bias range of Towards a sub-2.5V, 100-Gb/s Serial Transceiver, slide GP 65-nm CMOS scales as expected. It sits at the low end of the plateau because the on clock device conducts that density at a drain voltage well below 0.6 V, which leaves the data pair and the quad above it their headroom (slide 2-MOSFET stack topologies, where the VGS of the data devices sets the VDS of the clock devices). The same device carries less at the slow corner, about 0.2 mA/um at VGS = 1.08 V in the sweep, and the corner-tracking loads of section 3.1 of the architecture take up that fall. The first cml_lat_x1 ran its on clock device at 0.326 mA/um at typical 27 C (section 3.3).
+The clock devices of the tail-less cells were first sized for 0.30 mA/um at the typical corner with the gate at VDD, on the flat top of the fT curve at typical 27 C and inside the 0.15 to 0.45 mA/um bias range of Towards a sub-2.5V, 100-Gb/s Serial Transceiver, slide GP 65-nm CMOS scales as expected, and the latch of the earlier data class ran its on clock device at 0.330 mA/um at typical -40 C. The latch of the data class of 500 to 900 mV draws its current through clock devices more than twice as wide, which work in triode as switches (section 4), so the on clock device runs at only 0.158 to 0.177 mA/um at typical and 0.103 to 0.108 mA/um at slow after extraction (section 3.3). The speed study chose that width for the latch's speed within its current budget (section 8.3), not for the clock device's fT, because the clock device's drain sits at 0.13 to 0.15 V and its current is set by the stack above it.
 
 5.3 Tail density
 ----------------
@@ -281,7 +273,7 @@ l1     l2     First swing  High      Clock       Off share  First tail  First ta
 
 A small first-stage swing leaves the second stage's off device conducting, which pulls the high output down and spreads the clock swing over the corners. A large one pushes the first pair toward triode, so a 250 mV input moves less than 95 percent of the first tail at typical 125 C. A long second-stage load raises the swing but lowers the second tail node, which copies low at the slow corner. The driver uses l1 = 1.6 um (0.95 kohm at res_typ) and l2 = 3.0 um (0.84 kohm), the middle of the table. Every figure then lies inside its limit, with the least margin on the first tail at typical 125 C (+8.5 percent against 10) and on the moved share at typical 125 C (95.8 against 95 percent). The reference's drain shift in cml_bias was chosen in the same study, so that both tails fit (section 5.3).
 
-The window closes at 8 GHz. With the rated load the drawn driver gives only 218 to 324 mV of swing there (section 7.5), because each stage's load resistance and the next stage's gate capacitance limit its bandwidth to a few GHz. A swing near the clock class at 8 GHz needs each stage's bandwidth well above 8 GHz, which at these gate loads takes several times the current that the driver's 1.5 mA budget allows. Row div2_high, which needs a divider to divide an 8 GHz clock from this driver, is therefore at risk.
+The window closes at 8 GHz. With the rated load the drawn driver gives only 284 to 389 mV of swing there (section 7.5), because each stage's load resistance and the next stage's gate capacitance limit its bandwidth to a few GHz. A swing near the clock class at 8 GHz needs each stage's bandwidth well above 8 GHz, which at these gate loads takes several times the current that the driver's 1.5 mA budget allows. Row div2_high, which needs a divider to divide an 8 GHz clock from this driver, is therefore at risk.
 
 7.2 Function
 ------------
@@ -323,57 +315,57 @@ The cell is 27.36 x 11.34 um (310.26 um2). Its tails follow the reference of cml
 7.4 Levels, current and delay
 -----------------------------
 
-The figures below come from ``signoff sim signoff/vulpine.toml cml_buf_x1 --corner typical --at temp=-40,27,125`` and ``--corner slow``, which run bench/decks/cml_buf_x1.sp on the extracted cell with cml_bias in the bench and the rated load on both outputs (two clock devices of 2 x 1.75 um with their drains at 0.4 V, and 4 fF for 20 um of wiring). The data input is driven at 1 GHz at the four corners of the data class (250 and 500 mV, high at VDD and at VDD - 60 mV), and each figure is the worst of the four. The levels are those that the outputs reach in each half period once the run is periodic, and the current is the average over whole periods. The delay runs from the input's differential zero to the output's, with the 500 mV input high at VDD. The tail currents and shares are DC figures of the same extracted netlist, read by 0 V meters that bench/tail_meters.tcl inserts at the tails and at both pairs' drains after each run. Each tail is given as its worst error against N x IREF over the four inputs and both input states. The share moved is the least share of the first tail on its on side with the 250 mV input 60 mV below VDD, and the off share the largest share of the second tail in the second stage's off device with that input.
+The figures below come from ``signoff sim signoff/vulpine.toml cml_buf_x1 --corner typical --at temp=-40,27,125`` and ``--corner slow``, which run bench/decks/cml_buf_x1.sp on the extracted cell with cml_bias in the bench and the rated load on both outputs (two clock devices of 2 x 1.75 um with their drains at 0.4 V, and 4 fF for 20 um of wiring). The data input is driven at 1 GHz at the four corners of the data class (500 and 900 mV, high at VDD and at VDD - 60 mV), and each figure is the worst of the four. The levels are those that the outputs reach in each half period once the run is periodic, and the current is the average over whole periods. The delay runs from the input's differential zero to the output's, with the 900 mV input high at VDD. The tail currents and shares are DC figures of the same extracted netlist, read by 0 V meters that bench/tail_meters.tcl inserts at the tails and at both pairs' drains after each run. Each tail is given as its worst error against N x IREF over the four inputs and both input states. The share moved is the least share of the first tail on its on side with the 500 mV input 60 mV below VDD, and the off share the largest share of the second tail in the second stage's off device with that input.
 
 =======  =====  ===============  ========  =======  ===============  ========  ========  ===========  =========
 Corner   Temp   Swing            VOH drop  IDD      Delay rise/fall  Tail 1    Tail 2    Share moved  Off share
 =======  =====  ===============  ========  =======  ===============  ========  ========  ===========  =========
-typical  -40 C  724.7-726.3 mV   3.5 mV    1.41 mA  111 / 110 ps     +12.5 % * +7.9 %    99.3 %       0.003 %
-typical  27 C   731.0-732.7 mV   3.7 mV    1.43 mA  110 / 109 ps     +13.9 % * +8.8 %    98.1 %       0.042 %
-typical  125 C  735.5-744.9 mV   10.9 mV   1.48 mA  107 / 107 ps     +17.8 % * +10.8 % * 94.4 % *     0.866 %
-slow     -40 C  736.0-738.3 mV   3.9 mV    1.29 mA  119 / 118 ps     +5.5 %    +0.4 %    99.7 %       0.000 %
-slow     27 C   736.9-738.8 mV   3.9 mV    1.30 mA  118 / 117 ps     +6.7 %    +0.4 %    98.9 %       0.006 %
-slow     125 C  730.5-735.1 mV   4.9 mV    1.32 mA  116 / 115 ps     +9.7 %    -1.3 %    96.2 %       0.154 %
+typical  -40 C  723.9-727.5 mV   3.6 mV    1.41 mA  122 / 121 ps     +12.4 % * +7.9 %    100.0 %      0.003 %
+typical  27 C   730.5-733.6 mV   3.8 mV    1.43 mA  121 / 120 ps     +13.8 % * +8.8 %    100.0 %      0.029 %
+typical  125 C  742.7-745.4 mV   7.6 mV    1.48 mA  117 / 117 ps     +17.1 % * +10.8 % * 100.0 %      0.418 %
+slow     -40 C  735.1-739.2 mV   4.1 mV    1.29 mA  132 / 130 ps     +5.4 %    +0.4 %    100.0 %      0.000 %
+slow     27 C   736.3-739.4 mV   4.1 mV    1.30 mA  130 / 129 ps     +6.6 %    +0.4 %    100.0 %      0.005 %
+slow     125 C  733.1-735.2 mV   5.0 mV    1.32 mA  127 / 127 ps     +9.2 %    -0.8 %    100.0 %      0.087 %
 =======  =====  ===============  ========  =======  ===============  ========  ========  ===========  =========
 
-The limits are 650 to 800 mV of swing (row swing_cml_buf_x1), at most 20 mV of VOH drop (voh_cml_buf_x1), at most 1.5 mA (current_cml_buf_x1), -10 to 10 percent for both tails (bias_copy) and at least 95 percent of the first tail moved (buf_input_share, the target of section 3.1 of the architecture, kept in signoff/vulpine.toml). Values outside them are marked with an asterisk. Swing, VOH drop and current are met at every condition, the current with 24 uA to spare at typical 125 C. On the cml_bias of section 6 the first tail, which works near 0.5 V at typical, copies 12.5 to 17.8 percent high there, and the larger first-stage current leaves the 250 mV input moving only 94.4 percent of it at typical 125 C, so bias_copy and buf_input_share miss at typical. Before the tail density moved, the same driver copied within -8.7 and +8.2 percent and moved at least 95.6 percent. The driver is to be redrawn as the speed study chose (section 8.5).
+The limits are 650 to 800 mV of swing (row swing_cml_buf_x1), at most 20 mV of VOH drop (voh_cml_buf_x1), at most 1.5 mA (current_cml_buf_x1), -10 to 10 percent for both tails (bias_copy) and at least 95 percent of the first tail moved (buf_input_share, the target of section 3.1 of the architecture, kept in signoff/vulpine.toml). Values outside them are marked with an asterisk. Swing, VOH drop, current and share are met at every condition, the current with 24 uA to spare at typical 125 C, and the 500 mV input moves at least 99.97 percent of the first tail. On the cml_bias of section 6 the first tail, which works near 0.5 V at typical, copies 12.4 to 17.1 percent high there, so bias_copy misses at typical. Before the tail density moved, the same driver copied within -8.7 and +8.2 percent. The driver is to be redrawn as the speed study chose (section 8.5).
 
 7.5 Levels at 8 GHz
 -------------------
 
-The same runs drive the input at 8 GHz for 24 periods, once at the floor of the data class (250 mV, high at VDD - 60 mV) and once at its top (500 mV, high at VDD), and report the outputs' peaks over the last four periods. All levels are given below VDD: the high, the low and the level at which YP and YN cross.
+The same runs drive the input at 8 GHz for 24 periods, once at the floor of the data class (500 mV, high at VDD - 60 mV) and once at its top (900 mV, high at VDD), and report the outputs' peaks over the last four periods. All levels are given below VDD: the high, the low and the level at which YP and YN cross.
 
 =======  =====  =================================  =================================
 Corner   Temp   Floor input: swing, high, low,     Top input: swing, high, low,
                 crossing                           crossing
 =======  =====  =================================  =================================
-typical  -40 C  259, 220, 479, 347 mV              324, 193, 517, 344 mV
-typical  27 C   252, 233, 485, 357 mV              319, 206, 524, 354 mV
-typical  125 C  234, 261, 495, 376 mV              305, 231, 537, 374 mV
-slow     -40 C  250, 209, 460, 327 mV              314, 185, 499, 324 mV
-slow     27 C   240, 219, 459, 332 mV              305, 194, 499, 329 mV
-slow     125 C  218, 237, 455, 341 mV              286, 211, 497, 338 mV
+typical  -40 C  322, 195, 517, 345 mV              389, 167, 556, 348 mV
+typical  27 C   317, 207, 524, 355 mV              385, 179, 564, 357 mV
+typical  125 C  304, 232, 536, 374 mV              374, 203, 577, 376 mV
+slow     -40 C  312, 188, 500, 326 mV              379, 160, 540, 332 mV
+slow     27 C   303, 197, 500, 331 mV              373, 169, 542, 337 mV
+slow     125 C  284, 214, 498, 340 mV              356, 185, 542, 345 mV
 =======  =====  =================================  =================================
 
-At 8 GHz the driver gives 218 to 324 mV of swing, a third to a half of the clock class, and its high level sits 185 to 261 mV below VDD. The edges are symmetric: the outputs cross within 18 mV of the middle of their levels, on its high side, so the two phases never sit low together (design review, finding 16). The shortfall is the driver's bandwidth, as section 7.1 describes. Whether a tail-less divider still divides with such a clock is the question of row div2_high, which comes with cml_div2_x1.
+At 8 GHz the driver gives 284 to 389 mV of swing, under half to three fifths of the clock class, and its high level sits 160 to 232 mV below VDD. The edges are symmetric: the outputs cross within 19 mV of the middle of their levels, on its high side, so the two phases never sit low together (design review, finding 16). The shortfall is the driver's bandwidth, as section 7.1 describes. Whether a tail-less divider still divides with such a clock is the question of row div2_high, which comes with cml_div2_x1.
 
 7.6 Driven by the latch
 -----------------------
 
-bench/decks/cml_lat_x1_drives_buf.sp drives cml_buf_x1 from the extracted cml_lat_x1 at the latch's weakest condition: its clock high and data high 60 mV below VDD, a clock swing of 650 mV and a data swing of 250 mV. The driver's first-tail share is read from its first-stage levels in every settled state of the latch, and the least share is given below, from ``signoff sim signoff/vulpine.toml cml_lat_x1_drives_buf --corner typical --at temp=-40,27,125`` and ``--corner slow``.
+bench/decks/cml_lat_x1_drives_buf.sp drives cml_buf_x1 from the extracted cml_lat_x1 at the latch's weakest condition: its clock high 20 mV and its data high 60 mV below VDD, a clock swing of 650 mV and a data swing of 500 mV. The driver's first-tail share is read from its first-stage levels in every settled state of the latch, and the least share is given below, from ``signoff sim signoff/vulpine.toml cml_lat_x1_drives_buf --corner typical --at temp=-40,27,125`` and ``--corner slow``.
 
 =======  =====  ==============  =============
 Corner   Temp   Share moved     Latch swing
 =======  =====  ==============  =============
-typical  -40 C  99.62 %         293.6 mV
-typical  27 C   99.43 %         313.5 mV
-typical  125 C  96.74 %         298.8 mV
-slow     -40 C  97.50 %         200.9 mV
-slow     27 C   97.12 %         223.3 mV
-slow     125 C  91.94 % *       218.0 mV
+typical  -40 C  99.78 %         772.6 mV
+typical  27 C   99.78 %         764.5 mV
+typical  125 C  99.78 %         656.2 mV
+slow     -40 C  99.80 %         555.0 mV
+slow     27 C   99.80 %         596.7 mV
+slow     125 C  99.80 %         577.0 mV
 =======  =====  ==============  =============
 
-The limit is 95 percent (row lat_drives_buf, kept in signoff/vulpine.toml like buf_input_share), and the value marked with an asterisk misses it. At the slow corner the latch gives only 201 to 223 mV in this condition, below the 250 mV floor of the earlier data class (section 3.3). At 125 C, where the driver's first pair needs the most input, that moves 91.9 percent of the first tail, while an ideal 250 mV input moves 96.2 percent (section 7.4). The first tail now copies 9.7 percent high there (section 7.4), which pushes the first pair further toward triode than before the tail density moved, when the share was 93.7 percent. The miss is listed in signoff/pending as vulpine:spec:lat_drives_buf and follows from the latch's swing miss.
+The limit is 95 percent (row lat_drives_buf, kept in signoff/vulpine.toml like buf_input_share), and it is met at every condition. The latch of the data class of 500 to 900 mV gives the driver at least 555 mV, which switches its first pair fully. The latch of the earlier class gave 201 to 223 mV at the slow corner and moved only 91.9 percent at slow 125 C.
 
 8 Speed study
 =============
@@ -546,37 +538,37 @@ VBIAS  inout          bias rail, passes through unconnected
 9.2 Devices and layout
 ----------------------
 
-Each latch has the devices of cml_lat_x1 (cdl/cml_div2_x1.cdl): clock devices of 4 x 0.875 um, tracking pair and quad of 14 x 2.86 um each, all with L = 0.13 um, and loads of a 4 x 1.75 um sg13_lv_pmos beside an rppd of w 0.5 um and l 5 um on each output. The master's outputs are MP and MN. The cell is 65.28 x 11.34 um (740.28 um2, figure cml_div2_x1.area_um2 of ``signoff run signoff/vulpine.toml``).
+Each latch has the devices of cml_lat_x1 (cdl/cml_div2_x1.cdl): clock devices of 8 x 0.94 um, a tracking pair of 9 x 1 um and a quad of 8 x 1 um, all with L = 0.13 um, and loads of a 5 x 0.9 um sg13_lv_pmos beside an rppd of w 1 um and l 7 um on each output. The master's outputs are MP and MN. The cell is 43.20 x 11.34 um (489.89 um2, figure cml_div2_x1.area_um2 of ``signoff run signoff/vulpine.toml``).
 
 The layout draws the latch of section 3.2 twice, side by side, from the same script (layout/latch/), with the tracking pair and the quad of each latch merged into one diffusion each. The slave's clock gate pins face the master, so CKP and CKN run between the two clock pairs on Metal2 under the latches. The slave's QP reaches the master's DN on a third track there, and MP, MN and the slave's QN reach the other latch on three Metal2 tracks above the loads. The plan asks for the two quads to be merged into one interdigitated group, and this layout does not do that: each quad stays merged within its own latch, as listed in signoff/pending.
 
 9.3 Levels, current and division
 ---------------------------------
 
-The figures below come from ``signoff sim signoff/vulpine.toml cml_div2_x1 --corner typical --at temp=-40,27,125`` and ``--corner slow``, which run bench/decks/cml_div2_x1.sp on the extracted cell with cml_bias and cml_buf_x1 in the bench. The levels are taken with the clock at 125 MHz, where the outputs settle within 0.2 mV in each half period. At 1 GHz the outputs of the slow corner still move 10 to 50 mV at the end of each half period, so the 1 GHz runs give the swing of each period instead (column 1 GHz swing). Three level runs are made: the clock from cml_buf_x1, driven by a 250 mV trapezoid with its high 60 mV below VDD, and an ideal 650 mV clock with its high at VDD and at VDD - 60 mV. The driver is driven by a trapezoid here, because a 125 MHz sine makes the divider toggle two or three times on each slow clock edge at typical 27 C. A copy of the bench with all four ideal combinations of the clock class (650 and 800 mV, high at VDD and at VDD - 60 mV), run once on the schematic at both corners and three temperatures, gave the same worst swing, VOH drop and current as the two ideal runs kept. That copy is not kept in the repository. Division is judged with the clock from cml_buf_x1, driven by a 250 mV sine with its high 60 mV below VDD, the weakest drive of the data class. A rate counts as divided when each of the last 16 output periods lies within 2 percent of twice the input period, with one rising and one falling output crossing in each, and at least 250 mV of swing. Values outside the specification are marked with an asterisk.
+The figures below come from ``signoff sim signoff/vulpine.toml cml_div2_x1 --corner typical --at temp=-40,27,125`` and ``--corner slow``, which run bench/decks/cml_div2_x1.sp on the extracted cell with cml_bias and cml_buf_x1 in the bench. The levels are taken with the clock at 125 MHz, where the outputs settle within 0.2 mV in each half period. At 1 GHz the outputs of the slow corner still move 10 to 50 mV at the end of each half period, so the 1 GHz runs give the swing of each period instead (column 1 GHz swing). Three level runs are made: the clock from cml_buf_x1, driven by a 500 mV trapezoid with its high 60 mV below VDD, and an ideal 650 mV clock with its high at VDD and at VDD - 20 mV. The driver is driven by a trapezoid here, because a 125 MHz sine makes the divider toggle two or three times on each slow clock edge at typical 27 C. A copy of the bench with all four ideal combinations of the clock class (650 and 800 mV, high at VDD and at VDD - 20 mV), run once on the schematic at both corners and three temperatures, gave the same worst swing, VOH drop and current as the two ideal runs kept. That copy is not kept in the repository. Division is judged with the clock from cml_buf_x1, driven by a 500 mV sine with its high 60 mV below VDD, the weakest drive of the data class. A rate counts as divided when each of the last 16 output periods lies within 2 percent of twice the input period, with one rising and one falling output crossing in each, and at least 250 mV of swing. Values outside the specification are marked with an asterisk.
 
 =======  =====  ==========  ==========  ========  =======  =========  =========  ==============  ==========
 Corner   Temp   Swing min   Swing max   VOH drop  IDD      1 GHz      1 GHz      8 GHz           Delay
                                                            divides    swing      divides, swing
 =======  =====  ==========  ==========  ========  =======  =========  =========  ==============  ==========
-typical  -40 C  304.9 mV *  406.3 mV *  7.1 mV    2.35 mA  yes        424.6 mV   not run         79.3 ps
-typical  27 C   325.9 mV *  437.2 mV *  12.1 mV   2.33 mA  yes        429.7 mV   no, 18.9 mV *   82.0 ps
-typical  125 C  297.9 mV *  422.7 mV *  24.8 mV   2.20 mA  yes        357.3 mV   not run         81.3 ps
-slow     -40 C  202.3 mV *  289.6 mV *  3.2 mV    1.28 mA  yes        321.4 mV   not run         114.1 ps
-slow     27 C   226.0 mV *  314.8 mV *  3.8 mV    1.29 mA  yes        330.9 mV   not run         116.3 ps
-slow     125 C  217.2 mV *  305.1 mV *  9.9 mV    1.25 mA  yes        276.4 mV   no, 10.7 mV *   115.9 ps
+typical  -40 C  776.8 mV    845.1 mV    16.1 mV   2.72 mA  yes        843.9 mV   not run         36.2 ps
+typical  27 C   759.5 mV    847.3 mV    29.0 mV   2.65 mA  yes        841.7 mV   yes, 479.5 mV   36.8 ps
+typical  125 C  641.5 mV    799.0 mV    59.3 mV   2.56 mA  yes        784.3 mV   not run         34.6 ps
+slow     -40 C  629.7 mV    699.2 mV    0.8 mV    1.66 mA  yes        740.9 mV   not run         52.5 ps
+slow     27 C   655.3 mV    716.0 mV    1.6 mV    1.64 mA  yes        748.1 mV   not run         53.3 ps
+slow     125 C  606.3 mV    674.1 mV    7.5 mV    1.59 mA  yes        678.2 mV   no, 20.5 mV *   52.2 ps
 =======  =====  ==========  ==========  ========  =======  =========  =========  ==============  ==========
 
-The limits are 500 to 900 mV of swing, at most 60 mV of VOH drop, at most 3.0 mA of supply current (the divider's own), and division at 1 GHz (row div2_low) and at 8 GHz (row div2_high) at slow 125 C. The delay runs from the clock's differential zero to the output's, the later of the two output edges, at 1 GHz. The 8, 12 and 20 GHz runs are made only at slow 125 C and typical 27 C, where their rows are judged, to save run time. The stretch rows, 12 GHz at slow 125 C and 20 GHz at typical 27 C, do not divide either, with 4.8 and 3.7 mV of output swing left.
+The limits are 500 to 900 mV of swing, at most 60 mV of VOH drop, at most 3.0 mA of supply current (the divider's own), and division at 1 GHz (row div2_low) and at 8 GHz (row div2_high) at slow 125 C. The delay runs from the clock's differential zero to the output's, the later of the two output edges, at 1 GHz. The 8, 12 and 20 GHz runs are made only at slow 125 C and typical 27 C, where their rows are judged, to save run time. The stretch rows, 12 GHz at slow 125 C and 20 GHz at typical 27 C, do not divide, with 14.4 and 177.2 mV of output swing left.
 
-As in the latch (section 3.3), every swing lies under the present floor, because the divider's latches keep the sizing of the earlier data class, and against that class's band of 250 to 500 mV the swing missed only where the ideal clock's high sat 60 mV below VDD. With the clock from cml_buf_x1 the least swing at slow is 277.9, 302.3 and 287.9 mV at -40, 27 and 125 C, and with the ideal clock high at VDD 280.3, 304.6 and 288.9 mV. A clock high 60 mV down cuts the divider's current by 15 to 18 percent at slow and its least swing to 202.3 to 226.0 mV (finding P3 of the design review).
+Swing, VOH drop and current are met at both corners and three temperatures, and the divider divides 1 GHz. The VOH drop has the least margin, 0.7 mV at typical 125 C, with the ideal clock at VDD. With the clock from cml_buf_x1 the least swing at slow is 651.0, 673.3 and 628.4 mV at -40, 27 and 125 C, and with the ideal clock high at VDD 652.6, 672.9 and 617.6 mV. The divider of the earlier data class swung only 202.3 to 437.2 mV in the same runs.
 
-Row div2_high misses. At 8 GHz the clock that cml_buf_x1 delivers to the divider's four clock devices swings only 158 mV at slow 125 C, with its high 270 mV below VDD, less than the 217 mV that the driver gives into its rated load there (section 7.5), and the divider's outputs keep 10.7 mV (18.9 mV at typical 27 C). The earlier latch study found the same for every latch sizing inside the earlier swing band of 250 to 500 mV (design review finding 19). The speed study of section 8 names the sizing for the new class, which divides up to 7.50 GHz there at schematic level.
+Row div2_high misses. At 8 GHz the clock that the drawn cml_buf_x1 delivers to the divider's four clock devices swings only 198 mV at slow 125 C, with its high 260 mV below VDD, and the divider's outputs keep 20.5 mV. At typical 27 C the same clock (241 mV, high 248 mV down) divides 8 GHz with 479.5 mV of output. The driver is the one of the earlier class, which the speed study's driver is to replace (section 8.5); with it the speed study's divider divides up to 7.50 GHz at slow 125 C at schematic level (section 8.6).
 
 9.4 Characterisation
 --------------------
 
-bench/char.tcl runs the divider's deck on the netlists that ``signoff extract`` writes and searches its dividing range (README, section 4). The divider has no self-oscillation frequency: with both clock inputs held at the clock class's mid level, VDD - 0.3625 V, its free run settles with QP equal to QN (design review, finding P4). ``tclsh bench/char.tcl cml_div2_x1 -corner slow -temp 125`` therefore prints the figures of the specification runs, lists the missing self-oscillation and the search that could not start, and exits 1. The range below was searched from a stated start, 1 GHz at slow and 2 GHz at typical, with ``tclsh bench/char.tcl cml_div2_x1 -corner slow -temp 125 -start 1e9`` and ``-corner typical -temp 27 -start 2e9``. The grid runs from a sixteenth to twice the start in steps of the square root of 2, and each edge is bisected to 1.1 percent.
+The figures of this section are those of the divider of the earlier data class (section 9.5 gives the runs). bench/char.tcl runs the divider's deck on the netlists that ``signoff extract`` writes and searches its dividing range (README, section 4). The divider has no self-oscillation frequency: with both clock inputs held at the clock class's mid level, VDD - 0.3625 V, its free run settles with QP equal to QN (design review, finding P4). ``tclsh bench/char.tcl cml_div2_x1 -corner slow -temp 125`` therefore prints the figures of the specification runs, lists the missing self-oscillation and the search that could not start, and exits 1. The range below was searched from a stated start, 1 GHz at slow and 2 GHz at typical, with ``tclsh bench/char.tcl cml_div2_x1 -corner slow -temp 125 -start 1e9`` and ``-corner typical -temp 27 -start 2e9``. The grid runs from a sixteenth to twice the start in steps of the square root of 2, and each edge is bisected to 1.1 percent.
 
 =================================  ==================  ==================
 Figure                             typical, 27 C       slow, 125 C
@@ -607,4 +599,4 @@ Clock driver current                  1.32 mA         0.013 mA        1.21 mA   
 Area, divider and clock driver        1039.66 um2     59.88 um2       1039.66 um2     59.88 um2
 ====================================  ==============  ==============  ==============  ==============
 
-The kit's currents are taken at 1 GHz, and at its highest rate they rise to 0.143 and 0.041 mA at typical and 0.078 and 0.022 mA at slow. The currents of cml_div2_x1 and cml_buf_x1 hardly change with the rate, and come from section 9.3 and section 7.4 (typical 27 C and slow 125 C). The CML areas are those of cml_div2_x1 and cml_buf_x1 (740.28 and 299.38 um2) without cml_bias, and the kit's are those of sg13g2_dfrbp_1 and sg13g2_buf_1 (52.62 and 7.26 um2). The drawn CML divider neither divides faster than the kit's flip-flop divider nor comes near its current, because its latches were sized for the earlier swing band of 250 to 500 mV, which makes them too slow to divide at 8 GHz. The sizing of the speed study is predicted to divide 3.9 times the kit's rate at slow 125 C and 3.2 times at typical 27 C (section 8.7). The runs of this section and of section 9.4 were made with cml_bias and cml_buf_x1 as drawn before the speed study moved the tail density (section 5.3), and were not repeated since, so the clock driver's current and the area in the table are those of that driver.
+The kit's currents are taken at 1 GHz, and at its highest rate they rise to 0.143 and 0.041 mA at typical and 0.078 and 0.022 mA at slow. The currents of cml_div2_x1 and cml_buf_x1 hardly change with the rate, and come from section 9.3 and section 7.4 (typical 27 C and slow 125 C). The CML areas are those of cml_div2_x1 and cml_buf_x1 (740.28 and 299.38 um2) without cml_bias, and the kit's are those of sg13g2_dfrbp_1 and sg13g2_buf_1 (52.62 and 7.26 um2). The drawn CML divider neither divides faster than the kit's flip-flop divider nor comes near its current, because its latches were sized for the earlier swing band of 250 to 500 mV, which makes them too slow to divide at 8 GHz. The sizing of the speed study is predicted to divide 3.9 times the kit's rate at slow 125 C and 3.2 times at typical 27 C (section 8.7). The runs of this section and of section 9.4 were made on the divider of the earlier data class, with cml_bias and cml_buf_x1 as drawn before the speed study moved the tail density (section 5.3), and were not repeated on the redrawn divider, so every CML figure in the table, area included, is that of the earlier cells.

@@ -22,7 +22,7 @@ The findings of the three review rounds and their cover are given below, numbere
      - With one level standard, the bottom pair of a tail-less cell is never switched off. At a 250 mV clock the off clock device of a latch carried about half the on current at both corners, the output high sat 61 to 95 mV below VDD, and a divider ran free at 2.0 to 2.5 GHz for a 1 GHz input.
      - high
      - Two level classes. Clock, select and B inputs of tail-less cells are clock class, with a single-ended swing of 650 to 800 mV and the high within 60 mV of VDD, and are driven only by the clock drivers cml_buf_x1 and cml_buf_x2. A class check on every block netlist and a cml_buf_x1 before every divider of cml_div8 are planned and not built yet.
-     - bench/decks/cml_lat_x1.sp drives the clock through cml_buf_x1 and at the class's extremes (650 and 800 mV, high at VDD and at VDD - 60 mV) and prints the off clock device's share (ck_off_share_pct). On the redrawn latch after extraction the off device keeps at most 7.8 percent of the current (typical 125 C) and row lat_hold is met at 24.3 mV or less (datasheet, section 3.3). The divider rows div2_low and div2_high through cml_buf_x1 and the class check are not built yet (pending: plan:cell:cml_div2_x1, plan:cell:cml_buf_x1, plan:block:class_check, plan:cell:cml_div8).
+     - bench/decks/cml_lat_x1.sp drives the clock through cml_buf_x1 and at the class's extremes (650 and 800 mV, high at VDD and at VDD - 20 mV) and prints the off clock device's share (ck_off_share_pct). On the latch of the data class of 500 to 900 mV after extraction the off device keeps at most 11.7 percent of the current (typical 125 C) and row lat_hold is met at 59.1 mV or less (datasheet, section 3.3). Row div2_low is met through cml_buf_x1 and div2_high misses (pending: vulpine:spec:div2_high); the class check is not built yet (pending: plan:block:class_check, plan:cell:cml_div8).
    * - 2
      - cml_bias has no headroom at the slow corner. A diode at 0.3 mA/um needs 1.24 V, above the 1.08 V supply, and at 0.15 mA/um the tails copy 21 to 37 percent low. Halving the reference left the buffer swing inside the old band, so the bias fault was not caught.
      - high
@@ -32,7 +32,7 @@ The findings of the three review rounds and their cover are given below, numbere
      - A 250 mV input does not switch a data pair sized at the density of peak fT. About a fifth of the current stays on the off side, so each stage shrinks the swing further.
      - high
      - Data pairs are drawn wide enough that 250 mV moves 95 percent of the current at the slow corner. The density of peak fT sizes the clock devices only, and the clock drivers carry the larger clock-class swing.
-     - Rows swing_cml_lat_x1 and voh_cml_lat_x1, with the latch's data inputs at 250 and 500 mV, and bench/sweep_ft.tcl for the density of peak fT. Row buf_input_share on bench/decks/cml_buf_x1.sp: a 250 mV input moves at least 95.6 percent of the driver's first tail after extraction. Row lat_drives_buf on bench/decks/cml_lat_x1_drives_buf.sp: cml_lat_x1 at its weakest condition (clock and data highs 60 mV below VDD, 250 mV data) drives cml_buf_x1, which moves 97.9 to 99.8 percent of its first tail at typical and 93.7 to 98.1 percent at slow after extraction (datasheet, section 7.6). It misses at slow 125 C, where the redrawn latch gives only 218 mV there, below the 250 mV floor, for the reason of finding P3 (pending: vulpine:spec:lat_drives_buf).
+     - Rows swing_cml_lat_x1 and voh_cml_lat_x1, with the latch's data inputs at 500 and 900 mV, and bench/sweep_ft.tcl for the density of peak fT. Row buf_input_share on bench/decks/cml_buf_x1.sp: a 500 mV input moves at least 99.97 percent of the driver's first tail after extraction. Row lat_drives_buf on bench/decks/cml_lat_x1_drives_buf.sp: cml_lat_x1 at its weakest condition (clock high 20 mV and data high 60 mV below VDD, 500 mV data) gives at least 555 mV to cml_buf_x1, which moves 99.78 to 99.80 percent of its first tail after extraction (datasheet, section 7.6).
    * - 4
      - Liberty arcs timed at the differential zero differ by about 35 percent from the single-ended re-simulation of the sign-off arcs check. An output of 255 mV never reaches a slew point 300 mV below VDD.
      - high
@@ -62,17 +62,17 @@ The findings of the three review rounds and their cover are given below, numbere
      - A clock low at VDD - 450 to 600 mV does not turn the off clock device off, and rppd loads let the swing follow the corner. The extracted cml_lat_x1, with rppd loads and its clock at 450 and 600 mV, measured a swing of 240.1 to 665.1 mV against 250 to 500, a held high 92.2 to 140.4 mV below VDD at typical against 60, and the off clock device at 14.4 to 23.2 percent of the current at typical and 4.5 to 13.1 percent at slow (datasheet, section 3.3). Its current is set by the clock device at a gate voltage of VDD and falls 1.9 times from typical -40 C to slow 125 C. The off clock device adds its current in transparent states and takes it away in hold, so the largest and the smallest swing differ by about 2.8 times against the band's 2.0. Sizing rounds found that clock lengths of 0.18 to 0.35 um made the off share larger and that quads under 24 um lost their state at slow 125 C. No deck or record of those rounds was kept. At schematic level, a latch with PMOS loads clocked 700 mV below VDD held its hold droop at 4 to 42 mV over six corner and temperature points (600 mV gave up to 75 mV), and PMOS loads held the swing within 480 to 620 mV where rppd loads gave 290 to 730 mV.
      - high
      - A clock class of 650 to 800 mV with the high within 60 mV of VDD, and loads that track the corner in tail-less cells (sg13_lv_pmos with its gate on VSS, alone or beside an rppd). The clock drivers' band moves from 450 to 600 mV to 650 to 800 mV. The latch is redrawn with these loads.
-     - Rows swing_cml_lat_x1, voh_cml_lat_x1 and lat_hold on bench/decks/cml_lat_x1.sp, which now drives the clock through cml_bias and cml_buf_x1 and at the class's extremes. The latch is redrawn with PMOS loads beside rppd (datasheet, sections 3.2 and 8). After extraction, VOH drop and hold drop are met at both corners (at most 23.3 and 24.3 mV), and the swing is 287.8 to 441.7 mV at typical and at least 265.0 mV at slow with the clock from cml_buf_x1. The largest swing is 2.22 times the smallest, against 2.35 with the rppd loads at the same clock class. The swing still misses at slow with the clock high 60 mV below VDD (198.9 mV at -40 C, datasheet section 3.3), which finding P3 takes up (pending: vulpine:spec:swing_cml_lat_x1). The logic check drives the clock 650 mV below VDD (architecture, section 6.3), and the latch's held outputs then meet their levels at both corners, where the earlier 450 mV drive failed them at typical.
+     - Rows swing_cml_lat_x1, voh_cml_lat_x1 and lat_hold on bench/decks/cml_lat_x1.sp, which drives the clock through cml_bias and cml_buf_x1 and at the class's extremes. The latch is drawn with PMOS loads beside rppd at the sizing of the speed study (datasheet, sections 3.2 and 8). After extraction the swing is 554.8 to 865.2 mV, the VOH drop at most 50.9 mV and the hold drop at most 59.1 mV at both corners and three temperatures (datasheet, section 3.3). The logic check drives the clock 650 mV and the data 500 mV below VDD (architecture, section 6.3), and the latch's outputs meet the data class at both corners.
    * - 10
      - One pair cannot turn the data class into a large-swing clock. With its drains far below its inputs, the on device is in triode and the tail node drops to 0.2 to 0.4 V. A 250 mV input then left the off device 13 to 31 percent of the current, and the tail copied 0.70 to 0.87 of N x IREF.
      - high
      - Two DC-coupled stages with rppd loads. The first gives about 450 mV with its pair in saturation.
-     - The DC window study bench/decks/cml_buf_x1_window.sp (datasheet, section 7.1) and rows swing_cml_buf_x1, bias_copy and buf_input_share on bench/decks/cml_buf_x1.sp, rerun on the drawn driver after extraction. On the present cml_bias, with the 250 mV input 60 mV below VDD, the second stage's off device keeps at most 0.87 percent of its tail (typical 125 C) and the swing is 724.7 to 744.9 mV at both corners and three temperatures, but the first tail moves only 94.4 percent at typical 125 C and copies up to 17.8 percent high at typical (datasheet, section 7.4; pending: vulpine:spec:buf_input_share, vulpine:spec:bias_copy). The speed study keeps two stages for the 500 mV input (finding 22).
+     - The DC window study bench/decks/cml_buf_x1_window.sp (datasheet, section 7.1) and rows swing_cml_buf_x1, bias_copy and buf_input_share on bench/decks/cml_buf_x1.sp, rerun on the drawn driver after extraction with the data class of 500 to 900 mV. On the present cml_bias, with the 500 mV input 60 mV below VDD, the second stage's off device keeps at most 0.42 percent of its tail (typical 125 C), the first tail moves at least 99.97 percent and the swing is 723.9 to 745.4 mV at both corners and three temperatures, but the first tail copies up to 17.1 percent high at typical (datasheet, section 7.4; pending: vulpine:spec:bias_copy). The speed study keeps two stages for the 500 mV input (finding 22).
    * - 11
      - A small clock swing bounds the clock device's density through the off share. With one clock device 30 mV above a diode's level and the other 450 mV lower, the off share at 125 C was 2.2 to 2.3 percent at 0.10 mA/um, 5.2 to 6.2 at 0.15 and 8.7 to 11 at 0.20.
      - high
      - A clock swing of 650 to 800 mV. The hold droop that the off share causes is bounded by lat_hold.
-     - Row lat_hold on bench/decks/cml_lat_x1.sp at the class's extremes, met on the redrawn latch after extraction with the off clock device at most 7.8 percent and the hold drop at most 24.3 mV (typical 125 C).
+     - Row lat_hold on bench/decks/cml_lat_x1.sp at the class's extremes, met on the drawn latch after extraction with the off clock device at most 11.7 percent and the hold drop at most 59.1 mV (typical 125 C).
    * - 12
      - A node clamped by a diode that takes the difference of two mirrored currents misses its level. The tail carried 0.75 to 0.88 mA of 1.0 mA and the diode 0.32 to 0.45 mA instead of 0.2, so the node sat 104 to 231 mV above its target.
      - high
@@ -117,12 +117,12 @@ The findings of the three review rounds and their cover are given below, numbere
      - No sizing inside the data class of 250 to 500 mV divides faster than the drawn divider. Resized latches kept the band but failed at 1 GHz at slow 125 C, denser pairs never left the balanced state, and the largest DC swing over six conditions was 1.5 to 1.8 times the swing at slow 125 C.
      - high
      - The data class is 500 to 900 mV with its high within 60 mV of VDD.
-     - The speed study (datasheet, section 8), whose latch grid judges the new class at every extreme: 235 of 1200 sizings meet every level row, and the chosen ck7.52-d9-q8-p4.5-r7 swings 567.8 to 878.7 mV at schematic level. Rows swing_cml_lat_x1 and swing_cml_div2_x1 judge 500 to 900 mV and miss on the drawn cells of the earlier class until they are redrawn (pending: vulpine:spec:swing_cml_lat_x1, vulpine:spec:swing_cml_div2_x1), and row div2_high after extraction (pending: vulpine:spec:div2_high).
+     - The speed study (datasheet, section 8), whose latch grid judges the new class at every extreme: 235 of 1200 sizings meet every level row, and the chosen ck7.52-d9-q8-p4.5-r7 swings 567.8 to 878.7 mV at schematic level. Drawn at that sizing, cml_lat_x1 swings 554.8 to 865.2 mV and cml_div2_x1 606.3 to 847.3 mV after extraction, and rows swing_cml_lat_x1 and swing_cml_div2_x1 are met (datasheet, sections 3.3 and 9.3). Row div2_high after extraction misses with the present driver (pending: vulpine:spec:div2_high).
    * - 21
      - At a small swing only low-density pairs regenerate, so the output nodes carry wide devices for little current. With 0.5 V or less the tracking pair and quad needed about 0.03 mA/um for gain, and a larger swing took one design from 7 to 8 GHz at slow 125 C.
      - high
      - The data class of finding 20.
-     - The speed study's chosen latch carries a tracking pair of 9 um and a quad of 8 um where the drawn latch has 40 um each, with a loop gain of at least 1.49 at every condition, and its loaded divider divides up to 7.50 GHz at slow 125 C through its driver at schematic level (datasheet, sections 8.3 and 8.6).
+     - The speed study's chosen latch carries a tracking pair of 9 um and a quad of 8 um where the latch of the earlier class had 40 um each, with a loop gain of at least 1.49 at every condition, and its loaded divider divides up to 7.50 GHz at slow 125 C through its driver at schematic level (datasheet, sections 8.3 and 8.6).
    * - 22
      - The two-stage driver's first stage limits the clock at 8 GHz. The drawn driver delivered 139 mV there at slow 125 C, a resized two-stage driver at 3 mA gave 0.23 V, and a divider that divided 8 GHz with an ideal 0.7 V clock failed through it.
      - high
@@ -132,7 +132,7 @@ The findings of the three review rounds and their cover are given below, numbere
      - PMOS loads alone turn a large-swing latch into ratioed logic. With a 4 um PMOS and no rppd each rising edge had about 0.5 mA at slow 125 C, the divider stopped at 3 GHz through its driver, and it lost its state in hold at typical with a 0.5 V clock.
      - medium
      - rppd loads with a PMOS beside them, no PMOS alone.
-     - Every latch of the speed study has an rppd beside its PMOS, and its hold drop is judged at every condition (datasheet, section 8.3). Row lat_hold on the drawn latch after extraction.
+     - Every latch of the speed study has an rppd beside its PMOS, and its hold drop is judged at every condition (datasheet, section 8.3). Row lat_hold on the drawn latch after extraction, met at 59.1 mV or less (datasheet, section 3.3).
    * - 24
      - An AC-coupled clock at a constant-density level cannot hold a static state. A stopped clock leaves both clock devices at the bias level, and with 0.1 V of clock the latch lost its state against opposing data at all six conditions.
      - medium
@@ -147,7 +147,7 @@ The findings of the three review rounds and their cover are given below, numbere
      - The clock class's 60 mV allowance on its high level moves a tail-less cell's current by 15 to 18 percent. This is finding P3.
      - high
      - The clock class's high within 20 mV of VDD (rows voh_cml_buf_x1 and voh_cml_buf_x2 at most 20 mV).
-     - Row voh_cml_buf_x1, met after extraction at 10.9 mV or less (datasheet, section 7.4). The speed study judges every latch with the clock high at VDD and VDD - 20 mV. The latch and divider benches move to the new extremes with the redrawn latch (pending: vulpine:spec:swing_cml_lat_x1).
+     - Row voh_cml_buf_x1, met after extraction at 7.6 mV or less (datasheet, section 7.4). The speed study and the latch and divider benches judge every latch with the clock high at VDD and VDD - 20 mV (datasheet, sections 3.3 and 9.3).
    * - 27
      - A band of 500 to 800 mV is narrower than the starting latch's spread at the class extremes. The starting latch (clock 8, tracking 12, quad 8 um, rppd w 1 l 2.6 beside a 2 um PMOS) swung 863 to 874 mV transparent at typical and 492 to 493 mV holding at slow 125 C, a spread of 1.78 against the band's 1.60.
      - high
@@ -157,12 +157,12 @@ The findings of the three review rounds and their cover are given below, numbere
      - At the clock class's floor the starting latch droops past the hold limit: 64 to 66 mV at typical 125 C with a 650 mV clock whose high is 20 mV down.
      - high
      - None in the class. The study sizes the clock devices and quad to hold at 650 mV.
-     - The speed study's hold drop at every extreme: 80.0 mV for the starting latch and 56.0 mV for the chosen one, both at typical 125 C (datasheet, section 8.3). Row lat_hold after the latch is redrawn.
+     - The speed study's hold drop at every extreme: 80.0 mV for the starting latch and 56.0 mV for the chosen one, both at typical 125 C (datasheet, section 8.3). Row lat_hold on the drawn latch after extraction, met at 59.1 mV, with 0.9 mV to spare (datasheet, section 3.3).
    * - 29
      - The starting latch exceeds its current budget at typical, 1.54 to 1.60 mA at -40 and 27 C against 1.5 mA, while drawing 0.90 to 0.99 mA at slow 125 C.
      - medium
      - The budgets stay. The study sizes within them at their worst condition and shows the rate that this current buys at slow 125 C.
-     - The speed study: the chosen latch draws 1.448 mA at typical -40 C and 0.832 mA at slow 125 C, its divider 1.70 to 1.73 mA at slow 125 C at 6 to 8 GHz, and the chosen driver at most 1.388 mA (datasheet, sections 8.3, 8.5 and 8.6). Rows current_cml_lat_x1, current_cml_div2_x1 and current_cml_buf_x1 after extraction.
+     - The speed study: the chosen latch draws 1.448 mA at typical -40 C and 0.832 mA at slow 125 C, its divider 1.70 to 1.73 mA at slow 125 C at 6 to 8 GHz, and the chosen driver at most 1.388 mA (datasheet, sections 8.3, 8.5 and 8.6). Rows current_cml_lat_x1 and current_cml_div2_x1 after extraction, met at 1.421 and 2.722 mA or less (datasheet, sections 3.3 and 9.3), and current_cml_buf_x1 on the driver that is to be redrawn.
    * - 30
      - A one-stage driver's tail copies low at slow unless its pair is very wide. With a 1.4 mA tail, pairs of 12 to 32 um copied 15 to 32 percent low at slow 125 C, and only 64 um kept within 10 percent. Halving the reference still moved the swing out of the band.
      - high
@@ -201,18 +201,18 @@ The benches of cml_lat_x1 and cml_div2_x1 gave the four further findings below.
    * - P1
      - A latch holding against opposing data keeps far less swing than its settled agreeing states show. The quad pulls one output down, the off branch of the data pair pulls the other, and about 160 mV can remain while the swing row, measured in agreeing states only, still passes.
      - high
-     - Swing is measured over every settled state, hold against opposing data included, as the lowest high minus the highest low. The largest swing is printed as a second swing_mv value, so the row also checks it against 500 mV. The same rule applies to the benches of every tail-less cell.
-     - Row swing_cml_lat_x1 on bench/decks/cml_lat_x1.sp. The benches of cml_div2_x1, cml_dff_x1, cml_mux2_x1 and cml_xor2_x1 are not built yet (pending: plan:cell:cml_div2_x1, plan:cell:cml_dff_x1, plan:cell:cml_mux2_x1, plan:cell:cml_xor2_x1).
+     - Swing is measured over every settled state, hold against opposing data included, as the lowest high minus the highest low. The largest swing is printed as a second swing_mv value, so the row also checks it against the band's top. The same rule applies to the benches of every tail-less cell.
+     - Rows swing_cml_lat_x1 on bench/decks/cml_lat_x1.sp and swing_cml_div2_x1 on bench/decks/cml_div2_x1.sp, where every hold is against opposing data. The benches of cml_dff_x1, cml_mux2_x1 and cml_xor2_x1 are not built yet (pending: plan:cell:cml_dff_x1, plan:cell:cml_mux2_x1, plan:cell:cml_xor2_x1).
    * - P2
      - The latch rows do not fix the clock level. With the earlier class, a latch that held its high with a 600 mV clock could fail with a 455 mV clock from a buffer that passed its own row, because the off clock device then conducted about twice as much.
      - high
-     - The spec benches of the tail-less cells drive their clock-class inputs at the class's extremes, each with its high at VDD and at VDD - 60 mV, and the data inputs at 250 and 500 mV with the same two high levels, and report the worst value.
-     - bench/decks/cml_lat_x1.sp drives the clock at 650 and 800 mV with the two high levels in four worst-case runs, beside a run clocked by cml_buf_x1, and prints the on clock device's density (ck_density_ma_um) from that run. The benches of cml_div2_x1, cml_dff_x1, cml_mux2_x1 and cml_xor2_x1 are not built yet (pending: as in row P1).
+     - The spec benches of the tail-less cells drive their clock-class inputs at the class's extremes, each with its high at VDD and at VDD - 20 mV, and the data inputs at 500 and 900 mV with their high at VDD and at VDD - 60 mV, and report the worst value.
+     - bench/decks/cml_lat_x1.sp drives the clock at 650 and 800 mV with the two high levels in four worst-case runs, beside a run clocked by cml_buf_x1, and prints the on clock device's density (ck_density_ma_um) from that run; bench/decks/cml_div2_x1.sp drives its ideal clock at 650 mV with both high levels. The benches of cml_dff_x1, cml_mux2_x1 and cml_xor2_x1 are not built yet (pending: as in row P1).
    * - P3
      - The clock class lets the clock high sit 60 mV below VDD, and the tail-less latch's current follows that high. On the redrawn latch after extraction at the slow corner, a clock high 60 mV down cut the current by 15 to 18 percent and the smallest swing by 24 to 29 percent, to 198.9 mV at -40 C, while the largest swing at typical 27 C is 441.7 mV. Their ratio of 2.22 exceeds the data band's 2.0, so no load value meets both ends. With the clock from cml_buf_x1, whose high stays within 0.9 mV of VDD at the latch, the smallest swing is 265.0 mV.
      - high
-     - Taken into the plan as finding 26: the clock class's high within 20 mV of VDD, with the data class moved to 500 to 900 mV (finding 20). The drawn latch keeps its sizing of the earlier class until it is redrawn from the speed study, and the row stays open.
-     - Runs 1 and 4 of bench/decks/cml_lat_x1.sp (clock high at VDD - 60 mV) against runs 2 and 3 (at VDD), in row swing_cml_lat_x1, and row lat_drives_buf, which misses for the same cause at slow 125 C (pending: vulpine:spec:swing_cml_lat_x1, vulpine:spec:lat_drives_buf).
+     - Taken into the plan as finding 26: the clock class's high within 20 mV of VDD, with the data class moved to 500 to 900 mV (finding 20). The latch is redrawn at the sizing of the speed study.
+     - Runs 1 and 4 of bench/decks/cml_lat_x1.sp now drive the clock high 20 mV below VDD, and row swing_cml_lat_x1 is met on the redrawn latch after extraction (datasheet, section 3.3).
    * - P4
      - The drawn divider does not self-oscillate with both clock inputs held at the clock class's mid level (VDD - 0.3625 V). Its free run settles with QP equal to QN on the schematic at both corners and -40, 27 and 125 C, and after extraction at slow 125 C and typical 27 C, so the range search has no start at twice its self-oscillation frequency. At schematic level it free-runs at 1.5 to 2.3 GHz at typical 27 C only with both clock inputs at VDD - 0.25 V or above, and at slow 125 C at VDD - 0.15 V.
      - medium

@@ -8,10 +8,10 @@ The cells below exist so far. signoff/pending lists, a row each, every cell, vie
 | Cell | State |
 |---|---|
 | cml_tap | row end with substrate and well ties, clean in DRC and LVS |
-| cml_lat_x1 | clean in DRC, LVS and abutment, drawn with PMOS loads beside rppd as chosen by the latch study (doc/datasheet.rst, section 8). After extraction its voh, lat_hold and current rows are met at both corners. Its swing is met at typical and, at slow, with the clock from cml_buf_x1, and misses at slow with the clock high 60 mV below VDD (swing_cml_lat_x1), which also leaves lat_drives_buf at 93.7 % at slow 125 C. Its logic check passes with the clock driven 650 mV below VDD. |
+| cml_lat_x1 | D latch drawn at the sizing of the speed study (doc/datasheet.rst, section 8) with PMOS loads beside rppd, 21.60 x 11.34 um, clean in DRC, LVS, abutment and logic. After extraction its swing, voh, lat_hold and current rows are met at both corners and three temperatures (section 3.3), with 0.9 mV to spare on the hold drop at typical 125 C. |
 | cml_bias | bias mirror, IREF in and VBIAS out, at the tail density of 0.025 mA/um (L = 0.5 um) that the speed study chose, with its reference's drain held about 0.33 V under its gate. Clean in DRC, LVS and abutment, and its headroom and current rows are met after extraction (doc/datasheet.rst, section 6). |
-| cml_buf_x1 | two-stage clock driver, data class in and clock class out, clean in DRC, LVS and abutment, with its tails redrawn to the new tail density. Its swing, voh and current rows are met after extraction. On the new cml_bias its first tail copies up to 17.8 percent high at typical, so bias_copy misses there, and buf_input_share misses at typical 125 C (doc/datasheet.rst, section 7.4). At its rated 8 GHz it swings only 218 to 324 mV (section 7.5). It is to be redrawn as the speed study chose (section 8). Its logic check runs with cml_bias and a 100 uA reference as fixture. |
-| cml_div2_x1 | static divide-by-2 of two latches at cml_lat_x1's sizing, clean in DRC, LVS, abutment and logic (started with QP low). After extraction its voh and current rows and div2_low are met. Its swing is met at typical and, at slow, with the clock from cml_buf_x1, and misses at slow with the clock high 60 mV below VDD (swing_cml_div2_x1). It divides from 0.14 to 1.19 GHz at slow 125 C and from 0.17 to 2.83 GHz at typical 27 C, so div2_high misses, and it does not self-oscillate with its clock at the class's mid level (doc/datasheet.rst, section 9). |
+| cml_buf_x1 | two-stage clock driver, data class in and clock class out, clean in DRC, LVS and abutment, with its tails redrawn to the new tail density. Its swing, voh and current rows are met after extraction. On the new cml_bias its first tail copies up to 17.1 percent high at typical, so bias_copy misses there, and its input-share row is met with the 500 mV input (doc/datasheet.rst, section 7.4). At its rated 8 GHz it swings only 284 to 389 mV (section 7.5). It is to be redrawn as the speed study chose (section 8). Its logic check runs with cml_bias and a 100 uA reference as fixture. |
+| cml_div2_x1 | static divide-by-2 of two latches at cml_lat_x1's sizing, 43.20 x 11.34 um, clean in DRC, LVS, abutment and logic (started with QP low). After extraction its swing, voh and current rows and div2_low are met, and with the present cml_buf_x1 it divides 8 GHz at typical 27 C but not at slow 125 C, so div2_high misses (doc/datasheet.rst, section 9.3). Its range and self-oscillation of section 9.4 were measured on the divider of the earlier data class. |
 
 Each cell is a row cell on the CmlSite site (0.48 x 11.34 um) and abuts any other cell in either orientation. Layouts are drawn by Magic Tcl scripts, schematics are written directly as CDL, and every cell is checked in the kit's DRC and LVS and simulated after extraction at the typical (tt, 1.20 V, 27 C) and slow (ss, 1.08 V, 125 C) corners. The cell architecture is given in doc/cell_architecture.rst.
 
