@@ -313,12 +313,6 @@ proc speed::latch_lines {devices suffix dp dn ckp ckn qp qn} {
     return $lines
 }
 
-proc speed::latch_cdl {devices} {
-    set text ".SUBCKT cml_lat_x1 DP DN CKP CKN QP QN VDD VSS VBIAS\n"
-    append text [join [latch_lines $devices "" DP DN CKP CKN QP QN] \n] \n
-    append text ".ENDS\n"
-}
-
 # Master transparent while CKN is high, fed from the slave inverted
 proc speed::divider_cdl {devices} {
     set text ".SUBCKT cml_div2_x1 CKP CKN QP QN VDD VSS VBIAS\n"
@@ -777,10 +771,6 @@ proc speed::driver_deck {cells corner temps} {
                 append text "let r_$key = i(vm$meter)\n"
                 lappend fields "\$&r_$key"
             }
-            for {set index 1} {$index < $stages} {incr index} {
-                append text "let r_s${index} = v(buf_s${index}p) - v(buf_s${index}n)\n"
-                lappend fields "\$&r_s$index"
-            }
             append text "echo \"speed driver $temp $condition $stages [join $fields]\"\n"
             append text "destroy all\n"
             incr condition
@@ -878,9 +868,6 @@ proc speed::parse_driver {text temps} {
         set names {vdd yp yn vbias vgate refd iref idd}
         for {set index 1} {$index <= $stages} {incr index} {
             lappend names t$index m${index}p m${index}n
-        }
-        for {set index 1} {$index < $stages} {incr index} {
-            lappend names s$index
         }
         if {[llength $fields] != 5 + [llength $names]} {
             error "speed: driver line $count garbled: '$line'"

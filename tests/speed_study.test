@@ -204,7 +204,7 @@ test calibration-cells {the calibration's cells as extracted} -body {
 proc driver_row {} {
     dict create stages 2 vdd 1.2 yp 1.195 yn 0.495 vbias 0.6 vgate 0.6 refd 0.28 \
         iref -100e-6 idd 1.35e-3 t1 0.4e-3 m1p 0.392e-3 m1n 0.008e-3 \
-        t2 0.95e-3 m2p 0.95e-3 m2n 0.0 s1 0.6
+        t2 0.95e-3 m2p 0.95e-3 m2n 0.0
 }
 
 set two_stage [speed::driver_candidate p10-t4-r6.5+p16-t9.5-r2.5]
