@@ -273,7 +273,7 @@ l1     l2     First swing  High      Clock       Off share  First tail  First ta
 
 A small first-stage swing leaves the second stage's off device conducting, which pulls the high output down and spreads the clock swing over the corners. A large one pushes the first pair toward triode, so a 250 mV input moves less than 95 percent of the first tail at typical 125 C. A long second-stage load raises the swing but lowers the second tail node, which copies low at the slow corner. The driver uses l1 = 1.6 um (0.95 kohm at res_typ) and l2 = 3.0 um (0.84 kohm), the middle of the table. Every figure then lies inside its limit, with the least margin on the first tail at typical 125 C (+8.5 percent against 10) and on the moved share at typical 125 C (95.8 against 95 percent). The reference's drain shift in cml_bias was chosen in the same study, so that both tails fit (section 5.3).
 
-The window closes at 8 GHz. With the rated load the drawn driver gives only 284 to 389 mV of swing there (section 7.5), because each stage's load resistance and the next stage's gate capacitance limit its bandwidth to a few GHz. A swing near the clock class at 8 GHz needs each stage's bandwidth well above 8 GHz, which at these gate loads takes several times the current that the driver's 1.5 mA budget allows. Row div2_high, which needs a divider to divide an 8 GHz clock from this driver, is therefore at risk.
+The window closes at 8 GHz. On the bench's load of section 7.4 the drawn driver gives only 284 to 389 mV of swing there (section 7.5), and less on one cml_div2_x1, because each stage's load resistance and the next stage's gate capacitance limit its bandwidth to a few GHz. A swing near the clock class at 8 GHz needs each stage's bandwidth well above 8 GHz, which at these gate loads takes several times the current that the driver's 1.5 mA budget allows. Row div2_high, which needs a divider to divide an 8 GHz clock from this driver, therefore misses (section 9.3).
 
 7.2 Function
 ------------
@@ -315,7 +315,7 @@ The cell is 27.36 x 11.34 um (310.26 um2). Its tails follow the reference of cml
 7.4 Levels, current and delay
 -----------------------------
 
-The figures below come from ``signoff sim signoff/vulpine.toml cml_buf_x1 --corner typical --at temp=-40,27,125`` and ``--corner slow``, which run bench/decks/cml_buf_x1.sp on the extracted cell with cml_bias in the bench and the rated load on both outputs (two clock devices of 2 x 1.75 um with their drains at 0.4 V, and 4 fF for 20 um of wiring). The data input is driven at 1 GHz at the four corners of the data class (500 and 900 mV, high at VDD and at VDD - 60 mV), and each figure is the worst of the four. The levels are those that the outputs reach in each half period once the run is periodic, and the current is the average over whole periods. The delay runs from the input's differential zero to the output's, with the 900 mV input high at VDD. The tail currents and shares are DC figures of the same extracted netlist, read by 0 V meters that bench/tail_meters.tcl inserts at the tails and at both pairs' drains after each run. Each tail is given as its worst error against N x IREF over the four inputs and both input states. The share moved is the least share of the first tail on its on side with the 500 mV input 60 mV below VDD, and the off share the largest share of the second tail in the second stage's off device with that input.
+The figures below come from ``signoff sim signoff/vulpine.toml cml_buf_x1 --corner typical --at temp=-40,27,125`` and ``--corner slow``, which run bench/decks/cml_buf_x1.sp on the extracted cell with cml_bias in the bench and, on each output, two clock devices of 2 x 1.75 um with their drains at 0.4 V and 4 fF for 20 um of wiring. The two devices carry 7 um of gate, about half of the 15 um that each output drives in one cml_div2_x1 (two clock devices of 8 x 0.94 um), the driver's rated load of section 7.2. The data input is driven at 1 GHz at the four corners of the data class (500 and 900 mV, high at VDD and at VDD - 60 mV), and each figure is the worst of the four. The levels are those that the outputs reach in each half period once the run is periodic, and the current is the average over whole periods. The delay runs from the input's differential zero to the output's, with the 900 mV input high at VDD. The tail currents and shares are DC figures of the same extracted netlist, read by 0 V meters that bench/tail_meters.tcl inserts at the tails and at both pairs' drains after each run. Each tail is given as its worst error against N x IREF over the four inputs and both input states. The share moved is the least share of the first tail on its on side with the 500 mV input 60 mV below VDD, and the off share the largest share of the second tail in the second stage's off device with that input.
 
 =======  =====  ===============  ========  =======  ===============  ========  ========  ===========  =========
 Corner   Temp   Swing            VOH drop  IDD      Delay rise/fall  Tail 1    Tail 2    Share moved  Off share
@@ -330,10 +330,12 @@ slow     125 C  733.1-735.2 mV   5.0 mV    1.32 mA  127 / 127 ps     +9.2 %    -
 
 The limits are 650 to 800 mV of swing (row swing_cml_buf_x1), at most 20 mV of VOH drop (voh_cml_buf_x1), at most 1.5 mA (current_cml_buf_x1), -10 to 10 percent for both tails (bias_copy) and at least 95 percent of the first tail moved (buf_input_share, the target of section 3.1 of the architecture, kept in signoff/vulpine.toml). Values outside them are marked with an asterisk. Swing, VOH drop, current and share are met at every condition, the current with 24 uA to spare at typical 125 C, and the 500 mV input moves at least 99.97 percent of the first tail. On the cml_bias of section 6 the first tail, which works near 0.5 V at typical, copies 12.4 to 17.1 percent high there, so bias_copy misses at typical. Before the tail density moved, the same driver copied within -8.7 and +8.2 percent. The driver is to be redrawn as the speed study chose (section 8.5).
 
+On one cml_div2_x1, the rated load, the VOH drop at 1 GHz is larger and the delay longer than the table gives.
+
 7.5 Levels at 8 GHz
 -------------------
 
-The same runs drive the input at 8 GHz for 24 periods, once at the floor of the data class (500 mV, high at VDD - 60 mV) and once at its top (900 mV, high at VDD), and report the outputs' peaks over the last four periods. All levels are given below VDD: the high, the low and the level at which YP and YN cross.
+The same runs drive the input at 8 GHz for 24 periods, once at the floor of the data class (500 mV, high at VDD - 60 mV) and once at its top (900 mV, high at VDD), and report the outputs' peaks over the last four periods, on the same load as section 7.4, about half the rated clock-device gate. All levels are given below VDD: the high, the low and the level at which YP and YN cross.
 
 =======  =====  =================================  =================================
 Corner   Temp   Floor input: swing, high, low,     Top input: swing, high, low,
@@ -347,7 +349,7 @@ slow     27 C   303, 197, 500, 331 mV              373, 169, 542, 337 mV
 slow     125 C  284, 214, 498, 340 mV              356, 185, 542, 345 mV
 =======  =====  =================================  =================================
 
-At 8 GHz the driver gives 284 to 389 mV of swing, under half to three fifths of the clock class, and its high level sits 160 to 232 mV below VDD. The edges are symmetric: the outputs cross within 19 mV of the middle of their levels, on its high side, so the two phases never sit low together (design review, finding 16). The shortfall is the driver's bandwidth, as section 7.1 describes. Whether a tail-less divider still divides with such a clock is the question of row div2_high, which comes with cml_div2_x1.
+At 8 GHz the driver gives 284 to 389 mV of swing, under half to three fifths of the clock class, and its high level sits 160 to 232 mV below VDD. Both miss at both corners and three temperatures, the swing against row swing_cml_buf_x1 and the high against row voh_cml_buf_x1 (at most 20 mV below VDD), which are met at 1 GHz. On one cml_div2_x1 the swing is lower and the high further below VDD than the table gives. The edges are symmetric: the outputs cross within 19 mV of the middle of their levels, on its high side, so the two phases never sit low together (design review, finding 16). The shortfall is the driver's bandwidth, as section 7.1 describes. Whether a tail-less divider still divides with such a clock is the question of row div2_high (section 9.3).
 
 7.6 Driven by the latch
 -----------------------
@@ -519,7 +521,7 @@ cml_bias         j0.025-s2.99-n2-l0.5: reference 2 x 2 um at L = 0.5 um,        
 9.1 Function
 ------------
 
-cml_div2_x1 is a static divide-by-2 built from two tail-less latches at the sizing and loads of cml_lat_x1 (section 3.2). The master is transparent while CKN is high and the slave while CKP is high, and the slave's output is fed back inverted to the master's data input, so QP toggles on every rising edge of CKP. The cell has no reset, and the logic check starts it with QP low.
+cml_div2_x1 is a static divide-by-2 built from two tail-less latches at the sizing and loads of cml_lat_x1 (section 3.2). The master is transparent while CKN is high and the slave while CKP is high, and the slave's output is fed back inverted to the master's data input, so QP toggles on every rising edge of CKP. The cell has no reset, and the logic check starts it with QP low. Its rated load is the input of the next stage's cml_buf_x1 on QP and QN, as in the divide-by-8 demonstrator.
 
 The ports are listed below.
 
@@ -545,7 +547,7 @@ The layout draws the latch of section 3.2 twice, side by side, from the same scr
 9.3 Levels, current and division
 ---------------------------------
 
-The figures below come from ``signoff sim signoff/vulpine.toml cml_div2_x1 --corner typical --at temp=-40,27,125`` and ``--corner slow``, which run bench/decks/cml_div2_x1.sp on the extracted cell with cml_bias and cml_buf_x1 in the bench. The levels are taken with the clock at 125 MHz, where the outputs settle within 0.2 mV in each half period. At 1 GHz the outputs of the slow corner still move 10 to 50 mV at the end of each half period, so the 1 GHz runs give the swing of each period instead (column 1 GHz swing). Three level runs are made: the clock from cml_buf_x1, driven by a 500 mV trapezoid with its high 60 mV below VDD, and an ideal 650 mV clock with its high at VDD and at VDD - 20 mV. The driver is driven by a trapezoid here, because a 125 MHz sine makes the divider toggle two or three times on each slow clock edge at typical 27 C. A copy of the bench with all four ideal combinations of the clock class (650 and 800 mV, high at VDD and at VDD - 20 mV), run once on the schematic at both corners and three temperatures, gave the same worst swing, VOH drop and current as the two ideal runs kept. That copy is not kept in the repository. Division is judged with the clock from cml_buf_x1, driven by a 500 mV sine with its high 60 mV below VDD, the weakest drive of the data class. A rate counts as divided when each of the last 16 output periods lies within 2 percent of twice the input period, with one rising and one falling output crossing in each, and at least 250 mV of swing. Values outside the specification are marked with an asterisk.
+The figures below come from ``signoff sim signoff/vulpine.toml cml_div2_x1 --corner typical --at temp=-40,27,125`` and ``--corner slow``, which run bench/decks/cml_div2_x1.sp on the extracted cell with cml_bias and cml_buf_x1 in the bench. QP and QN carry no load in these runs, so every figure of the table is that of an unloaded output. The levels are taken with the clock at 125 MHz, where the outputs settle within 0.2 mV in each half period. At 1 GHz the outputs of the slow corner still move 10 to 50 mV at the end of each half period, so the 1 GHz runs give the swing of each period instead (column 1 GHz swing). Three level runs are made: the clock from cml_buf_x1, driven by a 500 mV trapezoid with its high 60 mV below VDD, and an ideal 650 mV clock with its high at VDD and at VDD - 20 mV. The driver is driven by a trapezoid here, because a 125 MHz sine makes the divider toggle two or three times on each slow clock edge at typical 27 C. A copy of the bench with all four ideal combinations of the clock class (650 and 800 mV, high at VDD and at VDD - 20 mV), run once on the schematic at both corners and three temperatures, gave the same worst swing, VOH drop and current as the two ideal runs kept. That copy is not kept in the repository. Division is judged with the clock from cml_buf_x1, driven by a 500 mV sine with its high 60 mV below VDD, the weakest drive of the data class. A rate counts as divided when each of the last 16 output periods lies within 2 percent of twice the input period, with one rising and one falling output crossing in each, and at least 250 mV of swing. Values outside the specification are marked with an asterisk.
 
 =======  =====  ==========  ==========  ========  =======  =========  =========  ==============  ==========
 Corner   Temp   Swing min   Swing max   VOH drop  IDD      1 GHz      1 GHz      8 GHz           Delay
@@ -559,11 +561,11 @@ slow     27 C   655.3 mV    716.0 mV    1.6 mV    1.64 mA  yes        748.1 mV  
 slow     125 C  606.3 mV    674.1 mV    7.5 mV    1.59 mA  yes        678.2 mV   no, 20.5 mV *   52.2 ps
 =======  =====  ==========  ==========  ========  =======  =========  =========  ==============  ==========
 
-The limits are 500 to 900 mV of swing, at most 60 mV of VOH drop, at most 3.0 mA of supply current (the divider's own), and division at 1 GHz (row div2_low) and at 8 GHz (row div2_high) at slow 125 C. The delay runs from the clock's differential zero to the output's, the later of the two output edges, at 1 GHz. The 8, 12 and 20 GHz runs are made only at slow 125 C and typical 27 C, where their rows are judged, to save run time. The stretch rows, 12 GHz at slow 125 C and 20 GHz at typical 27 C, do not divide, with 14.4 and 177.2 mV of output swing left.
+The limits are 500 to 900 mV of swing, at most 60 mV of VOH drop, at most 3.0 mA of supply current (the divider's own), and division at 1 GHz (row div2_low) and at 8 GHz (row div2_high) at slow 125 C. The delay runs from the clock's differential zero to the output's, the later of the two output edges, at 1 GHz. With a cml_buf_x1 input on QP and QN the delay at slow 125 C is longer, and the divider still divides 1 GHz there (row div2_low). The 8, 12 and 20 GHz runs are made only at slow 125 C and typical 27 C, where their rows are judged, to save run time. The stretch rows, 12 GHz at slow 125 C and 20 GHz at typical 27 C, do not divide, with 14.4 and 177.2 mV of output swing left.
 
 Swing, VOH drop and current are met at both corners and three temperatures, and the divider divides 1 GHz. The VOH drop has the least margin, 0.7 mV at typical 125 C, with the ideal clock at VDD. With the clock from cml_buf_x1 the least swing at slow is 651.0, 673.3 and 628.4 mV at -40, 27 and 125 C, and with the ideal clock high at VDD 652.6, 672.9 and 617.6 mV. The divider of the earlier data class swung only 202.3 to 437.2 mV in the same runs.
 
-Row div2_high misses. At 8 GHz the clock that the drawn cml_buf_x1 delivers to the divider's four clock devices swings only 198 mV at slow 125 C, with its high 260 mV below VDD, and the divider's outputs keep 20.5 mV. At typical 27 C the same clock (241 mV, high 248 mV down) divides 8 GHz with 479.5 mV of output. The driver is the one of the earlier class, which the speed study's driver is to replace (section 8.5); with it the speed study's divider divides up to 7.50 GHz at slow 125 C at schematic level (section 8.6).
+Row div2_high misses. At 8 GHz the clock that the drawn cml_buf_x1 delivers to the divider's four clock devices swings only 198 mV at slow 125 C, with its high 260 mV below VDD, and the divider's outputs keep 20.5 mV. At typical 27 C the same clock (241 mV, high 248 mV down) lets the unloaded divider run at 8 GHz with 479.5 mV of output, under the data class's 500 mV floor. Loaded by the next stage's cml_buf_x1 there, its output still runs at half the clock rate but swings less than the 250 mV that a divided rate needs, so it does not divide 8 GHz at typical 27 C either. The driver is the one of the earlier class, which the speed study's driver is to replace (section 8.5); with it the speed study's divider divides up to 7.50 GHz at slow 125 C at schematic level (section 8.6).
 
 9.4 Characterisation
 --------------------

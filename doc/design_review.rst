@@ -82,7 +82,7 @@ The findings of the three review rounds and their cover are given below, numbere
      - At 8 GHz a driver's levels fall short of their DC values. An ideal 1.0 mA current steer into rppd loads, loaded by two 11 um clock devices and 10 fF, gave its high 66 to 82 mV under the DC level at tt 27 C and ss 125 C.
      - medium
      - The driver's deck reports its swing, levels and crossing point at 8 GHz with the rated load beside the 1 GHz rows.
-     - bench/decks/cml_buf_x1.sp at 8 GHz with the rated load, on the drawn driver after extraction. The levels fall far shorter than the case: the swing is 218 to 324 mV and the high sits 185 to 261 mV below VDD (datasheet, section 7.5). The driver's bandwidth at its 1.5 mA budget is the cause, and the shortfall stays open under plan:cell:cml_buf_x1 until a divider shows whether it still divides (vulpine:spec:div2_high).
+     - bench/decks/cml_buf_x1.sp at 8 GHz on the drawn driver after extraction, loaded with about half the rated clock-device gate. The levels fall far shorter than the case, and rows swing_cml_buf_x1 and voh_cml_buf_x1 would both miss at 8 GHz (datasheet, section 7.5). The driver's bandwidth at its 1.5 mA budget is the cause, and the shortfall stays open under plan:cell:cml_buf_x1 until a divider shows whether it still divides (vulpine:spec:div2_high).
    * - 14
      - Class extremes for five tail-less cells do not fit the CI budget. Nine transients per condition make 270 for five cells at six conditions, about 46 minutes on one core.
      - medium
@@ -92,7 +92,7 @@ The findings of the three review rounds and their cover are given below, numbere
      - A second stage driven 450 mV below VDD cannot give a low under 400 mV with its high within 60 mV. No sizing of pair, tail and PMOS load met both at tt and ss at three temperatures. With rppd loads and a 650 mV drive, a 560 ohm second stage gave 702 to 901 mV with its high 0 to 59 mV down, and 620 ohm dropped the high 80 mV at tt 125 C, so the window is narrow.
      - high
      - The clock class is referred to VDD with a swing of 650 to 800 mV. The driver's work opens with a study of its DC window.
-     - The DC window study (datasheet, section 7.1) found the window with a first stage of 470 to 521 mV. Rows swing_cml_buf_x1 and voh_cml_buf_x1 on the drawn driver after extraction, on the present cml_bias: 724.7 to 744.9 mV with the high at most 10.9 mV below VDD at both corners and three temperatures.
+     - The DC window study (datasheet, section 7.1) found the window with a first stage of 470 to 521 mV. Rows swing_cml_buf_x1 and voh_cml_buf_x1 on the drawn driver after extraction, on the present cml_bias, met at 1 GHz at both corners and three temperatures (datasheet, section 7.4).
    * - 16
      - A ratioed second stage rises slower than it falls, so both clock phases sit low together. At ss 125 C and 8 GHz both phases were under 0.45 V for 4 to 16 percent of the time, the divider's current fell to 0.37 to 0.44 mA against 1.07 with a symmetric clock, and it did not divide.
      - high
@@ -147,7 +147,7 @@ The findings of the three review rounds and their cover are given below, numbere
      - The clock class's 60 mV allowance on its high level moves a tail-less cell's current by 15 to 18 percent. This is finding P3.
      - high
      - The clock class's high within 20 mV of VDD (rows voh_cml_buf_x1 and voh_cml_buf_x2 at most 20 mV).
-     - Row voh_cml_buf_x1, met after extraction at 7.6 mV or less (datasheet, section 7.4). The speed study and the latch and divider benches judge every latch with the clock high at VDD and VDD - 20 mV (datasheet, sections 3.3 and 9.3).
+     - Row voh_cml_buf_x1, met after extraction at 1 GHz at 7.6 mV or less (datasheet, section 7.4). The speed study and the latch and divider benches judge every latch with the clock high at VDD and VDD - 20 mV (datasheet, sections 3.3 and 9.3).
    * - 27
      - A band of 500 to 800 mV is narrower than the starting latch's spread at the class extremes. The starting latch (clock 8, tracking 12, quad 8 um, rppd w 1 l 2.6 beside a 2 um PMOS) swung 863 to 874 mV transparent at typical and 492 to 493 mV holding at slow 125 C, a spread of 1.78 against the band's 1.60.
      - high
@@ -187,7 +187,7 @@ The findings of the three review rounds and their cover are given below, numbere
 2 Findings of the project's runs
 ================================
 
-The benches of cml_lat_x1 and cml_div2_x1 gave the four further findings below.
+The benches of cml_lat_x1, cml_buf_x1 and cml_div2_x1 gave the five further findings below.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +214,12 @@ The benches of cml_lat_x1 and cml_div2_x1 gave the four further findings below.
      - Taken into the plan as finding 26: the clock class's high within 20 mV of VDD, with the data class moved to 500 to 900 mV (finding 20). The latch is redrawn at the sizing of the speed study.
      - Runs 1 and 4 of bench/decks/cml_lat_x1.sp now drive the clock high 20 mV below VDD, and row swing_cml_lat_x1 is met on the redrawn latch after extraction (datasheet, section 3.3).
    * - P4
-     - The drawn divider does not self-oscillate with both clock inputs held at the clock class's mid level (VDD - 0.3625 V). Its free run settles with QP equal to QN on the schematic at both corners and -40, 27 and 125 C, and after extraction at slow 125 C and typical 27 C, so the range search has no start at twice its self-oscillation frequency. At schematic level it free-runs at 1.5 to 2.3 GHz at typical 27 C only with both clock inputs at VDD - 0.25 V or above, and at slow 125 C at VDD - 0.15 V.
+     - The divider of the earlier data class does not self-oscillate with both clock inputs held at the clock class's mid level (VDD - 0.3625 V). Its free run settles with QP equal to QN on the schematic at both corners and -40, 27 and 125 C, and after extraction at slow 125 C and typical 27 C, so the range search has no start at twice its self-oscillation frequency. At schematic level it free-runs at 1.5 to 2.3 GHz at typical 27 C only with both clock inputs at VDD - 0.25 V or above, and at slow 125 C at VDD - 0.15 V.
      - medium
      - None in the plan. ``tclsh bench/char.tcl cml_div2_x1`` prints the divider's figures and the miss and exits 1, and the range is searched from a start stated with -start (datasheet, section 9.4).
      - tests/char.test: stub-settled, stub-settled-start, stub-settled-count and stub-settled-two-counted. The run without -start is listed in signoff/pending (plan:study:char).
+   * - P5
+     - The 8 GHz figures of cml_buf_x1 and cml_div2_x1 came from lighter loads than rated: half the divider's clock-device gate, and unloaded outputs.
+     - medium
+     - The datasheet states each bench's load.
+     - Datasheet, sections 7.4, 7.5 and 9.3.

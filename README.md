@@ -1,7 +1,7 @@
 vulpine-cml
 ===========
 
-vulpine-cml is a current-mode logic (CML) cell library for IHP SG13G2 at VDD 1.2 V, for clock and retiming paths that run faster than the kit's static CMOS cells. Its switching pairs are the kit's thin-oxide sg13_lv_nmos devices. The latch, flip-flop, divider, selector and XOR are tail-less 2-MOSFET stacks whose bottom pair sits directly on VSS, and their loads track the corner: a sg13_lv_pmos with its gate on VSS, alone or beside an rppd resistor. The clock drivers are two tailed stages with rppd loads and tails mirrored from the bias cell, and the CML to CMOS converter has a PMOS mirror load. Every differential signal belongs to one of two level classes, both high within 60 mV of VDD: data, with a single-ended swing of 250 to 500 mV, and clock, with 650 to 800 mV, which only the clock drivers produce.
+vulpine-cml is a current-mode logic (CML) cell library for IHP SG13G2 at VDD 1.2 V, for clock and retiming paths that run faster than the kit's static CMOS cells. Its switching pairs are the kit's thin-oxide sg13_lv_nmos devices. The latch, flip-flop, divider, selector and XOR are tail-less 2-MOSFET stacks whose bottom pair sits directly on VSS, and their loads track the corner: a sg13_lv_pmos with its gate on VSS, alone or beside an rppd resistor. The clock drivers are two tailed stages with rppd loads and tails mirrored from the bias cell, and the CML to CMOS converter has a PMOS mirror load. Every differential signal belongs to one of two level classes: data, with a single-ended swing of 500 to 900 mV and its high within 60 mV of VDD, and clock, with a swing of 650 to 800 mV and its high within 20 mV of VDD, which only the clock drivers produce.
 
 The cells below exist so far. signoff/pending lists, a row each, every cell, view, study and specification row that is not built or not met.
 
@@ -10,8 +10,8 @@ The cells below exist so far. signoff/pending lists, a row each, every cell, vie
 | cml_tap | row end with substrate and well ties, clean in DRC and LVS |
 | cml_lat_x1 | D latch drawn at the sizing of the speed study (doc/datasheet.rst, section 8) with PMOS loads beside rppd, 21.60 x 11.34 um, clean in DRC, LVS, abutment and logic. After extraction its swing, voh, lat_hold and current rows are met at both corners and three temperatures (section 3.3), with 0.9 mV to spare on the hold drop at typical 125 C. |
 | cml_bias | bias mirror, IREF in and VBIAS out, at the tail density of 0.025 mA/um (L = 0.5 um) that the speed study chose, with its reference's drain held about 0.33 V under its gate. Clean in DRC, LVS and abutment, and its headroom and current rows are met after extraction (doc/datasheet.rst, section 6). |
-| cml_buf_x1 | two-stage clock driver, data class in and clock class out, clean in DRC, LVS and abutment, with its tails redrawn to the new tail density. Its swing, voh and current rows are met after extraction. On the new cml_bias its first tail copies up to 17.1 percent high at typical, so bias_copy misses there, and its input-share row is met with the 500 mV input (doc/datasheet.rst, section 7.4). At its rated 8 GHz it swings only 284 to 389 mV (section 7.5). It is to be redrawn as the speed study chose (section 8). Its logic check runs with cml_bias and a 100 uA reference as fixture. |
-| cml_div2_x1 | static divide-by-2 of two latches at cml_lat_x1's sizing, 43.20 x 11.34 um, clean in DRC, LVS, abutment and logic (started with QP low). After extraction its swing, voh and current rows and div2_low are met, and with the present cml_buf_x1 it divides 8 GHz at typical 27 C but not at slow 125 C, so div2_high misses (doc/datasheet.rst, section 9.3). Its range and self-oscillation of section 9.4 were measured on the divider of the earlier data class. |
+| cml_buf_x1 | two-stage clock driver, data class in and clock class out, clean in DRC, LVS and abutment, with its tails redrawn to the new tail density. Its swing, voh and current rows are met after extraction at 1 GHz. On the new cml_bias its first tail copies up to 17.1 percent high at typical, so bias_copy misses there, and its input-share row is met with the 500 mV input (doc/datasheet.rst, section 7.4). At its rated 8 GHz both its swing and its high level miss their rows: on the bench's load, two clock devices with about half the clock-device gate of one cml_div2_x1, it swings only 284 to 389 mV with its high 160 to 232 mV below VDD (section 7.5). On one cml_div2_x1 the 8 GHz swing is lower and the high further below VDD than that, and at 1 GHz the VOH drop is larger and the delay longer than section 7.4 gives. It is to be redrawn as the speed study chose (section 8). Its logic check runs with cml_bias and a 100 uA reference as fixture. |
+| cml_div2_x1 | static divide-by-2 of two latches at cml_lat_x1's sizing, 43.20 x 11.34 um, clean in DRC, LVS, abutment and logic (started with QP low). After extraction its swing, voh and current rows and div2_low are met, and div2_high misses at slow 125 C (doc/datasheet.rst, section 9.3). Those runs leave QP and QN unloaded. Unloaded and clocked by the present cml_buf_x1, it runs at 8 GHz at typical 27 C with 479.5 mV, under the data class. Loaded by the next stage's cml_buf_x1 it does not divide 8 GHz there, and its delay is longer than section 9.3 gives. Its range and self-oscillation of section 9.4 were measured on the divider of the earlier data class. |
 
 Each cell is a row cell on the CmlSite site (0.48 x 11.34 um) and abuts any other cell in either orientation. Layouts are drawn by Magic Tcl scripts, schematics are written directly as CDL, and every cell is checked in the kit's DRC and LVS and simulated after extraction at the typical (tt, 1.20 V, 27 C) and slow (ss, 1.08 V, 125 C) corners. The cell architecture is given in doc/cell_architecture.rst.
 
@@ -87,7 +87,7 @@ Each cell's deck holds the two hook lines `.param char_rate = 0` and `.param cha
 | 1 | one run with the clock from cml_buf_x1 at char_rate Hz | divides (0 or 1), out_swing_mv, out_period_ps |
 | 2 | the clock held at its mid level | sof_ghz |
 
-The dividing range is searched from twice the self-oscillation frequency (SOF), which must divide. A grid of rates from a sixteenth to twice that start, in steps of the square root of 2, must show one band through the start, and each edge inside the grid is then bisected in 5 steps, to 1.1 percent. A split band or a start that does not divide stops the run. A divider whose free run settles has no SOF: its figures and the list of missed sweeps are printed, and the run exits 1 unless -start states a start. The drawn cml_div2_x1 is such a divider (doc/datasheet.rst, section 9.4). An edge outside the grid is printed as a bound and listed as a missed sweep. kit_div2 has no SOF and starts at 1 GHz, with a grid from 1 to 16 GHz.
+The dividing range is searched from twice the self-oscillation frequency (SOF), which must divide. A grid of rates from a sixteenth to twice that start, in steps of the square root of 2, must show one band through the start, and each edge inside the grid is then bisected in 5 steps, to 1.1 percent. A split band or a start that does not divide stops the run. A divider whose free run settles has no SOF: its figures and the list of missed sweeps are printed, and the run exits 1 unless -start states a start. The cml_div2_x1 of the earlier data class was such a divider (doc/datasheet.rst, section 9.4). The redrawn cml_div2_x1 free-runs at typical 27 C with both clock pins at VDD - 0.3625 V, and at schematic level it settles at the slow corner (section 8.6). An edge outside the grid is printed as a bound and listed as a missed sweep. kit_div2 has no SOF and starts at 1 GHz, with a grid from 1 to 16 GHz.
 
 The options below serve development.
 
