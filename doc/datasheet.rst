@@ -317,16 +317,16 @@ The cell is 27.36 x 11.34 um (310.26 um2). Its tails follow the reference of cml
 
 The figures below come from ``signoff sim signoff/vulpine.toml cml_buf_x1 --corner typical --at temp=-40,27,125`` and ``--corner slow``, which run bench/decks/cml_buf_x1.sp on the extracted cell with cml_bias in the bench and, on each output, two clock devices of 2 x 1.75 um with their drains at 0.4 V and 4 fF for 20 um of wiring. The two devices carry 7 um of gate, about half of the 15 um that each output drives in one cml_div2_x1 (two clock devices of 8 x 0.94 um), the driver's rated load of section 7.2. The data input is driven at 1 GHz at the four corners of the data class (500 and 900 mV, high at VDD and at VDD - 60 mV), and each figure is the worst of the four. The levels are those that the outputs reach in each half period once the run is periodic, and the current is the average over whole periods. The delay runs from the input's differential zero to the output's, with the 900 mV input high at VDD. The tail currents and shares are DC figures of the same extracted netlist, read by 0 V meters that bench/tail_meters.tcl inserts at the tails and at both pairs' drains after each run. Each tail is given as its worst error against N x IREF over the four inputs and both input states. The share moved is the least share of the first tail on its on side with the 500 mV input 60 mV below VDD, and the off share the largest share of the second tail in the second stage's off device with that input.
 
-=======  =====  ===============  ========  =======  ===============  ========  ========  ===========  =========
-Corner   Temp   Swing            VOH drop  IDD      Delay rise/fall  Tail 1    Tail 2    Share moved  Off share
-=======  =====  ===============  ========  =======  ===============  ========  ========  ===========  =========
-typical  -40 C  723.9-727.5 mV   3.6 mV    1.41 mA  122 / 121 ps     +12.4 % * +7.9 %    100.0 %      0.003 %
-typical  27 C   730.5-733.6 mV   3.8 mV    1.43 mA  121 / 120 ps     +13.8 % * +8.8 %    100.0 %      0.029 %
-typical  125 C  742.7-745.4 mV   7.6 mV    1.48 mA  117 / 117 ps     +17.1 % * +10.8 % * 100.0 %      0.418 %
-slow     -40 C  735.1-739.2 mV   4.1 mV    1.29 mA  132 / 130 ps     +5.4 %    +0.4 %    100.0 %      0.000 %
-slow     27 C   736.3-739.4 mV   4.1 mV    1.30 mA  130 / 129 ps     +6.6 %    +0.4 %    100.0 %      0.005 %
-slow     125 C  733.1-735.2 mV   5.0 mV    1.32 mA  127 / 127 ps     +9.2 %    -0.8 %    100.0 %      0.087 %
-=======  =====  ===============  ========  =======  ===============  ========  ========  ===========  =========
+=======  =====  ===============  ========  =======  ===============  =========  =========  ===========  =========
+Corner   Temp   Swing            VOH drop  IDD      Delay rise/fall  Tail 1     Tail 2     Share moved  Off share
+=======  =====  ===============  ========  =======  ===============  =========  =========  ===========  =========
+typical  -40 C  723.9-727.5 mV   3.6 mV    1.41 mA  122 / 121 ps     +12.4 % *  +7.9 %     100.0 %      0.003 %
+typical  27 C   730.5-733.6 mV   3.8 mV    1.43 mA  121 / 120 ps     +13.8 % *  +8.8 %     100.0 %      0.029 %
+typical  125 C  742.7-745.4 mV   7.6 mV    1.48 mA  117 / 117 ps     +17.1 % *  +10.8 % *  100.0 %      0.418 %
+slow     -40 C  735.1-739.2 mV   4.1 mV    1.29 mA  132 / 130 ps     +5.4 %     +0.4 %     100.0 %      0.000 %
+slow     27 C   736.3-739.4 mV   4.1 mV    1.30 mA  130 / 129 ps     +6.6 %     +0.4 %     100.0 %      0.005 %
+slow     125 C  733.1-735.2 mV   5.0 mV    1.32 mA  127 / 127 ps     +9.2 %     -0.8 %     100.0 %      0.087 %
+=======  =====  ===============  ========  =======  ===============  =========  =========  ===========  =========
 
 The limits are 650 to 800 mV of swing (row swing_cml_buf_x1), at most 20 mV of VOH drop (voh_cml_buf_x1), at most 1.5 mA (current_cml_buf_x1), -10 to 10 percent for both tails (bias_copy) and at least 95 percent of the first tail moved (buf_input_share, the target of section 3.1 of the architecture, kept in signoff/vulpine.toml). Values outside them are marked with an asterisk. Swing, VOH drop, current and share are met at every condition, the current with 24 uA to spare at typical 125 C, and the 500 mV input moves at least 99.97 percent of the first tail. On the cml_bias of section 6 the first tail, which works near 0.5 V at typical, copies 12.4 to 17.1 percent high there, so bias_copy misses at typical. Before the tail density moved, the same driver copied within -8.7 and +8.2 percent. The driver is to be redrawn as the speed study chose (section 8.5).
 
@@ -398,13 +398,13 @@ Both edges lie within the 10 percent asked of the study, on the slow side, so th
 
 The latch's levels were judged at both corners and -40, 27 and 125 C, with the clock and the data at every extreme of their classes (clock high at VDD or VDD - 20 mV, swing 650 or 800 mV, data high at VDD or VDD - 60 mV, swing 500 or 900 mV), transparent, in hold and in hold against opposing data, by ``tclsh bench/speed_study.tcl levels CANDIDATE``. The loop gain is that of section 4's headroom study, the quad's gain with its load around the broken loop in hold at 1 MHz. The two starting points of the design review (findings 27 to 32) miss, as the table below gives (worst over every condition, misses marked with an asterisk).
 
-=====================  ================  ========  =========  ========  =====
-Candidate              Swing             VOH drop  Hold drop  IDD       Gain
-=====================  ================  ========  =========  ========  =====
+=====================  ================  =========  =========  ==========  =====
+Candidate              Swing             VOH drop   Hold drop  IDD         Gain
+=====================  ================  =========  =========  ==========  =====
 ck8-d12-q8-p2-r2.6     492.3-883.4 mV *  61.4 mV *  80.0 mV *  1.660 mA *  1.33
-ck7-d12-q10-p2-r3      562.3-887.3 mV    57.7 mV   65.4 mV *  1.512 mA *  1.58
-ck7.52-d9-q8-p4.5-r7   567.8-878.7 mV    50.4 mV   56.0 mV    1.448 mA    1.49
-=====================  ================  ========  =========  ========  =====
+ck7-d12-q10-p2-r3      562.3-887.3 mV    57.7 mV    65.4 mV *  1.512 mA *  1.58
+ck7.52-d9-q8-p4.5-r7   567.8-878.7 mV    50.4 mV    56.0 mV    1.448 mA    1.49
+=====================  ================  =========  =========  ==========  =====
 
 The limits are those of section 3.3 in the new class: 500 to 900 mV of swing, at most 60 mV of VOH drop and of hold drop, and at most 1.5 mA. The hold drop is worst at typical 125 C, where the off clock device carries 10.6 percent of the current, and the current at typical -40 C. The grid ``tclsh bench/speed_study.tcl levels ck6,6.5,7,7.5,8-d8,9,10,11,12-q8,9,10-p3,3.5,4,4.5-r4,5,6,7`` gave 235 of its 1200 sizings that meet every level row at every condition. A wider PMOS beside a longer rppd holds the high nearer VDD at a small drop while keeping the swing at a large one, and so lowers the hold drop.
 
@@ -426,14 +426,14 @@ slow     125 C  578.7-689.3 mV    7.7 mV    6.7 mV     0.832 mA  1.49   1.6 %
 
 A tail of 10 x IREF was set beside each candidate cml_bias at drain voltages from 0.1 to 0.6 V by ``tclsh bench/speed_study.tcl copy BIAS ...``. The table gives the range of its copy error over both corners and three temperatures at the drain voltages where the driver's tails work, and the least headroom left to the IREF source. The first row is the cml_bias of section 6 before this study, with 1 um fingers at L = 0.26 um.
 
-=========================  ===============  ===============  ===============  ===============  ========
-Bias                       0.2 V            0.3 V            0.4 V            0.5 V            Headroom
-=========================  ===============  ===============  ===============  ===============  ========
-j0.05-s5-l0.26-f1          -22.7 to -14.9 %  -9.2 to -5.7 %  -1.8 to +0.1 %   +2.1 to +5.2 %   346 mV
-j0.05-s7-l0.26-f1          -18.1 to -10.8 %  -3.2 to -0.7 %  +2.9 to +7.4 %   +7.0 to +13.0 %  334 mV
-j0.025-s6                  -7.7 to -5.1 %    +0.5 to +7.6 %  +6.3 to +15.0 %  +11.2 to +20.5 %  441 mV
-j0.025-s6.25-l0.5          -13.3 to -4.2 %   +1.4 to +4.2 %  +5.6 to +10.8 %  +9.3 to +14.7 %  428 mV
-=========================  ===============  ===============  ===============  ===============  ========
+=========================  ================  ===============  ===============  ================  ========
+Bias                       0.2 V             0.3 V            0.4 V            0.5 V             Headroom
+=========================  ================  ===============  ===============  ================  ========
+j0.05-s5-l0.26-f1          -22.7 to -14.9 %  -9.2 to -5.7 %   -1.8 to +0.1 %   +2.1 to +5.2 %    346 mV
+j0.05-s7-l0.26-f1          -18.1 to -10.8 %  -3.2 to -0.7 %   +2.9 to +7.4 %   +7.0 to +13.0 %   334 mV
+j0.025-s6                  -7.7 to -5.1 %    +0.5 to +7.6 %   +6.3 to +15.0 %  +11.2 to +20.5 %  441 mV
+j0.025-s6.25-l0.5          -13.3 to -4.2 %   +1.4 to +4.2 %   +5.6 to +10.8 %  +9.3 to +14.7 %   428 mV
+=========================  ================  ===============  ===============  ================  ========
 
 A lower density lets a tail saturate at a lower drain voltage, and a longer tail copies with less slope. The driver's tails sit from about 0.25 V (the second tail at slow 125 C) to 0.5 V (the first tail at typical), so the window of the driver decides. Each bias was run with the driver grid ``tclsh bench/speed_study.tcl driver -bias BIAS p8,10,12-t3.5,4,4.5-v0.65,0.73+p16,20,24-t9,9.5,10-v0.66,0.68``, 324 drivers whose loads give a first-stage swing of 0.65 or 0.73 V and an output swing of 0.66 or 0.68 V, judged at the four extremes of the data class (500 and 900 mV, high at VDD and VDD - 60 mV) for the clock class's levels, both tails within 10 percent, at least 95 percent of the first tail moved and at most 1.5 mA. The drivers that passed were run at 7 GHz at slow 125 C with the chosen latch.
 
@@ -473,14 +473,14 @@ At speed the clock's high level matters more than its swing. The driver's output
 
 The chosen latch, driver and bias were run as the divider of section 8.1 by ``tclsh bench/speed_study.tcl divider -rate 6e9,7e9,7.5e9,8e9 ck7.52-d9-q8-p4.5-r7 p8-t3.5-r7.45+p16-t9.5-r2.48`` at slow 125 C. The clock is the one that the driver delivers at the divider, and the swing the least output swing over the last 16 output periods.
 
-=======  =======  ============  ===========  ===================  =============
+=======  =======  ============  ===========  ====================  =============
 Rate     Divides  Output swing  Clock swing  Clock high below VDD  Divider IDD
-=======  =======  ============  ===========  ===================  =============
-6 GHz    yes      379.7 mV      222.1 mV     141.5 mV             1.732 mA
-7 GHz    yes      307.7 mV      183.3 mV     156.7 mV             1.719 mA
-7.5 GHz  yes      252.9 mV      166.2 mV     163.8 mV             1.708 mA
-8 GHz    no       98.3 mV       152.1 mV     169.5 mV             1.698 mA
-=======  =======  ============  ===========  ===================  =============
+=======  =======  ============  ===========  ====================  =============
+6 GHz    yes      379.7 mV      222.1 mV     141.5 mV              1.732 mA
+7 GHz    yes      307.7 mV      183.3 mV     156.7 mV              1.719 mA
+7.5 GHz  yes      252.9 mV      166.2 mV     163.8 mV              1.708 mA
+8 GHz    no       98.3 mV       152.1 mV     169.5 mV              1.698 mA
+=======  =======  ============  ===========  ====================  =============
 
 With an ideal 650 mV sine clock, high at VDD, the same loaded divider divides 8 GHz with 262.6 mV (``-ideal``), so the driver's bandwidth, not the latch, stops it at 8 GHz. The starting latch of finding 32 (ck7-d12-q10-p2-r3) divides 8 GHz with an ideal clock only unloaded (310.4 mV, ``-ideal -unloaded``), and loaded by the chosen driver's 8 um input it gives 206.9 mV. Through the review's driver (p12-t4-r6.5+p20-t9.5-r2.45 on j0.05-s7-l0.26-f1) it divides 6 GHz and fails at 7 GHz, as finding 32 found.
 
