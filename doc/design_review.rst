@@ -82,7 +82,7 @@ The findings of the three review rounds and their cover are given below, numbere
      - At 8 GHz a driver's levels fall short of their DC values. An ideal 1.0 mA current steer into rppd loads, loaded by two 11 um clock devices and 10 fF, gave its high 66 to 82 mV under the DC level at tt 27 C and ss 125 C.
      - medium
      - The driver's deck reports its swing, levels and crossing point at 8 GHz with the rated load beside the 1 GHz rows.
-     - bench/decks/cml_buf_x1.sp at 8 GHz on the drawn driver after extraction, loaded with about half the rated clock-device gate. The levels fall far shorter than the case, and rows swing_cml_buf_x1 and voh_cml_buf_x1 would both miss at 8 GHz (datasheet, section 7.5). The driver's bandwidth at its 1.5 mA budget is the cause, and the shortfall stays open under plan:cell:cml_buf_x1 until a divider shows whether it still divides (vulpine:spec:div2_high).
+     - bench/decks/cml_buf_x1.sp at 8 GHz on the drawn driver after extraction, loaded with about half the rated clock-device gate. The levels fall far shorter than the case, and rows swing_cml_buf_x1 and voh_cml_buf_x1 would both miss at 8 GHz (datasheet, section 7.5). The driver's bandwidth at its 1.5 mA budget is the cause, and the shortfall stays open under plan:cell:cml_buf_x1. With this clock the drawn divider does not divide 8 GHz at slow 125 C (vulpine:spec:div2_high).
    * - 14
      - Class extremes for five tail-less cells do not fit the CI budget. Nine transients per condition make 270 for five cells at six conditions, about 46 minutes on one core.
      - medium
